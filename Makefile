@@ -1,0 +1,56 @@
+PYTHON ?= python3
+VENV := build/venv
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+XSCHEM := xschem -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' --rcfile $(XSCHEMRC)
+CELLS := clkgen auxpump mainpump divider comparator
+NETLISTS := $(CELLS:%=build/xschem/%.spice) build/logic/skip_ctrl.spice
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CONFIG := signoff/hueboostpump.toml
+TOOLS := ngspice xschem yosys iverilog signoff
+
+.PHONY: all setup netlists run check test signoff stage clean
+
+all: netlists
+
+# SET-UP
+setup: $(VENV)/.ready
+$(VENV)/.ready: requirements.txt
+	@for tool in $(TOOLS); do command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
+	@test -d "$(PDK_ROOT)/sky130A" || { echo "PDK_ROOT does not hold sky130A"; exit 1; }
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install -q -r requirements.txt
+	touch $@
+
+# NETLISTS
+netlists: $(NETLISTS)
+
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem $(HOME)/.xschem
+	$(XSCHEM) -o build/xschem -N $*.spice $<
+	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit for $*"; rm -f $@; exit 1; }
+
+build/logic/skip_ctrl.spice: rtl/skip_ctrl.sv scripts/synth_skip_ctrl.ys scripts/verilog_to_spice.py
+	@mkdir -p build/logic
+	TMPDIR=/tmp yosys -q -l build/logic/synth.log -s scripts/synth_skip_ctrl.ys
+	$(PYTHON) scripts/verilog_to_spice.py build/logic/skip_ctrl.v $@
+
+# MAIN JOB: the whole circuit at typical
+run: setup netlists
+	signoff sim $(CONFIG) regulation --corner tt
+
+# STAGE BENCH: pump with ideal kicks, every corner
+stage: setup netlists
+	for corner in tt ss_cold ff_hot; do signoff sim $(CONFIG) stage --corner $$corner --out build/stage/$$corner || exit 1; done
+
+# TESTS AND SIGN-OFF
+check: test signoff
+
+test: setup netlists
+	$(VENV)/bin/python -m pytest -q tests
+
+signoff: setup netlists
+	@echo "signoff/pending:"; cat signoff/pending
+	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
+
+clean:
+	rm -rf build

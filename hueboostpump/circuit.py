@@ -1,0 +1,136 @@
+import os
+import re
+import subprocess
+import time
+from pathlib import Path
+
+from hueboostpump.waveform import load_wrdata
+
+ROOT = Path(__file__).resolve().parent.parent
+TOP = ROOT / "spice" / "hueboostpump.spice"
+PERIOD_NS = 200.0
+
+# Internal nodes saved for the figures; the well nodes give the junction peaks.
+CHAIN = ["xdut.n1", "xdut.n2", "xdut.n3", "xdut.n4"]
+WELLS = [f"xdut.xmainpump.w{stage}" for stage in range(1, 6)]
+GATES = [f"xdut.g{stage}" for stage in range(1, 6)]
+SAVED = ["vlcd", "vdd", "clk_pin", "en_pin", "xdut.k1", "xdut.vfb", "ready"] + CHAIN + WELLS + GATES
+
+TESTBENCH = """\
+* SUPPLY, REFERENCE AND CLOCK
+vsupply supply 0 {vdd}
+rsupply supply vdd 0.5
+vrefsrc vref_src 0 1.2
+rref vref_src vref 10k
+vclk clk_src 0 pulse(0 {vdd} 50n 1n 1n 99n 200n)
+rclk clk_src clk_pin 200
+ven en_src 0 pwl(0 0 {t_enable}n 0 {t_enable_edge}n {vdd})
+ren en_src en_pin 1k
+{trim_sources}
+* DEVICE UNDER TEST
+xdut vlcd vdd 0 vref clk_pin en_pin trim3 trim2 trim1 trim0 ready hueboostpump
+cready ready 0 5f
+
+* LOAD
+cload vlcd 0 200p
+{load}
+"""
+
+# A start-up load draws its full current only once VLCD has risen, so the bench
+# never drives VLCD below ground.
+LOADS = {
+    "current": "iload vlcd 0 {load_ua}u",
+    "startup": "bload vlcd 0 i=({load_ua}u)*min(1, max(v(vlcd), 0)/0.5)",
+}
+
+CONTROL = """\
+.control
+save {saved} i(vsupply)
+{stop_when}
+tran {step}n {stop}n {start}n {uic}
+rusage totiter traniter trantime
+set wr_singlescale
+set wr_vecnames
+wrdata {wavefile} {vectors} i(vsupply)
+.endc
+"""
+
+
+def trim_sources(code, vdd):
+    """Static trim pins through 1 kOhm, TRIM3 the MSB."""
+    lines = []
+    for bit in range(4):
+        level = vdd if (code >> bit) & 1 else 0
+        lines.append(f"vtrim{bit} trim{bit}_src 0 {level}")
+        lines.append(f"rtrim{bit} trim{bit}_src trim{bit} 1k")
+    return "\n".join(lines) + "\n"
+
+
+def initial_conditions(vlcd, vdd):
+    """Node voltages near regulation with every kick low, so held-code runs settle in a few cycles."""
+    step = (vlcd - vdd) / 4.4
+    levels = {"vlcd": vlcd, "xdut.vfb": 0.24 * vlcd}
+    for stage in range(1, 5):
+        node = vdd + step * (stage - 1) + (0.3 if stage > 1 else 0)
+        levels[f"xdut.n{stage}"] = node
+        levels[f"xdut.g{stage}"] = node
+        levels[f"xdut.xmainpump.w{stage}"] = node + step
+    levels["xdut.g5"] = vlcd
+    levels["xdut.xmainpump.w5"] = vlcd
+    return ".ic " + " ".join(f"v({node})={value:.3f}" for node, value in levels.items()) + "\n"
+
+
+def write_deck(path, header, netlist, *, code, load_ua, stop_ns, start_ns=0.0, step_ns=1.0,
+               vlcd_start=None, t_enable_ns=20.0, overrides="", vdd_value=None, stop_above=None,
+               load="current"):
+    """One transient of the whole circuit; vlcd_start gives a held-code start near regulation."""
+    vdd = vdd_value if vdd_value is not None else float(os.environ.get("SIGNOFF_VDD", "1.8"))
+    text = [f"hueboostpump whole circuit, code {code}, {load_ua} uA\n",
+            f".include {header}\n", overrides,
+            f".include {netlist}\n", f".include {TOP}\n",
+            TESTBENCH.format(vdd="{vdd}", t_enable=t_enable_ns, t_enable_edge=t_enable_ns + 2,
+                             trim_sources=trim_sources(code, vdd),
+                             load=LOADS[load].format(load_ua=load_ua))]
+    uic = ""
+    if vlcd_start is not None:
+        text.append(initial_conditions(vlcd_start, vdd))
+        uic = "uic"
+    vectors = " ".join(f"v({node})" for node in SAVED)
+    stop_when = f"stop when v(vlcd) > {stop_above}" if stop_above is not None else ""
+    text.append(CONTROL.format(saved=vectors, stop_when=stop_when, step=step_ns, stop=stop_ns,
+                               start=start_ns,
+                               uic=uic, wavefile=Path(path).with_suffix(".txt"), vectors=vectors))
+    text.append(".end\n")
+    Path(path).write_text("".join(text))
+    return Path(path)
+
+
+def start(deck):
+    """Starts ngspice on a deck in the background, one thread, log beside the deck."""
+    log = open(Path(deck).with_suffix(".log"), "w")
+    process = subprocess.Popen(["ngspice", "-b", str(deck)], stdout=log, stderr=subprocess.STDOUT,
+                               cwd=Path(deck).parent)
+    return process, time.monotonic()
+
+
+def finish(deck, process):
+    """Waits for a run and returns its waveforms and run statistics; any ngspice error fails."""
+    code = process.wait()
+    log_path = Path(deck).with_suffix(".log")
+    log = log_path.read_text(errors="replace")
+    errors = [line for line in log.splitlines()
+              if re.search(r"\berror\b|singular|timestep too small|aborted", line, re.I)]
+    if code != 0 or errors:
+        raise RuntimeError(f"ngspice failed on {deck} (exit {code}): "
+                           + ("; ".join(errors[:3]) or "see " + str(log_path)))
+    stats = {}
+    for key, pattern in (("cpu_s", r"Transient analysis time\s*=\s*([0-9.eE+-]+)"),
+                         ("points", r"Transient timepoints\s*=\s*([0-9]+)"),
+                         ("iterations", r"Transient iterations\s*=\s*([0-9]+)")):
+        match = re.search(pattern, log)
+        if not match:
+            raise RuntimeError(f"no '{key}' line in {log_path}")
+        stats[key] = float(match.group(1))
+    names = ["time"] + [f"v({node})" for node in SAVED] + ["i(vsupply)"]
+    waves = load_wrdata(Path(deck).with_suffix(".txt"), names)
+    return waves, stats

@@ -1,0 +1,14 @@
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def test_pump_schematics_match_their_generator(tmp_path):
+    script = (ROOT / "xschem" / "pumps.py").read_text()
+    copy = tmp_path / "pumps.py"
+    copy.write_text(script)
+    subprocess.run([sys.executable, str(copy)], check=True)
+    for cell in ("mainpump", "auxpump"):
+        assert (tmp_path / f"{cell}.sch").read_text() == (ROOT / "xschem" / f"{cell}.sch").read_text()
