@@ -13,8 +13,9 @@ PERIOD_NS = 200.0
 # Internal nodes saved for the figures; the well nodes give the junction peaks.
 CHAIN = ["xdut.n1", "xdut.n2", "xdut.n3", "xdut.n4"]
 WELLS = [f"xdut.xmainpump.w{stage}" for stage in range(1, 6)]
+CLAMP_WELLS = [f"xdut.xauxpump.x{stage}" for stage in range(1, 6)]
 GATES = [f"xdut.g{stage}" for stage in range(1, 6)]
-SAVED = ["vlcd", "vdd", "clk_pin", "en_pin", "xdut.k1", "xdut.vfb", "ready"] + CHAIN + WELLS + GATES
+SAVED = ["vlcd", "vdd", "clk_pin", "en_pin", "xdut.k1", "xdut.vfb", "ready"] + CHAIN + WELLS + CLAMP_WELLS + GATES
 
 TESTBENCH = """\
 * SUPPLY, REFERENCE AND CLOCK
@@ -24,7 +25,7 @@ vrefsrc vref_src 0 1.2
 rref vref_src vref 10k
 vclk clk_src 0 pulse(0 {vdd} 50n 1n 1n 99n 200n)
 rclk clk_src clk_pin 200
-ven en_src 0 pwl(0 0 {t_enable}n 0 {t_enable_edge}n {vdd})
+ven en_src 0 pwl(0 0 {t_enable}n 0 {t_enable_edge}n {vdd}{disable})
 ren en_src en_pin 1k
 {trim_sources}
 * DEVICE UNDER TEST
@@ -48,7 +49,7 @@ CONTROL = """\
 save {saved} i(vsupply)
 {stop_when}
 tran {step}n {stop}n {start}n {uic}
-rusage totiter traniter trantime
+rusage totiter traniter trantime tranpoints
 set wr_singlescale
 set wr_vecnames
 wrdata {wavefile} {vectors} i(vsupply)
@@ -82,20 +83,24 @@ def initial_conditions(vlcd, vdd):
 
 def write_deck(path, header, netlist, *, code, load_ua, stop_ns, start_ns=0.0, step_ns=1.0,
                vlcd_start=None, t_enable_ns=20.0, overrides="", vdd_value=None, stop_above=None,
-               load="current"):
+               load="current", t_disable_ns=None, extra_nodes=()):
     """One transient of the whole circuit; vlcd_start gives a held-code start near regulation."""
     vdd = vdd_value if vdd_value is not None else float(os.environ.get("SIGNOFF_VDD", "1.8"))
+    disable = ""
+    if t_disable_ns is not None:
+        disable = f" {t_disable_ns}n {{vdd}} {t_disable_ns + 2}n 0"
+    saved = SAVED + list(extra_nodes)
     text = [f"hueboostpump whole circuit, code {code}, {load_ua} uA\n",
             f".include {header}\n", overrides,
             f".include {netlist}\n", f".include {TOP}\n",
-            TESTBENCH.format(vdd="{vdd}", t_enable=t_enable_ns, t_enable_edge=t_enable_ns + 2,
+            TESTBENCH.format(vdd="{vdd}", t_enable=t_enable_ns, t_enable_edge=t_enable_ns + 2, disable=disable,
                              trim_sources=trim_sources(code, vdd),
                              load=LOADS[load].format(load_ua=load_ua))]
     uic = ""
     if vlcd_start is not None:
         text.append(initial_conditions(vlcd_start, vdd))
         uic = "uic"
-    vectors = " ".join(f"v({node})" for node in SAVED)
+    vectors = " ".join(f"v({node})" for node in saved)
     stop_when = f"stop when v(vlcd) > {stop_above}" if stop_above is not None else ""
     text.append(CONTROL.format(saved=vectors, stop_when=stop_when, step=step_ns, stop=stop_ns,
                                start=start_ns,
@@ -113,7 +118,7 @@ def start(deck):
     return process, time.monotonic()
 
 
-def finish(deck, process):
+def finish(deck, process, extra_nodes=()):
     """Waits for a run and returns its waveforms and run statistics; any ngspice error fails."""
     code = process.wait()
     log_path = Path(deck).with_suffix(".log")
@@ -131,6 +136,6 @@ def finish(deck, process):
         if not match:
             raise RuntimeError(f"no '{key}' line in {log_path}")
         stats[key] = float(match.group(1))
-    names = ["time"] + [f"v({node})" for node in SAVED] + ["i(vsupply)"]
+    names = ["time"] + [f"v({node})" for node in SAVED + list(extra_nodes)] + ["i(vsupply)"]
     waves = load_wrdata(Path(deck).with_suffix(".txt"), names)
     return waves, stats

@@ -3,7 +3,7 @@ import sys
 from pathlib import Path
 
 from hueboostpump import circuit, measure
-from hueboostpump.regulation import junction_peaks
+from hueboostpump.regulation import junction_peaks, well_substrate_peaks
 
 ENABLE_NS = 500.0
 STOP_NS = 60000.0       # 300 clock cycles; the run halts once VLCD passes 4.55 V
@@ -42,17 +42,22 @@ def main():
 
     peaks = junction_peaks(waves, 0.0)
     worst_junction, worst_value = measure.worst(peaks)
+    substrate = well_substrate_peaks(waves, 0.0)
+    worst_well, worst_substrate = measure.worst(substrate)
     stress = gate_stress(waves)
     worst_gate, worst_stress = measure.worst(stress)
     lowest_gate = min(min(waves[f"v(xdut.g{stage})"]) for stage in range(1, 6))
 
-    print(f"worst junction: {worst_junction}; worst gate: {worst_gate}")
+    print(f"worst junction: {worst_junction}; worst gate: {worst_gate}; worst well: {worst_well}")
     for name, value in [("t_4v5_us", 1e6 * t_4v5), ("junction_peak_v", worst_value),
+                        ("well_substrate_peak_v", worst_substrate),
                         ("vsg_peak_v", worst_stress), ("gate_min_v", lowest_gate),
                         ("cpu_s", stats["cpu_s"]), ("points", stats["points"])]:
         print(f"{name} = {value:.6g}")
     for name, value in sorted(peaks.items()):
         print(f"junction_{name}_v = {value:.6g}")
+    for name, value in sorted(substrate.items()):
+        print(f"substrate_{name}_v = {value:.6g}")
 
 
 if __name__ == "__main__":
