@@ -50,8 +50,8 @@ echo "vsg_end_m2_v = $&te2"
 echo "vsg_end_m3_v = $&te3"
 echo "vsg_end_m4_v = $&te4"
 echo "vsg_end_mr_v = $&te5"
-compose ends values $&te1 $&te2 $&te3 $&te4 $&te5
-let worst_end = vecmin(ends)
+* compose misreads negative values, so the worst is taken pairwise
+let worst_end = min(min(min(min(te1, te2), te3), te4), te5)
 echo "vsg_end_min_v = $&worst_end"
 
 * reverse drive: downstream terminal to gate while it is the higher one
@@ -75,8 +75,8 @@ echo "vsg_block_m2_v = $&tb2"
 echo "vsg_block_m3_v = $&tb3"
 echo "vsg_block_m4_v = $&tb4"
 echo "vsg_block_mr_v = $&tb5"
-compose blocks values $&tb1 $&tb2 $&tb3 $&tb4 $&tb5
-let worst_block = vecmax(blocks)
+* compose misreads negative values, so the worst is taken pairwise
+let worst_block = max(max(max(max(tb1, tb2), tb3), tb4), tb5)
 echo "vsg_block_max_v = $&worst_block"
 
 * peak over whole cycles
@@ -95,8 +95,8 @@ echo "vsg_peak_m2_v = $&tp2"
 echo "vsg_peak_m3_v = $&tp3"
 echo "vsg_peak_m4_v = $&tp4"
 echo "vsg_peak_mr_v = $&tp5"
-compose peaks values $&tp1 $&tp2 $&tp3 $&tp4 $&tp5
-let worst_peak = vecmax(peaks)
+* compose misreads negative values, so the worst is taken pairwise
+let worst_peak = max(max(max(max(tp1, tp2), tp3), tp4), tp5)
 echo "vsg_peak_max_v = $&worst_peak"
 
 * well junctions: terminal above its n-well
@@ -115,8 +115,8 @@ echo "junction_m2_v = $&tj2"
 echo "junction_m3_v = $&tj3"
 echo "junction_m4_v = $&tj4"
 echo "junction_mr_v = $&tj5"
-compose junctions values $&tj1 $&tj2 $&tj3 $&tj4 $&tj5
-let worst_junction = vecmax(junctions)
+* compose misreads negative values, so the worst is taken pairwise
+let worst_junction = max(max(max(max(tj1, tj2), tj3), tj4), tj5)
 echo "junction_max_v = $&worst_junction"
 .endc
 .end

@@ -44,8 +44,8 @@ meas tran sk2 max f2 from=4.3u to=14u
 meas tran sk3 max f3 from=4.3u to=14u
 meas tran sk4 max f4 from=4.3u to=14u
 meas tran sk5 max f5 from=4.3u to=14u
-compose skipped values $&sk1 $&sk2 $&sk3 $&sk4 $&sk5
-let worst_skip = vecmax(skipped)
+* compose misreads negative values, so the worst is taken pairwise
+let worst_skip = max(max(max(max(sk1, sk2), sk3), sk4), sk5)
 echo "skip_junction_max_v = $&worst_skip"
 meas tran pk2 max f2 from=3u to=4u
 echo "pumped_junction_m2_v = $&pk2"

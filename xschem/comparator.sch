@@ -6,9 +6,9 @@ S {}
 E {}
 C {iopin.sym} -600 30 0 0 {name=p1 lab=VDD sim_pinnumber=1}
 C {iopin.sym} -600 60 0 0 {name=p2 lab=VSS sim_pinnumber=2}
-C {iopin.sym} -600 90 0 0 {name=p3 lab=STRB sim_pinnumber=3}
-C {iopin.sym} -600 120 0 0 {name=p4 lab=VREF sim_pinnumber=4}
-C {iopin.sym} -600 150 0 0 {name=p5 lab=VFB sim_pinnumber=5}
+C {ipin.sym} -600 90 0 0 {name=p3 lab=STRB sim_pinnumber=3}
+C {ipin.sym} -600 120 0 0 {name=p4 lab=VREF sim_pinnumber=4}
+C {ipin.sym} -600 150 0 0 {name=p5 lab=VFB sim_pinnumber=5}
 C {opin.sym} -600 180 0 0 {name=p6 lab=LOW sim_pinnumber=6}
 T {STRONGARM STAGE} -150 -100 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 700 0 0 {name=MT W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
@@ -17,37 +17,37 @@ C {lab_pin.sym} 280 700 0 0 {name=l2 lab=STRB}
 C {lab_pin.sym} 320 730 0 1 {name=l3 lab=VSS}
 C {lab_pin.sym} 320 700 0 1 {name=l4 lab=VSS}
 T {fast evaluation at ss_cold} 330 735 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 500 0 0 {name=MFB W=4 L=0.5 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 100 500 0 0 {name=MFB W=8 L=0.5 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 470 0 1 {name=l5 lab=DFB}
 C {lab_pin.sym} 80 500 0 0 {name=l6 lab=VFB}
 C {lab_pin.sym} 120 530 0 1 {name=l7 lab=TAIL}
 C {lab_pin.sym} 120 500 0 1 {name=l8 lab=VSS}
 T {sigma offset under 5 mV} 130 535 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 500 0 0 {name=MREF W=4 L=0.5 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 500 500 0 0 {name=MREF W=8 L=0.5 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 470 0 1 {name=l9 lab=DREF}
 C {lab_pin.sym} 480 500 0 0 {name=l10 lab=VREF}
 C {lab_pin.sym} 520 530 0 1 {name=l11 lab=TAIL}
 C {lab_pin.sym} 520 500 0 1 {name=l12 lab=VSS}
 T {sigma offset under 5 mV} 530 535 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 300 0 0 {name=MNFB W=2 L=0.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 100 300 0 0 {name=MNFB W=2 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 270 0 1 {name=l13 lab=OFB}
 C {lab_pin.sym} 80 300 0 0 {name=l14 lab=OREF}
 C {lab_pin.sym} 120 330 0 1 {name=l15 lab=DFB}
 C {lab_pin.sym} 120 300 0 1 {name=l16 lab=VSS}
 T {latch, long L for matching} 130 335 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 300 0 0 {name=MNREF W=2 L=0.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 500 300 0 0 {name=MNREF W=2 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 270 0 1 {name=l17 lab=OREF}
 C {lab_pin.sym} 480 300 0 0 {name=l18 lab=OFB}
 C {lab_pin.sym} 520 330 0 1 {name=l19 lab=DREF}
 C {lab_pin.sym} 520 300 0 1 {name=l20 lab=VSS}
 T {latch, long L for matching} 530 335 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 100 100 0 0 {name=MPFB W=2 L=0.3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 100 100 0 0 {name=MPFB W=2 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 130 0 1 {name=l21 lab=OFB}
 C {lab_pin.sym} 80 100 0 0 {name=l22 lab=OREF}
 C {lab_pin.sym} 120 70 0 1 {name=l23 lab=VDD}
 C {lab_pin.sym} 120 100 0 1 {name=l24 lab=VDD}
 T {latch, long L for matching} 130 135 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 500 100 0 0 {name=MPREF W=2 L=0.3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 500 100 0 0 {name=MPREF W=2 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 130 0 1 {name=l25 lab=OREF}
 C {lab_pin.sym} 480 100 0 0 {name=l26 lab=OFB}
 C {lab_pin.sym} 520 70 0 1 {name=l27 lab=VDD}

@@ -1,0 +1,129 @@
+Clock generator
+===============
+
+The clock generator turns the 5 MHz CLK into the four kicks K1 to K4, the active-low gate lines
+KAN and KBN, the comparator strobe STRB and the skip_ctrl clock CKREG. Every edge follows a CLK
+edge through a chain of handshakes, and no edge waits on a long delay, so each phase ends at the
+CLK edge that closes it at every corner. Phase 1 is K1, K3 high with KAN low, and phase 2 is K2,
+K4 high with KBN low.
+
+=======  =====  ==================================================================
+Port     Dir    Function
+=======  =====  ==================================================================
+VDD      inout  supply, 1.62 to 1.98 V
+VSS      inout  ground
+CLK      in     5 MHz clock, high half runs phase 1
+EN       in     enable, gates STRB only
+PUMP     in     decision registered by skip_ctrl at CKREG
+STRB     out    comparator clock, high evaluates
+CKREG    out    skip_ctrl clock, rises after the comparator decision
+K1..K4   out    bottom plates of the kick capacitors, 0 to VDD
+KAN      out    gate line of M2, M4, active low, idles high
+KBN      out    gate line of M1, M3, Mr, active low, idles high
+=======  =====  ==================================================================
+
+Handshake structure
+-------------------
+
+Two enables start the phases. ENA is CLK and SEEN and PUMP, where SEEN is CKREG delayed until
+PUMP has settled after its flop. ENB is the inverse of CLK and PUMP and LOW13D, where LOW13D says
+that K1 and K3 have been low for a dead time. PUMP is registered once per cycle and only starts
+a phase, so a cycle whose phase 1 ran always runs phase 2, and a skipped cycle leaves every kick
+low and both gate lines high.
+
+Each phase then closes its own loop through sensing cells on the driver outputs:
+
+- The kick driver input is ENA or KAN sensed low (an or2b with KAN on its inverted input). The
+  kick rises when ENA rises.
+- KAN falls when ENA is high and K1, K3 have been sensed high for a settling delay.
+- When ENA falls, KAN rises at once. The kick then falls only after KAN has been sensed high
+  for a settling delay, which releases the or2b.
+
+Phase 2 is the same circuit on ENB, K2, K4 and KBN. STRB is CLK and LOW24D and EN, where LOW24D
+says that K2 and K4 have been low for a settling delay. KBN has risen before K2 and K4 fall, so
+STRB needs no separate sense of KBN. CKREG is the un-gated strobe condition delayed by about
+5 ns, so it keeps toggling with EN low, and it leaves through inv_2 so that the skip_ctrl flops
+get a fast clock edge. STRB and CKREG fall with CLK.
+
+After CLK rises the order is: KBN rises, K2 and K4 fall, STRB rises, CKREG rises, PUMP settles,
+K1 and K3 rise, KAN falls. After CLK falls it is: KAN rises, K1 and K3 fall, a dead time, K2 and
+K4 rise, KBN falls. With EN low, skip_ctrl clears PUMP, so an open phase closes in the same order
+and no new one starts, and STRB stays low while CKREG runs on.
+
+Delay elements
+--------------
+
+The settling and dead-time delays are not std-cell delay gates, which give only 0.45 ns each at
+tt. Each delay element is a minimum PMOS and a 0.42 um wide long-channel NMOS driving an NMOS
+gate capacitor, restored by inv_1. The slow edge is the one that asserts the sensed condition,
+and the release edge takes about 0.5 ns. These elements slow down by only about 1.3 times from
+tt to ss_cold, while the kick edges and cells slow by about 1.5 times, which is why the margins
+below are tightest at ff_hot.
+
+==============  =======================  ============  =================================
+Element         Pull-down / cap (um)     Delay at tt   Use
+==============  =======================  ============  =================================
+DREG            0.42/4, 2.6 x 2.6        4.9 ns        STRB to CKREG
+D13, D24H       0.42/4, 2 x 2            3.3 ns        kick high to gate line open
+D13L            0.42/4, 2 x 2            3.3 ns        dead time before K2, K4
+D24, DSEEN      0.42/3, 2 x 2            2.5 ns        K2, K4 settle; PUMP settles
+DKAN, DKBN      0.42/3, 2 x 2            2.5 ns        gate line high to kick fall
+==============  =======================  ============  =================================
+
+Drivers
+-------
+
+Each kick has its own final inverter of pfet_01v8 30/0.15 um in six fingers and nfet_01v8
+12/0.15 um in four fingers. Into 9.35 pF this gives a 3.9 ns rise and a 3.0 ns fall at tt, slow
+enough for the well switches and fast enough to leave the transfer window long. The P and N
+gates have separate skewed predrivers. The PMOS gate predriver pulls up with 4 um and down with
+1 um, and the NMOS gate predriver pulls down with 2 um and up with 0.6 um, so each final device
+turns off before the other turns on. The supply charge of a pumped cycle is within 2 to 3 % of
+C V on the kick and gate line loads, so shoot-through is small.
+
+KAN is driven by 10/0.15 um PMOS and 4/0.15 um NMOS, and KBN by 14/0.15 um and 6/0.15 um,
+giving 1.8 to 4 ns edges into 2 pF and 3 pF.
+
+The block has 164 transistors: 112 in sky130_fd_sc_hd cells and 52 drawn devices.
+
+Timing bench
+------------
+
+benches/clkgen_timing.sp drives CLK through 200 Ohm with 1 ns edges and EN through 1 kOhm, and
+loads each kick with 9.1 pF plus 0.25 pF, KAN with 2 pF, KBN with 3 pF, STRB with 30 fF and
+CKREG with 20 fF. PUMP comes from a dfrtp_1 clocked by CKREG, whose D input follows a pattern of
+pumped, pumped, skipped, pumped, pumped and skipped cycles. The edge order figures are measured
+in cycle 4 (pumped after pumped), and the falling-edge chain also in cycle 3 (pumped after
+skipped). dead_min_ns is the smallest of all order margins in both cycles, and each window is the
+shorter of the two. Every figure is positive when the order is right.
+
+The figures below come from `signoff sim` of the clkgen_timing bench at each corner on the
+schematic netlist. A run takes about 6 s of CPU time.
+
+=========================  ======  =======  ======  ==============
+Figure                     tt      ss_cold  ff_hot  Target
+=========================  ======  =======  ======  ==============
+kbn_to_k24_ns              4.27    6.02     3.54    above 0
+k24_to_strb_ns             2.03    3.71     1.51    above 0
+strb_to_ckreg_ns           4.68    6.15     4.27    decision time
+dead_rise_ns               9.74    14.04    8.26    above 0
+k13_to_kan_ns              1.45    2.15     1.37    above 0
+window1_ns                 74.8    65.2     78.4    50 at ss_cold
+kan_to_k13_ns              2.44    3.72     2.12    above 0
+dead_fall_ns               3.23    5.39     2.45    above 0
+k24_to_kbn_ns              1.47    2.20     1.43    above 0
+window2_ns                 81.4    73.5     84.1    50 at ss_cold
+dead_min_ns                1.44    2.15     1.18    above 0
+skip_kick_max_v            0.0     0.0      0.0     about 0
+edge_k_ns                  3.92    5.71     3.14    3 to 6
+=========================  ======  =======  ======  ==============
+
+Simulation notes
+----------------
+
+- The bench uses Gear integration. With trapezoidal steps near the 1 ns step limit the edge
+  times came out up to 0.4 ns off a 0.1 ns reference.
+- With a slow CKREG edge (about 1.5 ns, straight from a delay element) the dfrtp flop missed
+  captures at a 1 ns step limit, because its latch resolved within one large step. The inv_2
+  output stage on CKREG removed this, and the same applies to the skip_ctrl flops in the full
+  circuit.
