@@ -48,7 +48,7 @@ CONTROL = """\
 .control
 save {saved} i(vsupply)
 {stop_when}
-tran {step}n {stop}n {start}n {uic}
+tran {step}n {stop}n {start}n
 rusage totiter traniter trantime tranpoints
 set wr_singlescale
 set wr_vecnames
@@ -70,7 +70,7 @@ def trim_sources(code, vdd):
 def initial_conditions(vlcd, vdd):
     """Node voltages near regulation with every kick low, so held-code runs settle in a few cycles."""
     step = (vlcd - vdd) / 4.4
-    levels = {"vlcd": vlcd, "xdut.vfb": 0.24 * vlcd}
+    levels = {"vlcd": vlcd}
     for stage in range(1, 5):
         node = vdd + step * (stage - 1) + (0.3 if stage > 1 else 0)
         levels[f"xdut.n{stage}"] = node
@@ -96,15 +96,15 @@ def write_deck(path, header, netlist, *, code, load_ua, stop_ns, start_ns=0.0, s
             TESTBENCH.format(vdd="{vdd}", t_enable=t_enable_ns, t_enable_edge=t_enable_ns + 2, disable=disable,
                              trim_sources=trim_sources(code, vdd),
                              load=LOADS[load].format(load_ua=load_ua))]
-    uic = ""
+    # The operating point holds the .ic nodes and solves the rest, so the divider, the
+    # clamp wells and the logic start settled. uic would start them at 0 V instead.
     if vlcd_start is not None:
         text.append(initial_conditions(vlcd_start, vdd))
-        uic = "uic"
     vectors = " ".join(f"v({node})" for node in saved)
     stop_when = f"stop when v(vlcd) > {stop_above}" if stop_above is not None else ""
     text.append(CONTROL.format(saved=vectors, stop_when=stop_when, step=step_ns, stop=stop_ns,
                                start=start_ns,
-                               uic=uic, wavefile=Path(path).with_suffix(".txt"), vectors=vectors))
+                               wavefile=Path(path).with_suffix(".txt"), vectors=vectors))
     text.append(".end\n")
     Path(path).write_text("".join(text))
     return Path(path)
