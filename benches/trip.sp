@@ -11,7 +11,7 @@ rtrim1 0 trim1 1k
 rtrim0 0 trim0 1k
 
 * STROBE, 5 MHZ, EVALUATE WHILE HIGH
-* The rising edge is drawn in five steps because every corner is a breakpoint: it holds the
+* The rising edge is drawn in five steps because every corner is a breakpoint, which holds the
 * time step near 20 ps while the latch regenerates. One 1 ns edge lets ngspice step over the
 * decision and resolve it on the wrong side.
 vstrobe strobe_source 0 pwl(0 0 50n 0 50.2n {0.2*vdd} 50.4n {0.4*vdd} 50.6n {0.6*vdd} 50.8n {0.8*vdd}

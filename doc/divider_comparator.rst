@@ -25,7 +25,7 @@ above 0.2554 VLCD.
 The upper string (RTOP1 to RTOP10) and the foot (RFOOT1 to RFOOT3) are made of long units
 that each drop about 0.37 V, so every unit sees the same bias and temperature. Fifteen short
 segments (RSEG0 to RSEG14) lie between the 16 taps. Every segment is its own instance, because
-m copies would share one mismatch draw. The kit's model gives R = 717 Ohm + 994.9 Ohm/um x
+m copies would share one mismatch draw. A fit to the kit's model gives R = 717 Ohm + 994.9 Ohm/um x
 (L + 0.247 um) at 27 C, and the lengths below were solved from it and checked in simulation.
 
 =============  =======  ==========  =============================
@@ -92,28 +92,31 @@ Comparator
 The comparator is a StrongARM stage followed by an SR latch of two nand2_1 cells. STRB high
 evaluates and STRB low resets. Each output of the stage drives two inv_1 cells in series, so
 both sides see the same load and the latch gets active-low set inputs. When VREF wins, SREF
-falls and LOW goes high; when VFB wins, SFB falls and LOW goes low. The latch holds LOW through
+falls and LOW goes high. When VFB wins, SFB falls and LOW goes low. The latch holds LOW through
 the reset phase.
 
 ===========================  =============  ==========================================
 Device                       W/L (um)       Reason
 ===========================  =============  ==========================================
-MFB, MREF (input pair)       4/0.5, nf=2    offset, fixed mainly by this pair
-MNFB, MNREF (nmos latch)     2/0.3          long L for matching
-MPFB, MPREF (pmos latch)     2/0.3          long L for matching
+MFB, MREF (input pair)       8/0.5, nf=4    offset, fixed mainly by this pair
+MNFB, MNREF (nmos latch)     2/0.5          long L for matching
+MPFB, MPREF (pmos latch)     2/0.5          long L for matching
 MT (tail)                    4/0.15         fast evaluation at ss_cold
 MRFB, MRREF, MDFB, MDREF     0.5/0.15       reset of outputs and internal nodes
 CREF (cap_mim_m3_1)          27 x 27        about 1.46 pF on VREF against kickback
 ===========================  =============  ==========================================
 
-The decision settles about 1.4 ns after the STRB edge at ss_cold with 10 mV of overdrive. The
+LOW settles about 2 ns after the start of the STRB edge at ss_cold with 10 mV of overdrive. The
 SR latch has two stable states and no reset, so a .nodeset (LOW low, LOWB high) inside the
 comparator gives ngspice a defined operating point. Without it the operating point can land on
 the latch's metastable point.
 
 The input-referred offset was measured with mismatch samples rather than estimated. Expressed
 at VLCD it is the larger part of the untrimmed error, and the divider's mismatch adds a sigma
-of 0.084 % (vfb_ratio sigma 0.000201 at 0.23904).
+of 0.084 % (vfb_ratio sigma 0.000201 at 0.23904). An input pair of 4/0.5 um with a 0.3 um
+latch gave a sigma of 0.32 % at tt and 0.51 % at ff_hot. Doubling the pair's width and
+lengthening the latch brought these to 0.21 % and 0.41 % and doubled the kickback, which
+shows up as a larger systematic error.
 
 Trip bench
 ----------
@@ -128,10 +131,10 @@ same trip to 0.1 mV.
 The search runs in two passes. A coarse ramp (4.90 to 5.15 V in 5 us, 10 mV a strobe) finds
 the trip to within one step, and a fine ramp of 28 mV in 5 us (1.1 mV a strobe) starts 25 mV
 below it. The trip is the VLCD of the first strobe after which LOW falls, less half a step.
-A fine ramp four times slower gives a trip 1.4 mV lower (0.028 %), which is the divider's
-remaining lag and small against the error's sigma. Each run prints vlcd_error_pct =
+A fine ramp four times slower gives a trip 2.0 mV lower (0.039 % at tt), which is the
+divider's remaining lag and small against the error's sigma. Each run prints vlcd_error_pct =
 (VLCD_trip - 5.02 V) / 5.02 V x 100, vfb_ratio (DC, code 8) and tap_max_ratio (T0, the
-highest tap). One run takes about 8 s of CPU.
+highest tap). One run takes 8 to 10 s of CPU.
 
 Results
 -------
@@ -143,13 +146,15 @@ All figures are from the schematic, with `signoff sim CONFIG trip --corner CORNE
 Figure                                 tt      ss_cold  ff_hot
 =====================================  ======  =======  ======
 vfb_ratio, nominal                     0.23904 0.23905  0.23903
-vlcd_error_pct, nominal (%)            -0.122  -0.143   -0.122
-vlcd_error_pct, mean of 30 (%)         -0.190  -0.190   -0.260
-vlcd_error_pct, sigma of 30 (%)        0.317   0.296    0.514
-vlcd_error_pct, worst of 30 (%)        -1.16   -1.09    -1.85
+vlcd_error_pct, nominal (%)            -0.298  -0.318   -0.277
+vlcd_error_pct, mean of 30 (%)         -0.315  -0.347   -0.355
+vlcd_error_pct, sigma of 30 (%)        0.209   0.213    0.408
+vlcd_error_pct, worst of 30 (%)        -0.94   -0.94    -1.52
 =====================================  ======  =======  ======
 
-The untrimmed_sigma row allows a sigma of 2 %. The nominal error of about -0.12 % is a
-systematic offset from kickback: the input devices draw about 9 mV from VFB and 3.6 mV from
-VREF at each rising STRB edge, and the two inputs recover at different rates. Trim removes it
-along with the rest of the untrimmed error.
+The untrimmed_sigma row allows a sigma of 2 %, and the budget is 0.45 %. The ff_hot sigma is
+about twice the others, and we have not yet found why. The nominal error of about -0.3 % is a
+systematic offset from kickback. The input devices draw charge from VFB and VREF at each
+rising STRB edge, VREF recovers through 10 kOhm while VFB recovers through the string, and so
+VFB reads high at the next decision. Trim removes it along with the rest of the untrimmed
+error.
