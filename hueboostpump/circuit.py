@@ -15,7 +15,7 @@ CHAIN = ["xdut.n1", "xdut.n2", "xdut.n3", "xdut.n4"]
 WELLS = [f"xdut.xmainpump.w{stage}" for stage in range(1, 6)]
 CLAMP_WELLS = [f"xdut.xauxpump.x{stage}" for stage in range(1, 6)]
 GATES = [f"xdut.g{stage}" for stage in range(1, 6)]
-SAVED = ["vlcd", "vdd", "clk_pin", "en_pin", "xdut.k1", "xdut.vfb", "ready"] + CHAIN + WELLS + CLAMP_WELLS + GATES
+SAVED = ["vlcd", "vdd", "clk_pin", "en_pin", "xdut.k1", "xdut.vfb", "xdut.low", "xdut.pump", "ready"] + CHAIN + WELLS + CLAMP_WELLS + GATES
 
 TESTBENCH = """\
 * SUPPLY, REFERENCE AND CLOCK
@@ -48,6 +48,8 @@ CONTROL = """\
 .control
 save {saved} i(vsupply)
 {stop_when}
+* Trapezoidal steps near 1 ns mis-resolve the comparator's latch; Gear does not.
+option method=gear
 tran {step}n {stop}n {start}n
 rusage totiter traniter trantime tranpoints
 set wr_singlescale

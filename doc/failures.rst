@@ -1,0 +1,47 @@
+Design failures
+===============
+
+Short notes on what went wrong on the way, with cause and fix. Each names the run that showed
+it.
+
+Clamp wells below the substrate at start-up
+-------------------------------------------
+
+- Seen in a stage run with ideal kicks from VLCD = 0 V into 200 pF and 20 uA, at ff_hot and
+  ss_cold, once a well-to-substrate junction had been added to every pump n-well.
+- Cause: each gate clamp had its n-well on its own downstream chain node. While the chain is
+  still low, a falling kick pulls that node to about -1.8 V at ff_hot, so the clamp's n-well
+  forward biased the substrate by up to 0.7 V (N4) every cycle. The PMOS model has no
+  well-to-substrate diode, so nothing showed it before.
+- Fix: each clamp well follows the higher of the two chain nodes around its device through its
+  own small cross-coupled pair, as the main wells do. In the same run every well then stays at
+  or above +0.05 V. The startup and regulation benches print well_substrate_peak_v.
+
+Comparator decisions lost at 1 ns time steps
+--------------------------------------------
+
+- Seen in the first whole-circuit regulation run at tt: LOW stayed low while VFB was 17 to
+  32 mV below VREF, and VLCD settled near 5.4 V at code 8.
+- Cause: with trapezoidal integration and a 1 ns step limit, ngspice steps across the
+  StrongARM's regeneration and resolves the latch the wrong way. A 0.05 ns step limit gave the
+  right decisions at 13 times the CPU time.
+- Fix: every whole-circuit deck runs Gear integration (method=gear) at the 1 ns step limit. Over
+  the same 2 us its wrong decisions, like those of the 0.05 ns run, came only with VFB within
+  6 mV of VREF, which is the comparator's kickback offset, and it took 1.6 times the CPU time of
+  the failing run.
+  The trip bench draws its strobe edge in 0.2 ns steps for the same reason.
+
+Flop captures missed on a slow clock edge
+-----------------------------------------
+
+- Seen in the clkgen timing bench at tt and ss_cold: the dfrtp flop that stands for skip_ctrl
+  missed captures when CKREG came straight from a delay element with a 1.5 ns edge.
+- Cause: the flop's master latch resolved within one large time step.
+- Fix: CKREG leaves clkgen through inv_2, which gives the skip_ctrl flops a fast edge.
+
+Worst of a list taken wrongly in ngspice
+----------------------------------------
+
+- Seen while reading the stage bench: compose reads a list such as "5 -3 2" as the expression
+  5 - 3 and the value 2, so a worst figure over values that can be negative came out wrong.
+- Fix: the stage benches take the worst pairwise with max() and min().
