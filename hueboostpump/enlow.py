@@ -86,8 +86,15 @@ def main():
     watched = nodes + ["xdut.vfb"]
     highest = {node: float(max(waves[f"v({node})"][after])) for node in watched}
     worst = max(highest, key=highest.get)
-    print(f"highest thin-oxide node after EN falls: {worst}")
+    regulating = {node: float(max(waves[f"v({node})"][~after])) for node in watched}
+    worst_before = max(regulating, key=regulating.get)
+    tree = [node for node in watched if ".xdivider." in node or node == "xdut.vfb"]
+    worst_tree = max(tree, key=highest.get)
+    print(f"highest thin-oxide node after EN falls: {worst}; before: {worst_before}; "
+          f"in the divider: {worst_tree}")
     for name, value in [("thin_oxide_max_v", highest[worst]),
+                        ("thin_oxide_regulating_max_v", regulating[worst_before]),
+                        ("divider_max_v", highest[worst_tree]),
                         ("vlcd_at_disable_v", float(waves["v(vlcd)"][after][0])),
                         ("vlcd_end_v", float(waves["v(vlcd)"][-1])),
                         ("kick_max_after_v", float(max(waves["v(xdut.k1)"][t >= (DISABLE_NS + 400) * 1e-9]))),
