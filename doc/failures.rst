@@ -17,19 +17,21 @@ Clamp wells below the substrate at start-up
   own small cross-coupled pair, as the main wells do. In the same run every well then stays at
   or above +0.05 V. The startup and regulation benches print well_substrate_peak_v.
 
-Comparator decisions lost at 1 ns time steps
---------------------------------------------
+Comparator decisions lost to large time steps
+---------------------------------------------
 
 - Seen in the first whole-circuit regulation run at tt: LOW stayed low while VFB was 17 to
-  32 mV below VREF, and VLCD settled near 5.4 V at code 8.
-- Cause: with trapezoidal integration and a 1 ns step limit, ngspice steps across the
-  StrongARM's regeneration and resolves the latch the wrong way. A 0.05 ns step limit gave the
-  right decisions at 13 times the CPU time.
-- Fix: every whole-circuit deck runs Gear integration (method=gear) at the 1 ns step limit. Over
-  the same 2 us its wrong decisions, like those of the 0.05 ns run, came only with VFB within
-  6 mV of VREF, which is the comparator's kickback offset, and it took 1.6 times the CPU time of
-  the failing run.
-  The trip bench draws its strobe edge in 0.2 ns steps for the same reason.
+  32 mV below VREF, and VLCD settled near 5.4 V at code 8. Later, with Gear integration and a
+  4 ns step limit, the no-load run at tt pumped with VFB 6 to 36 mV above VREF and its mean VLCD
+  rose to 5.107 V.
+- Cause: ngspice steps across the StrongARM's regeneration and resolves the latch the wrong way.
+  The error grows with the step taken just before the strobe, so it shows most in the long
+  quiet stretches of a run with no load. A 0.1 ns step limit gave the right decisions at many
+  times the CPU time.
+- Fix: every whole-circuit deck runs Gear integration with reltol = 1e-4 and a 2 ns step limit.
+  Over a 40 us no-load run at tt it made no decision against an input of more than 3 mV, as did
+  a 0.5 ns step limit, for 2.3 times the CPU time of the 4 ns run that failed. The trip bench
+  draws its strobe edge in 0.2 ns steps for the same reason.
 
 Flop captures missed on a slow clock edge
 -----------------------------------------

@@ -38,32 +38,37 @@ pump runs at full duty into its worst output. It prints the capacity, the effici
 duty, the source-gate voltage of every device at the end of its transfer, its largest reverse
 drive (downstream terminal to gate, while that terminal is the higher one), its peak source-gate
 voltage, and the largest forward bias of a p+ terminal over its n-well. The figures below are
-from `make stage` on the schematic.
+from `make stage` on the schematic (stage bench at tt, ss_cold and ff_hot).
 
 =====================================  ======  =======  ======  ====================
 Figure                                 tt      ss_cold  ff_hot  Target
 =====================================  ======  =======  ======  ====================
-Capacity at 5.0 V, full duty (uA)      41.5    28.0     57.4    26.1 at ss_cold
-Efficiency at full duty (%)            56.8    62.8     51.8    bound 55.6/61.7/50.5
-Vsg at end of transfer, M2-M4 (V)      1.71    1.40     2.14    abs(Vt) + 0.5
-Vsg at end of transfer, M1 (V)         2.46    2.01     2.74
+Capacity at 5.0 V, full duty (uA)      42.0    27.1     58.2    26.1 at ss_cold
+Efficiency at full duty (%)            56.7    62.6     51.7    bound 55.6/61.7/50.5
+Vsg at end of transfer, M2-M4 (V)      1.53    1.26     1.84    abs(Vt) + 0.5
+Vsg at end of transfer, M1 (V)         2.31    1.82     2.74
 Vsg at end of transfer, Mr (V)         1.65    1.48     1.83
-Reverse drive, worst (V)               0.25    0.22     0.32    at most 0
-Peak Vsg, worst (V)                    2.49    2.04     2.76    at most 5.5
-Junction forward bias, worst (V)       0.36    0.30     0.20    at most 0
+Reverse drive, worst (V)               0.24    0.23     0.28    at most 0
+Peak Vsg, worst (V)                    2.33    1.94     2.76    at most 5.5
+Junction forward bias, worst (V)       0.58    0.43     0.55    at most 0
 =====================================  ======  =======  ======  ====================
 
 The efficiency exceeds the ideal bound VLCD / 5 VDD slightly because the bench's kick sources
 are separate from VDD and their edges return some charge. The figures that miss their targets
 are these:
 
-- The end-of-transfer Vsg of M2 to M4 at ss_cold is 1.40 V, under the 1.67 V target
+- The end-of-transfer Vsg of M2 to M4 at ss_cold is 1.26 V, under the 1.67 V target
   (abs(Vt) of 1.17 V plus 0.5 V). A single VDD kick cannot reach 1.67 V at 1.62 V. The
-  capacity at ss_cold is still 95 % of the ideal-switch figure of 29.4 uA, so the transfer is
-  complete within the phase. The doubled kick would meet the target at the cost of a doubler,
-  level shifters and 2 VDD drivers.
+  capacity at ss_cold is still 92 % of the ideal-switch figure of 29.4 uA, so the transfer is
+  nearly complete within the phase. The doubled kick would meet the target at the cost of a
+  doubler, level shifters and 2 VDD drivers.
 - The reverse drive peaks at 0.2 to 0.3 V during the rising kick edge, while the clamp drags the
   gate up. It stays below the threshold at every corner, so no charge flows back.
-- Each p+/n-well junction is forward biased by up to 0.36 V for a few ns on the kick edges,
+- Each p+/n-well junction is forward biased by up to 0.58 V for a few ns on the kick edges,
   because the cross-coupled well switches act only once the terminals differ by a threshold.
   This is listed as unmet in signoff/pending.
+
+The clamp wells cost some overdrive. Before each clamp's n-well followed the higher chain node
+(see the failure notes), the clamps sat on their own downstream node and the end-of-transfer Vsg
+at ss_cold was 1.40 V with 28.0 uA of capacity. The body effect of the raised well slows the
+clamp, which now releases the gate about 0.14 V higher.

@@ -9,6 +9,7 @@ from hueboostpump.waveform import load_wrdata
 ROOT = Path(__file__).resolve().parent.parent
 TOP = ROOT / "spice" / "hueboostpump.spice"
 PERIOD_NS = 200.0
+TMAX_NS = 2.0
 
 # Internal nodes saved for the figures; the well nodes give the junction peaks.
 CHAIN = ["xdut.n1", "xdut.n2", "xdut.n3", "xdut.n4"]
@@ -48,9 +49,10 @@ CONTROL = """\
 .control
 save {saved} i(vsupply)
 {stop_when}
-* Trapezoidal steps near 1 ns mis-resolve the comparator's latch; Gear does not.
-option method=gear
-tran {step}n {stop}n {start}n
+* Large steps before a strobe mis-resolve the comparator's latch: Gear, a tighter
+* relative tolerance and a 2 ns step limit decide as a 0.1 ns step limit does.
+option method=gear reltol=1e-4
+tran {step}n {stop}n {start}n {tmax}n
 rusage totiter traniter trantime tranpoints
 set wr_singlescale
 set wr_vecnames
@@ -105,7 +107,7 @@ def write_deck(path, header, netlist, *, code, load_ua, stop_ns, start_ns=0.0, s
     vectors = " ".join(f"v({node})" for node in saved)
     stop_when = f"stop when v(vlcd) > {stop_above}" if stop_above is not None else ""
     text.append(CONTROL.format(saved=vectors, stop_when=stop_when, step=step_ns, stop=stop_ns,
-                               start=start_ns,
+                               start=start_ns, tmax=TMAX_NS,
                                wavefile=Path(path).with_suffix(".txt"), vectors=vectors))
     text.append(".end\n")
     Path(path).write_text("".join(text))

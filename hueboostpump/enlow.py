@@ -88,7 +88,9 @@ def main():
     worst = max(highest, key=highest.get)
     regulating = {node: float(max(waves[f"v({node})"][~after])) for node in watched}
     worst_before = max(regulating, key=regulating.get)
-    tree = [node for node in watched if ".xdivider." in node or node == "xdut.vfb"]
+    # String taps and tree nodes; the trim inverters' outputs are logic at VDD.
+    tree = [node for node in watched
+            if (".xdivider." in node and "trim" not in node.split(".")[-1]) or node == "xdut.vfb"]
     worst_tree = max(tree, key=highest.get)
     print(f"highest thin-oxide node after EN falls: {worst}; before: {worst_before}; "
           f"in the divider: {worst_tree}")

@@ -6,7 +6,7 @@ from hueboostpump import circuit, measure
 from hueboostpump.regulation import junction_peaks, well_substrate_peaks
 
 ENABLE_NS = 500.0
-STOP_NS = 60000.0       # 300 clock cycles; the run halts once VLCD passes 4.55 V
+STOP_NS = 90000.0       # 450 clock cycles; the run halts once VLCD passes 4.55 V
 LOAD_UA = 20.0
 CODE = 8
 
