@@ -15,7 +15,7 @@ CODE_BASE = 0.94        # VLCD(code) = 5.0 V x (0.94 + 0.008 code) at the design
 RUNS = {
     "trim": {"load_ua": TRIM_LOAD_UA, "stop_ns": 16000, "settle_ns": 4000, "cycles": 4},
     "load": {"load_ua": 20.0, "stop_ns": 16000, "settle_ns": 4000, "cycles": 8},
-    "noload": {"load_ua": 0.0, "stop_ns": 40000, "settle_ns": 6000, "cycles": 2},
+    "noload": {"load_ua": 0.0, "stop_ns": 60000, "settle_ns": 4000, "cycles": 2},
 }
 
 
