@@ -56,6 +56,7 @@ tran {step}n {stop}n {start}n {tmax}n
 rusage totiter traniter trantime tranpoints
 set wr_singlescale
 set wr_vecnames
+set numdgt=15
 wrdata {wavefile} {vectors} i(vsupply)
 .endc
 """

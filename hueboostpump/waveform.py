@@ -63,9 +63,14 @@ def load_wrdata(path, required=()):
     data = np.array(rows)
 
     steps = np.diff(data[:, 0])
-    if np.any(steps <= 0):
-        bad = int(np.argmax(steps <= 0)) + 1
+    if np.any(steps < 0):
+        bad = int(np.argmax(steps < 0)) + 1
         raise ValueError(f"{path}, line {numbered[bad + 1][0]}: time {data[bad, 0]:.9g} s "
                          f"does not increase")
+
+    # Steps below the printed precision repeat a time; the last row of each run stands.
+    data = data[np.append(steps > 0, True)]
+    if len(data) < 2:
+        raise ValueError(f"{path}: needs at least two distinct times")
 
     return Waveforms((name, data[:, column]) for column, name in enumerate(names))

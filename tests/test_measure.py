@@ -185,6 +185,7 @@ def test_load_ngspice_output():
     (" time v(vlcd)\n 0 1\n 1e-9 nan\n", r"line 3: non-finite value 'nan'"),
     (" time v(vlcd)\n 0 1\n 2e-9 1\n 1e-9 1\n", r"line 4: time 1e-09 s does not increase"),
     (" time v(vlcd)\n 0 1\n", "at least two rows of data, found 1"),
+    (" time v(vlcd)\n 0 1\n 0 2\n", "at least two distinct times"),
 ])
 def test_load_rejects_bad_files(tmp_path, text, message):
     with pytest.raises(ValueError, match=r"wave\.txt.*" + message):
@@ -200,3 +201,11 @@ def test_load_names_the_missing_column(tmp_path):
 def test_load_names_the_missing_file(tmp_path):
     with pytest.raises(ValueError, match=r"absent\.txt: no such file"):
         load_wrdata(tmp_path / "absent.txt", ["v(vlcd)"])
+
+
+def test_load_keeps_the_last_row_of_a_repeated_time(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text(" time v(vlcd)\n 0 1\n 1e-9 2\n 1e-9 3\n 2e-9 4\n")
+    waves = load_wrdata(path)
+    assert list(waves["time"]) == [0, 1e-9, 2e-9]
+    assert list(waves["v(vlcd)"]) == [1, 3, 4]
