@@ -47,3 +47,13 @@ Worst of a list taken wrongly in ngspice
 - Seen while reading the stage bench: compose reads a list such as "5 -3 2" as the expression
   5 - 3 and the value 2, so a worst figure over values that can be negative came out wrong.
 - Fix: the stage benches take the worst pairwise with max() and min().
+
+Repeated times in a waveform file
+---------------------------------
+
+- Seen in the no-load regulation run at ff_hot: the waveform reader stopped on a time that did
+  not increase.
+- Cause: around a strobe ngspice took steps shorter than the ten digits that wrdata printed, so
+  two rows carried the same time.
+- Fix: the decks print 15 digits, and the reader keeps the last row of a repeated time. A time
+  that goes backwards still fails.
