@@ -62,6 +62,19 @@ wrdata {wavefile} {vectors} i(vsupply)
 """
 
 
+def signoff_environment(bench):
+    """Run folder, header, netlist and supply that signoff hands a command bench."""
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except KeyError as missing:
+        raise SystemExit(f"{bench}: {missing} is not set; run it through signoff") from None
+    folder.mkdir(parents=True, exist_ok=True)
+    return folder, header, netlist, vdd
+
+
 def trim_sources(code, vdd):
     """Static trim pins through 1 kOhm, TRIM3 the MSB."""
     lines = []

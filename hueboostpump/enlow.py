@@ -1,4 +1,3 @@
-import os
 import re
 import sys
 from pathlib import Path
@@ -62,14 +61,7 @@ def thin_oxide_nodes(netlist_text, top_text):
 
 
 def main():
-    try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except KeyError as missing:
-        sys.exit(f"enlow: {missing} is not set; run it through signoff")
-    folder.mkdir(parents=True, exist_ok=True)
+    folder, header, netlist, vdd = circuit.signoff_environment("enlow")
 
     nodes = [node for node in thin_oxide_nodes(Path(netlist).read_text(), circuit.TOP.read_text())
              if node not in circuit.SAVED and f"v({node})" not in circuit.SAVED]

@@ -1,7 +1,3 @@
-import os
-import sys
-from pathlib import Path
-
 from hueboostpump import circuit, measure
 
 TARGET_V = 5.0
@@ -118,13 +114,7 @@ def run(folder, header, netlist, vdd):
 
 
 def main():
-    try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except KeyError as missing:
-        sys.exit(f"regulation: {missing} is not set; run it through signoff")
+    folder, header, netlist, vdd = circuit.signoff_environment("regulation")
     printed, worst_name = run(folder, header, netlist, vdd)
     print(f"worst junction: {worst_name}")
     for name, value in printed:

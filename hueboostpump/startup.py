@@ -1,7 +1,3 @@
-import os
-import sys
-from pathlib import Path
-
 from hueboostpump import circuit, measure
 from hueboostpump.regulation import junction_peaks, well_substrate_peaks
 
@@ -23,14 +19,7 @@ def gate_stress(waves):
 
 
 def main():
-    try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except KeyError as missing:
-        sys.exit(f"startup: {missing} is not set; run it through signoff")
-    folder.mkdir(parents=True, exist_ok=True)
+    folder, header, netlist, vdd = circuit.signoff_environment("startup")
 
     deck = circuit.write_deck(folder / "startup.sp", header, netlist, code=CODE, load_ua=LOAD_UA,
                               stop_ns=STOP_NS, t_enable_ns=ENABLE_NS, vdd_value=vdd,
