@@ -68,7 +68,9 @@ are these:
   because the cross-coupled well switches act only once the terminals differ by a threshold.
   This is listed as unmet in signoff/pending.
 
-The clamp wells cost some overdrive. Before each clamp's n-well followed the higher chain node
-(see the failure notes), the clamps sat on their own downstream node and the end-of-transfer Vsg
-at ss_cold was 1.40 V with 28.0 uA of capacity. The body effect of the raised well slows the
-clamp, which now releases the gate about 0.14 V higher.
+The capacity and the overdrive fell (from 28.0 uA and 1.40 V at ss_cold) in the change that
+added a well-to-substrate junction to every pump n-well and moved each clamp well off its chain
+node (see Design failures). Moving the clamp wells to the higher of VDD and the node, which
+removes the clamp's body effect, gave the same figures (see Attempts on the pump's capacity at
+ss_cold), so the body effect is not the cause. We have not yet separated the remaining parts of
+that change.
