@@ -22,6 +22,7 @@ base   M1 to Mr 40/0.5, clamps 10/0.5, Ca and Cb 18 um  27.07         1.26
 4      Ca and Cb 22 um                                  26.63         1.26
 5      Ca and Cb 22 um with clamps 20/0.5               26.85         1.28
 6      clamp wells on the higher of VDD and the node    26.99         1.26
+7      no well-to-substrate junctions (reference only)  28.19         1.32
 =====  ===============================================  ============  ===============
 
 Wider transfer devices load the gate kick and lower the overdrive more than they lower the

@@ -72,5 +72,6 @@ The capacity and the overdrive fell (from 28.0 uA and 1.40 V at ss_cold) in the 
 added a well-to-substrate junction to every pump n-well and moved each clamp well off its chain
 node (see Design failures). Moving the clamp wells to the higher of VDD and the node, which
 removes the clamp's body effect, gave the same figures (see Attempts on the pump's capacity at
-ss_cold), so the body effect is not the cause. We have not yet separated the remaining parts of
-that change.
+ss_cold), so the body effect is not the cause. Without the well-to-substrate junctions the capacity is
+28.2 uA: the switched wells' capacitance to the substrate takes charge from the chain every
+cycle.
