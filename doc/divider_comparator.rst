@@ -139,7 +139,7 @@ highest tap). One run takes 8 to 10 s of CPU.
 Results
 -------
 
-All figures are from the schematic, with `signoff sim CONFIG trip --corner CORNER`
+All figures are from the schematic, with `signoff sim signoff/hueboostpump.toml trip --corner CORNER`
 (--samples 0 for the nominal run and --samples 30 for the mismatch runs).
 
 =====================================  ======  =======  ======
