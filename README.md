@@ -38,6 +38,12 @@ the trip bench with 30 mismatch samples. Trim was chosen at 1.8 V and 27 C at co
 | Start-up, EN to 4.5 V at 20 uA (us) | 50 at ss_cold | | **57.1** | | startup, schematic |
 | Untrimmed VLCD error sigma (%) | 2 | 0.21 | 0.21 | 0.41 | trip, schematic, 30 samples |
 
+![VLCD at tt](doc/plots/regulation_tt.png)
+
+The plot shows the held-code runs of the regulation bench at tt on the schematic, 20 uA and
+no load, with K1 and the comparator's LOW at 20 uA. scripts/plot_regulation.py draws it from the
+bench's waveform files.
+
 Bold figures miss their limit and stand in signoff/pending with their reasons, along with the
 parts not built yet (layout, model, logic bench, OpenROAD flow, datasheet). The p+/n-well
 junctions of the transfer devices are forward biased on the kick edges (up to 0.86 V while
