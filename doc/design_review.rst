@@ -79,4 +79,4 @@ from the schematic; the note each row points to names the run that made them.
      - A well switch timed from the kicks has no correct instant at 1.98 V, so a junction is forward biased through skips
      - major
      - No timed switch is used. The cross-coupled pairs leave a well floating at its peak while neither terminal leads by a threshold, so a skip forward biases nothing
-     - stage_skip at tt, ss_cold and ff_hot (skip_junction_max_v, at most 7e-8 V through a 10 us skip); regulation at ff_hot with no load
+     - stage_skip at tt, ss_cold and ff_hot with signoff sim, outside CI since no row holds it (skip_junction_max_v, at most 7e-8 V through a 10 us skip); regulation at ff_hot with no load

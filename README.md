@@ -23,18 +23,19 @@ each whole 5 MHz clock cycle.
 Every figure below comes from ngspice on the schematic netlists (kit transistors, junction
 areas and estimated wire loads, no layout yet), with the whole circuit simulated as one
 netlist: clkgen, auxpump, mainpump, divider, comparator and the synthesised skip_ctrl as
-sky130_fd_sc_hd cells. The regulation figures come from `signoff sim signoff/hueboostpump.toml
-regulation --corner C`, the start-up figure from the startup bench, the untrimmed error from
-the trip bench with 30 mismatch samples. Trim was chosen at 1.8 V and 27 C at code 8 with
-10 uA and held.
+sky130_fd_sc_hd cells. The regulation, startup and trip (tt) figures come from `signoff run
+signoff/hueboostpump.toml` in .ci/run on a clean clone. The trip figures at ss_cold and ff_hot,
+where no row runs it, come from `signoff sim signoff/hueboostpump.toml trip --corner
+ss_cold,ff_hot`. Each corner's trim was chosen at 1.8 V and 27 C at code 8 with 10 uA and held
+(code 8 at every corner).
 
 | Figure | Limit | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|---|
-| Mean VLCD after trim, 20 uA / 0 uA (V) | 4.925 to 5.075 (tt 4.95 to 5.05) | 5.005 / 5.029 | 4.996 / 5.016 | 5.011 / 5.037 | regulation, schematic |
+| Mean VLCD after trim, 20 uA / 0 uA (V) | 4.925 to 5.075 (tt 4.95 to 5.05) | 5.005 / 5.027 | 4.996 / 5.016 | 5.011 / 5.037 | regulation, schematic |
 | Ripple at 20 uA into 200 pF (mV) | 100 (50 stretch) | 47.7 | 42.0 | 72.2 | regulation, schematic |
 | Efficiency at 20 uA (%) | 32 (45 stretch at tt) | 45.8 | 46.9 | 40.4 | regulation, schematic |
 | Cycles pumped at 20 uA (%) | 80 | 50.0 | **84.7** | 36.8 | regulation, schematic |
-| No-load supply current (uA) | 30 at tt | 6.8 | 6.8 | 12.3 | regulation, schematic |
+| No-load supply current (uA) | 30 at tt | 7.4 | 7.0 | 12.3 | regulation, schematic |
 | Start-up, EN to 4.5 V at 20 uA (us) | 50 at ss_cold | | **57.1** | | startup, schematic |
 | Untrimmed VLCD error sigma (%) | 2 | 0.21 | 0.21 | 0.41 | trip, schematic, 30 samples |
 
@@ -65,8 +66,8 @@ make run      # set-up, netlists, then the whole circuit at typical: VLCD, rippl
 make check    # set-up, netlists, pytest, the pending list, then signoff run on each configuration
 ```
 
-.ci/run calls `make check` on a clean clone with an empty HOME. Its time on a clean clone
-has not been measured yet.
+.ci/run calls `make check` on a clean clone with an empty HOME. On a clean clone on 8 cores it
+took 2057 s (34 min), most of it the start-up run at ss_cold (32 CPU minutes).
 
 ## Layout of the tree
 
