@@ -64,7 +64,7 @@ def main():
     folder, header, netlist, vdd = circuit.signoff_environment("enlow")
 
     nodes = [node for node in thin_oxide_nodes(Path(netlist).read_text(), circuit.TOP.read_text())
-             if node not in circuit.SAVED and f"v({node})" not in circuit.SAVED]
+             if node not in circuit.SAVED]
     if not any(".xdivider." in node for node in nodes):
         sys.exit("enlow: no thin-oxide net found inside the divider")
     deck = circuit.write_deck(folder / "enlow.sp", header, netlist, code=CODE, load_ua=0.0,

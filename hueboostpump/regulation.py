@@ -67,7 +67,6 @@ def well_substrate_peaks(waves, t0):
 
 
 def run(folder, header, netlist, vdd):
-    folder.mkdir(parents=True, exist_ok=True)
     printed = []
 
     # TRIM AT 1.8 V AND 27 C
