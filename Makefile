@@ -8,6 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CONFIG := signoff/hueboostpump.toml
 TOOLS := ngspice xschem yosys iverilog signoff
 
+.DELETE_ON_ERROR:
 .PHONY: all setup netlists run check test signoff stage clean
 
 all: netlists
@@ -38,9 +39,9 @@ build/logic/skip_ctrl.spice: rtl/skip_ctrl.sv scripts/synth_skip_ctrl.ys scripts
 run: setup netlists
 	signoff sim $(CONFIG) regulation --corner tt
 
-# STAGE BENCH: pump with ideal kicks, every corner
+# STAGE BENCHES: pumps driven by clkgen, every corner
 stage: setup netlists
-	for corner in tt ss_cold ff_hot; do signoff sim $(CONFIG) stage --corner $$corner --out build/stage/$$corner || exit 1; done
+	for bench in stage stage_skip stage_startup; do for corner in tt ss_cold ff_hot; do signoff sim $(CONFIG) $$bench --corner $$corner --out build/$$bench/$$corner || exit 1; done; done
 
 # TESTS AND SIGN-OFF
 check: test signoff

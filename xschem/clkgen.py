@@ -14,15 +14,17 @@ S = dict(
     pgp=4, pgn=1, ngp=0.6, ngn=2,          # kick predrives
     gp=10, gpf=2, gn=4, gnf=1,             # KAN final
     hp=14, hpf=2, hn=6, hnf=1,             # KBN final
-    dsl=3, dsc=2,                          # settle delay: pull-down L, cap side
-    dhl=4, dhc=2,                          # kick-high sense delay
-    dll=4, dlc=2.6,                        # register delay
+    ah=60, ahf=12, bh=60, bhf=12,          # KAN, KBN hold while high
+    dsl=3.3, dsc=2,                        # settle delay: pull-down L, cap side
+    dhl=4.4, dhc=2,                        # kick-high sense delay
+    dll=4.4, dlc=2.6,                      # register delay
 )
 
 HEADER = "v {xschem version=3.4.5 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}"
 PFET = {"D": (20, 30), "G": (-20, 0), "S": (20, -30), "B": (20, 0)}
 NFET = {"D": (20, -30), "G": (-20, 0), "S": (20, 30), "B": (20, 0)}
-PORTS = ["VDD", "VSS", "CLK", "EN", "PUMP", "STRB", "CKREG", "K1", "K2", "K3", "K4", "KAN", "KBN"]
+PORTS = ["VDD", "VSS", "CLK", "EN", "PUMP", "STRB", "CKREG", "K1", "K2", "K3", "K4", "KAN", "KBN",
+         "WAN", "WBN", "PAN", "PBN"]
 DIRS = {"CLK": "ipin", "EN": "ipin", "PUMP": "ipin", "VDD": "iopin", "VSS": "iopin"}
 
 
@@ -79,11 +81,20 @@ class Sheet:
 
     def delay(self, name, x, y, a, y_out, pull_length, cap_side, reason):
         # long-L pull-down on a MOS cap, so the rising output edge is the slow one
-        node = f"{name}_X"
+        # The long device stays on and a minimum switch above it takes the input, because
+        # a switched long gate dumps its channel charge on the node and drove it 0.4 V
+        # below ground and 0.13 V above VDD at ff_hot. A gate of the same size with its
+        # channel on VSS keeps the input load, so the driving cell's Miller step on its
+        # output stays within 60 mV of VDD.
+        node, foot = f"{name}_X", f"{name}_M"
         self.fet("p", f"MP{name}", x, y, 0.42, 0.15, 1, node, a, "VDD", "VDD",
                  "min: fast reset")
-        self.fet("n", f"MN{name}", x + 150, y, 0.42, pull_length, 1, node, a, "VSS", "VSS",
+        self.fet("n", f"MS{name}", x + 150, y - 150, 0.42, 0.15, 1, node, a, foot, "VSS",
+                 "min: little channel charge on the node")
+        self.fet("n", f"MN{name}", x + 150, y, 0.42, pull_length, 1, foot, "VDD", "VSS", "VSS",
                  reason)
+        self.fet("n", f"MG{name}", x + 150, y + 150, 0.42, pull_length, 1, "VSS", a, "VSS", "VSS",
+                 "input load as the long gate")
         self.fet("n", f"MC{name}", x + 300, y, cap_side, cap_side, 1, "VSS", node, "VSS", "VSS",
                  f"MOS cap {num(cap_side * cap_side)} um2")
         self.cell("inv_1", f"x{name.lower()}", x + 480, y, {"A": node, "Y": y_out},
@@ -104,18 +115,18 @@ def build():
     sh.cell("nor2_1", "xlow24", 400, 0, {"A": "K2", "B": "K4", "Y": "LOW24"},
             "senses K2, K4 low")
     sh.delay("D24", 600, 0, "LOW24", "LOW24D", S["dsl"], S["dsc"],
-             "0.42/3: K2, K4 settle")
+             f"0.42/{num(S['dsl'])}: K2, K4 settle")
     sh.cell("and2_1", "xready", 1300, 0, {"A": "CK", "B": "LOW24D", "X": "READY"},
             "light load")
     sh.cell("and2_2", "xstrb", 1500, 0, {"A": "READY", "B": "EN", "X": "STRB"},
             "_2: 30 fF comparator clock")
     sh.delay("DREG", 0, 300, "READY", "REGSLOW", S["dll"], S["dlc"],
-             "0.42/4: about 5 ns, comparator decision")
+             f"0.42/{num(S['dll'])}: about 5 ns, comparator decision")
     sh.cell("inv_1", "xregn", 500, 450, {"A": "REGSLOW", "Y": "REGN"}, "sharpens the edge")
     sh.cell("inv_2", "xreg", 650, 450, {"A": "REGN", "Y": "CKREG"},
             "_2: fast clock edge for three flops")
     sh.delay("DSEEN", 700, 300, "CKREG", "SEEN", S["dsl"], S["dsc"],
-             "0.42/3: PUMP settles after CKREG")
+             f"0.42/{num(S['dsl'])}: PUMP settles after CKREG")
 
     # PHASE 1: K1, K3, KAN
     c("PHASE 1", 0, 500)
@@ -126,19 +137,29 @@ def build():
     sh.cell("and2_1", "xhigh13", 400, 700, {"A": "K1", "B": "K3", "X": "HIGH13"},
             "senses K1, K3 high")
     sh.delay("D13", 600, 700, "HIGH13", "HIGH13D", S["dhl"], S["dhc"],
-             "0.42/4: K1, K3 finish rising")
+             f"0.42/{num(S['dhl'])}: K1, K3 finish rising")
     sh.cell("and2_2", "xopena", 1300, 700, {"A": "ENA", "B": "HIGH13D", "X": "OPENA"},
             "_2: KAN final gates")
     sh.fet("p", "MPKAN", 1500, 700, S["gp"], 0.15, int(S["gpf"]), "KAN", "OPENA", "VDD", "VDD",
            f"{num(S['gp'])}/0.15: KAN rise about 2.5 ns into 2 pF")
     sh.fet("n", "MNKAN", 1650, 700, S["gn"], 0.15, int(S["gnf"]), "KAN", "OPENA", "VSS", "VSS",
            f"{num(S['gn'])}/0.15: KAN fall about 2 ns")
+
+    # KAN HOLD
+    # G2 and G4 follow their nodes up through the clamps while KAN is high, and Ca
+    # pushes about 2.3 pC into the line at ff_hot. A wide PMOS, on from CLK falling
+    # until ENA rises, returns it to VDD; it is off long before OPENA pulls KAN down.
+    sh.cell("inv_1", "xholda1", 1300, 850, {"A": "ENA", "Y": "HOLDAN"}, "light load on ENA")
+    sh.cell("inv_2", "xholda2", 1450, 850, {"A": "HOLDAN", "Y": "HOLDA"},
+            "_2: 0.13 pF hold gate")
+    sh.fet("p", "MHKAN", 1650, 850, S["ah"], 0.15, int(S["ahf"]), "KAN", "HOLDA", "VDD", "VDD",
+           f"{num(S['ah'])}/0.15: KAN 0.1 V over VDD at ff_hot, 0.55 V without")
     sh.delay("DKAN", 0, 1000, "KAN", "KAND", S["dsl"], S["dsc"],
-             "0.42/3: KAN finishes rising")
+             f"0.42/{num(S['dsl'])}: KAN finishes rising")
     sh.cell("nor2_1", "xlow13", 700, 1000, {"A": "K1", "B": "K3", "Y": "LOW13"},
             "senses K1, K3 low")
     sh.delay("D13L", 900, 1000, "LOW13", "LOW13D", S["dhl"], S["dhc"],
-             "0.42/4: dead time before K2, K4")
+             f"0.42/{num(S['dhl'])}: dead time before K2, K4")
 
     # PHASE 2: K2, K4, KBN
     c("PHASE 2", 0, 1200)
@@ -149,15 +170,38 @@ def build():
     sh.cell("and2_1", "xhigh24", 400, 1400, {"A": "K2", "B": "K4", "X": "HIGH24"},
             "senses K2, K4 high")
     sh.delay("D24H", 600, 1400, "HIGH24", "HIGH24D", S["dhl"], S["dhc"],
-             "0.42/4: K2, K4 finish rising")
+             f"0.42/{num(S['dhl'])}: K2, K4 finish rising")
     sh.cell("and2_2", "xopenb", 1300, 1400, {"A": "ENB", "B": "HIGH24D", "X": "OPENB"},
             "_2: KBN final gates")
     sh.fet("p", "MPKBN", 1500, 1400, S["hp"], 0.15, int(S["hpf"]), "KBN", "OPENB", "VDD", "VDD",
            f"{num(S['hp'])}/0.15: KBN rise about 2.5 ns into 3 pF")
     sh.fet("n", "MNKBN", 1650, 1400, S["hn"], 0.15, int(S["hnf"]), "KBN", "OPENB", "VSS", "VSS",
            f"{num(S['hn'])}/0.15: KBN fall about 2 ns")
+
+    # KBN HOLD
+    # Same as KAN, for G1 and G3 on the K1, K3 rise; on until ENB rises.
+    sh.cell("inv_1", "xholdb1", 1300, 1550, {"A": "ENB", "Y": "HOLDBN"}, "light load on ENB")
+    sh.cell("inv_2", "xholdb2", 1450, 1550, {"A": "HOLDBN", "Y": "HOLDB"},
+            "_2: 0.13 pF hold gate")
+    sh.fet("p", "MHKBN", 1650, 1550, S["bh"], 0.15, int(S["bhf"]), "KBN", "HOLDB", "VDD", "VDD",
+           f"{num(S['bh'])}/0.15: KBN 0.1 V over VDD at ff_hot, 0.44 V without")
     sh.delay("DKBN", 0, 1700, "KBN", "KBND", S["dsl"], S["dsc"],
-             "0.42/3: KBN finishes rising")
+             f"0.42/{num(S['dsl'])}: KBN finishes rising")
+
+    # WELL HOLD PULSES
+    # Each pulse starts with its phase enable, as the kicks rise, and ends as the gate
+    # line falls. PAN and PBN are high only inside the pulse: they rise after it starts
+    # and fall on OPENA or OPENB, before it ends. A pulse that starts earlier drains the
+    # held well into the node before its kick.
+    c("WELL HOLD PULSES", 1900, 500)
+    sh.cell("nand2_2", "xwan", 1900, 700, {"A": "ENA", "B": "KAN", "Y": "WAN"},
+            "_2: two 0.2 pF switch gates")
+    sh.cell("nand2_4", "xwbn", 1900, 1400, {"A": "ENB", "B": "KBN", "Y": "WBN"},
+            "_4: three 0.2 pF switch gates")
+    sh.cell("nor2_1", "xpan", 2100, 700, {"A": "WAN", "B": "OPENA", "Y": "PAN"},
+            "two 75 fF restore gates, clear of the gate kicks")
+    sh.cell("nor2_1", "xpbn", 2100, 1400, {"A": "WBN", "B": "OPENB", "Y": "PBN"},
+            "three 75 fF restore gates")
 
     # KICK DRIVERS
     c("KICK DRIVERS", 0, 1900)
@@ -174,7 +218,7 @@ def build():
         sh.fet("n", f"MNNG{k}", x + 150, 2300, S["ngn"], 0.15, 1, f"NG{k}", drive, "VSS", "VSS",
                "strong: N off early" if first else "as K1")
         sh.fet("p", f"MPK{k}", x + 350, 2100, S["kp"], 0.15, int(S["kpf"]), f"K{k}", f"PG{k}",
-               "VDD", "VDD", f"{num(S['kp'])}/0.15: 4 ns rise into 9.35 pF" if first else "as K1")
+               "VDD", "VDD", f"{num(S['kp'])}/0.15: kick edge into 12.9 pF" if first else "as K1")
         sh.fet("n", f"MNK{k}", x + 350, 2300, S["kn"], 0.15, int(S["knf"]), f"K{k}", f"NG{k}",
                "VSS", "VSS", f"{num(S['kn'])}/0.15: 3 ns fall" if first else "as K1")
     sh.write()

@@ -24,7 +24,7 @@ LENGTHS = {"top": [length((1 - RATIOS[0]) * STRING / 10)] * 10,
 # CAPACITOR SIDES (UM) AND COMPARATOR SIZES
 CUP, CDN, BOTTOM_PLATE_FF, CREF = 14, 22, 24, 27
 COMPARATOR = {"tail_w": 4, "in_w": 8, "in_l": 0.5, "in_nf": 4, "ln_w": 2, "ln_l": 0.5,
-              "lp_w": 2, "lp_l": 0.5, "rst_w": 0.5}
+              "lp_w": 2, "lp_l": 0.5, "rst_w": 2, "eq_w": 1}
 HEADER = "v {xschem version=3.4.5 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}"
 PFET = {"D": (20, 30), "G": (-20, 0), "S": (20, -30), "B": (20, 0)}
 NFET = {"D": (20, -30), "G": (-20, 0), "S": (20, 30), "B": (20, 0)}
@@ -153,10 +153,23 @@ def comparator(sizes, cref):
               "latch, long L for matching")
     sheet.fet("p", "MPREF", 500, 100, s["lp_w"], s["lp_l"], "OREF", "OFB", "VDD", "VDD",
               "latch, long L for matching")
-    for name, x, y, net in (("MRFB", -150, 100, "OFB"), ("MRREF", 750, 100, "OREF"),
-                            ("MDFB", -150, 300, "DFB"), ("MDREF", 750, 300, "DREF")):
-        sheet.fet("p", name, x, y, s["rst_w"], 0.15, net, "STRB", "VDD", "VDD",
-                  "reset within the low half period")
+
+    # RESET
+    # DFB and DREF have no reset of their own and precharge through the latch NMOS to
+    # about VDD - Vt. The input pair's channel charge lifts them by 0.4 V when the tail
+    # turns on, which took them to 2.4 V at ff_hot from a VDD precharge.
+    # The output reset follows STRB through two inverters, so it still holds OFB and OREF
+    # while that charge arrives, and the equalizer keeps the rising output from lifting
+    # the high one through the latch gates during reset.
+    sheet.device("sky130_stdcells/inv_1.sym", 300, 900, f"name=xstrbn {CELL_POWER}", INV,
+                 {"A": "STRB", "Y": "STRBN"}, "reset delay, first half")
+    sheet.device("sky130_stdcells/inv_1.sym", 450, 900, f"name=xstrbd {CELL_POWER}", INV,
+                 {"A": "STRBN", "Y": "STRBD"}, "reset delay, second half")
+    for name, x, y, net in (("MRFB", -150, 100, "OFB"), ("MRREF", 750, 100, "OREF")):
+        sheet.fet("p", name, x, y, s["rst_w"], 0.15, net, "STRBD", "VDD", "VDD",
+                  "2 um: holds the output within 20 mV of VDD at the strobe")
+    sheet.fet("p", "MEQ", 300, -100, s["eq_w"], 0.15, "OFB", "STRBD", "OREF", "VDD",
+              "1 um: equalizes the outputs within the reset")
 
     sheet.text("OUTPUT LATCH", 1000, -350, 0.3)
     for side, y in (("FB", -300), ("REF", -150)):
