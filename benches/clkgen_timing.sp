@@ -1,5 +1,4 @@
 clkgen timing bench: handshake order, dead times and transfer windows over pumped and skipped cycles
-.param vdd=1.8
 
 * SUPPLY AND CLOCK
 vdd vdd 0 {vdd}
@@ -18,17 +17,21 @@ rdec decs dec 1k
 xflop ckreg dec en 0 0 vdd vdd pump sky130_fd_sc_hd__dfrtp_1
 
 * DEVICE UNDER TEST AND LOADS
-xdut vdd 0 clk en pump strb ckreg k1 k2 k3 k4 kan kbn clkgen
-ck1 k1 0 9.1p
-ck2 k2 0 9.1p
-ck3 k3 0 9.1p
-ck4 k4 0 9.1p
+xdut vdd 0 clk en pump strb ckreg k1 k2 k3 k4 kan kbn wan wbn pan pbn clkgen
+ck1 k1 0 12.7p
+ck2 k2 0 12.7p
+ck3 k3 0 12.7p
+ck4 k4 0 12.7p
 cw1 k1 0 0.25p
 cw2 k2 0 0.25p
 cw3 k3 0 0.25p
 cw4 k4 0 0.25p
 ckan kan 0 2p
 ckbn kbn 0 3p
+cwan wan 0 0.4p
+cwbn wbn 0 0.6p
+cpan pan 0 0.15p
+cpbn pbn 0 0.23p
 cstrb strb 0 30f
 cckreg ckreg 0 20f
 

@@ -1,50 +1,52 @@
-pump stage bench: main and auxiliary pump with ideal four-phase kicks, VLCD held at 5 V
-.param vdd=1.8 vout=5.0
+pump stage bench: main and auxiliary pump driven by clkgen at full duty, VLCD held at 5 V
 
-* SUPPLY AND PHASES
+* SUPPLY, CLOCK AND CONTROLS
 vdd vdd 0 {vdd}
-vk1 k1s 0 pulse(0 {vdd} 15n 5n 5n 80n 200n)
-vk3 k3s 0 pulse(0 {vdd} 15n 5n 5n 80n 200n)
-vk2 k2s 0 pulse(0 {vdd} 115n 5n 5n 80n 200n)
-vk4 k4s 0 pulse(0 {vdd} 115n 5n 5n 80n 200n)
-vkan kans 0 pulse({vdd} 0 25n 2n 2n 69n 200n)
-vkbn kbns 0 pulse({vdd} 0 125n 2n 2n 69n 200n)
-rk1 k1s k1 20
-rk2 k2s k2 20
-rk3 k3s k3 20
-rk4 k4s k4 20
-rka kans kan 100
-rkb kbns kbn 100
+vclk clks 0 pulse(0 {vdd} 10n 1n 1n 99n 200n)
+rclk clks clk 200
+ven ens 0 {vdd}
+ren ens en 1k
+vpump pumps 0 {vdd}
+rpump pumps pump 1k
 
 * DEVICE UNDER TEST
-xm vdd 0 k1 k2 k3 k4 g1 g2 g3 g4 g5 n1 n2 n3 n4 vlcd mainpump
+xclk vdd 0 clk en pump strb ckreg k1 k2 k3 k4 kan kbn wan wbn pan pbn clkgen
 xa vdd 0 kan kbn n1 n2 n3 n4 vlcd g1 g2 g3 g4 g5 auxpump
-vout vlcd 0 {vout}
+xm vdd 0 k1 k2 k3 k4 g1 g2 g3 g4 g5 n1 n2 n3 n4 vlcd wan wbn pan pbn mainpump
+cstrb strb 0 30f
+cckreg ckreg 0 20f
+vout vlcd 0 5.0
 .ic v(n1)=2.6 v(n2)=3.4 v(n3)=4.2 v(n4)=5.0 v(g1)=2.6 v(g2)=3.4 v(g3)=4.2 v(g4)=5 v(g5)=5
++ v(xm.w1)=4.2 v(xm.w2)=5 v(xm.w3)=5.8 v(xm.w4)=6.6 v(xm.w5)=6.6
++ v(xm.h1)=4.2 v(xm.h2)=5 v(xm.h3)=5.8 v(xm.h4)=6.6 v(xm.h5)=6.6
++ v(xm.p1)=4.2 v(xm.p2)=5 v(xm.p3)=5.8 v(xm.p4)=6.6 v(xm.p5)=6.6
+.option method=gear
 
 .control
-tran 0.5n 6u uic
+tran 0.5n 6.1u uic
 
 * capacity and efficiency at full duty
-meas tran iout avg i(vout) from=4u to=6u
-let pw = v(k1s)*i(vk1)+v(k2s)*i(vk2)+v(k3s)*i(vk3)+v(k4s)*i(vk4)+v(kans)*i(vkan)+v(kbns)*i(vkbn)+v(vdd)*i(vdd)
-meas tran pwr avg pw from=4u to=6u
+meas tran iout avg i(vout) from=4.01u to=6.01u
+meas tran idd avg i(vdd) from=4.01u to=6.01u
 let iout_ua = iout*1e6
-let eff = 100*5*iout/(-pwr)
+let eff = -100*5*iout/(v(vdd)[0]*idd)
 echo "capacity_ua = $&iout_ua"
 echo "eff_full_pct = $&eff"
 
-* source-gate voltage at the end of each transfer
+* source-gate voltage at the end of each transfer, as the gate lines start to rise
+let vl = v(vdd)[0]/10
+meas tran end_b when v(kbn)=$&vl rise=1 td=5.6u
+meas tran end_a when v(kan)=$&vl rise=1 td=5.7u
 let s1 = v(vdd)-v(g1)
 let s2 = v(n1)-v(g2)
 let s3 = v(n2)-v(g3)
 let s4 = v(n3)-v(g4)
 let s5 = v(n4)-v(g5)
-meas tran te1 find s1 at=5.793u
-meas tran te2 find s2 at=5.693u
-meas tran te3 find s3 at=5.793u
-meas tran te4 find s4 at=5.693u
-meas tran te5 find s5 at=5.793u
+meas tran te1 find s1 at=$&end_b
+meas tran te2 find s2 at=$&end_a
+meas tran te3 find s3 at=$&end_b
+meas tran te4 find s4 at=$&end_a
+meas tran te5 find s5 at=$&end_b
 echo "vsg_end_m1_v = $&te1"
 echo "vsg_end_m2_v = $&te2"
 echo "vsg_end_m3_v = $&te3"
@@ -53,6 +55,23 @@ echo "vsg_end_mr_v = $&te5"
 * compose misreads negative values, so the worst is taken pairwise
 let worst_end = min(min(min(min(te1, te2), te3), te4), te5)
 echo "vsg_end_min_v = $&worst_end"
+
+* transfer left at the end of each transfer
+let d1 = v(vdd)-v(n1)
+let d2 = v(n1)-v(n2)
+let d3 = v(n2)-v(n3)
+let d4 = v(n3)-v(n4)
+let d5 = v(n4)-v(vlcd)
+meas tran tl1 find d1 at=$&end_b
+meas tran tl2 find d2 at=$&end_a
+meas tran tl3 find d3 at=$&end_b
+meas tran tl4 find d4 at=$&end_a
+meas tran tl5 find d5 at=$&end_b
+echo "left_m1_v = $&tl1"
+echo "left_m2_v = $&tl2"
+echo "left_m3_v = $&tl3"
+echo "left_m4_v = $&tl4"
+echo "left_mr_v = $&tl5"
 
 * reverse drive: downstream terminal to gate while it is the higher one
 let r1 = v(n1) gt v(vdd)+0.05
@@ -75,11 +94,10 @@ echo "vsg_block_m2_v = $&tb2"
 echo "vsg_block_m3_v = $&tb3"
 echo "vsg_block_m4_v = $&tb4"
 echo "vsg_block_mr_v = $&tb5"
-* compose misreads negative values, so the worst is taken pairwise
 let worst_block = max(max(max(max(tb1, tb2), tb3), tb4), tb5)
 echo "vsg_block_max_v = $&worst_block"
 
-* peak over whole cycles
+* peak source-gate voltage
 let a1 = v(vdd)-v(g1)
 let a2 = v(n1)-v(g2)
 let a3 = v(n2)-v(g3)
@@ -95,28 +113,50 @@ echo "vsg_peak_m2_v = $&tp2"
 echo "vsg_peak_m3_v = $&tp3"
 echo "vsg_peak_m4_v = $&tp4"
 echo "vsg_peak_mr_v = $&tp5"
-* compose misreads negative values, so the worst is taken pairwise
 let worst_peak = max(max(max(max(tp1, tp2), tp3), tp4), tp5)
 echo "vsg_peak_max_v = $&worst_peak"
 
-* well junctions: terminal above its n-well
-let f1 = (v(vdd)+v(n1)+abs(v(vdd)-v(n1)))/2-v(xm.w1)
-let f2 = (v(n1)+v(n2)+abs(v(n1)-v(n2)))/2-v(xm.w2)
-let f3 = (v(n2)+v(n3)+abs(v(n2)-v(n3)))/2-v(xm.w3)
-let f4 = (v(n3)+v(n4)+abs(v(n3)-v(n4)))/2-v(xm.w4)
-let f5 = (v(n4)+v(vlcd)+abs(v(n4)-v(vlcd)))/2-v(xm.w5)
-meas tran tj1 max f1 from=5.4u to=5.8u
-meas tran tj2 max f2 from=5.4u to=5.8u
-meas tran tj3 max f3 from=5.4u to=5.8u
-meas tran tj4 max f4 from=5.4u to=5.8u
-meas tran tj5 max f5 from=5.4u to=5.8u
+* well junctions: highest p+ terminal in each well over the well, switches included
+let u1 = (v(vdd)+v(n1)+abs(v(vdd)-v(n1)))/2
+let q1 = (v(xm.h1)+v(xm.p1)+abs(v(xm.h1)-v(xm.p1)))/2
+let f1 = (u1+q1+abs(u1-q1))/2-v(xm.w1)
+let u2 = (v(n1)+v(n2)+abs(v(n1)-v(n2)))/2
+let q2 = (v(xm.h2)+v(xm.p2)+abs(v(xm.h2)-v(xm.p2)))/2
+let f2 = (u2+q2+abs(u2-q2))/2-v(xm.w2)
+let u3 = (v(n2)+v(n3)+abs(v(n2)-v(n3)))/2
+let q3 = (v(xm.h3)+v(xm.p3)+abs(v(xm.h3)-v(xm.p3)))/2
+let f3 = (u3+q3+abs(u3-q3))/2-v(xm.w3)
+let u4 = (v(n3)+v(n4)+abs(v(n3)-v(n4)))/2
+let q4 = (v(xm.h4)+v(xm.p4)+abs(v(xm.h4)-v(xm.p4)))/2
+let f4 = (u4+q4+abs(u4-q4))/2-v(xm.w4)
+let u5 = (v(n4)+v(vlcd)+abs(v(n4)-v(vlcd)))/2
+let q5 = (v(xm.h5)+v(xm.p5)+abs(v(xm.h5)-v(xm.p5)))/2
+let f5 = (u5+q5+abs(u5-q5))/2-v(xm.w5)
+meas tran tj1 max f1 from=4.01u to=6u
+meas tran tj2 max f2 from=4.01u to=6u
+meas tran tj3 max f3 from=4.01u to=6u
+meas tran tj4 max f4 from=4.01u to=6u
+meas tran tj5 max f5 from=4.01u to=6u
 echo "junction_m1_v = $&tj1"
 echo "junction_m2_v = $&tj2"
 echo "junction_m3_v = $&tj3"
 echo "junction_m4_v = $&tj4"
 echo "junction_mr_v = $&tj5"
-* compose misreads negative values, so the worst is taken pairwise
 let worst_junction = max(max(max(max(tj1, tj2), tj3), tj4), tj5)
 echo "junction_max_v = $&worst_junction"
+
+* clamp wells: gate and chain terminals of each gate clamp over its own well
+let c1 = (u1+v(g1)+abs(u1-v(g1)))/2-v(xa.x1)
+let c2 = (u2+v(g2)+abs(u2-v(g2)))/2-v(xa.x2)
+let c3 = (u3+v(g3)+abs(u3-v(g3)))/2-v(xa.x3)
+let c4 = (u4+v(g4)+abs(u4-v(g4)))/2-v(xa.x4)
+let c5 = (u5+v(g5)+abs(u5-v(g5)))/2-v(xa.x5)
+meas tran tc1 max c1 from=4.01u to=6u
+meas tran tc2 max c2 from=4.01u to=6u
+meas tran tc3 max c3 from=4.01u to=6u
+meas tran tc4 max c4 from=4.01u to=6u
+meas tran tc5 max c5 from=4.01u to=6u
+let worst_clamp = max(max(max(max(tc1, tc2), tc3), tc4), tc5)
+echo "clamp_junction_max_v = $&worst_clamp"
 .endc
 .end

@@ -1,53 +1,67 @@
-pump stage skip bench: twenty pumped cycles, then a 10 us skip with every kick idle, VLCD held at 5 V
-.param vdd=1.8 vout=5.0
+pump stage skip bench: clkgen pumps ten cycles, then PUMP stays low for twenty-five cycles, VLCD held at 5 V
 
-* SUPPLY AND PHASES
+* SUPPLY, CLOCK AND CONTROLS
 vdd vdd 0 {vdd}
-vk1 k1p 0 pulse(0 {vdd} 15n 5n 5n 80n 200n)
-vk3 k3p 0 pulse(0 {vdd} 15n 5n 5n 80n 200n)
-vk2 k2p 0 pulse(0 {vdd} 115n 5n 5n 80n 200n)
-vk4 k4p 0 pulse(0 {vdd} 115n 5n 5n 80n 200n)
-vkan kanp 0 pulse({vdd} 0 25n 2n 2n 69n 200n)
-vkbn kbnp 0 pulse({vdd} 0 125n 2n 2n 69n 200n)
-rk1 k1s k1 20
-rk2 k2s k2 20
-rk3 k3s k3 20
-rk4 k4s k4 20
-rka kans kan 100
-rkb kbns kbn 100
+vclk clks 0 pulse(0 {vdd} 10n 1n 1n 99n 200n)
+rclk clks clk 200
+ven ens 0 {vdd}
+ren ens en 1k
+vpump pumps 0 pwl(0 {vdd} 2.95u {vdd} 2.951u 0)
+rpump pumps pump 1k
 
 * DEVICE UNDER TEST
-xm vdd 0 k1 k2 k3 k4 g1 g2 g3 g4 g5 n1 n2 n3 n4 vlcd mainpump
+xclk vdd 0 clk en pump strb ckreg k1 k2 k3 k4 kan kbn wan wbn pan pbn clkgen
 xa vdd 0 kan kbn n1 n2 n3 n4 vlcd g1 g2 g3 g4 g5 auxpump
-vout vlcd 0 {vout}
+xm vdd 0 k1 k2 k3 k4 g1 g2 g3 g4 g5 n1 n2 n3 n4 vlcd wan wbn pan pbn mainpump
+cstrb strb 0 30f
+cckreg ckreg 0 20f
+vout vlcd 0 5.0
 .ic v(n1)=2.6 v(n2)=3.4 v(n3)=4.2 v(n4)=5.0 v(g1)=2.6 v(g2)=3.4 v(g3)=4.2 v(g4)=5 v(g5)=5
-
-* SKIP AFTER 4.19 US
-bk1 k1s 0 v=v(k1p)*(time < 4.19u ? 1 : 0)
-bk2 k2s 0 v=v(k2p)*(time < 4.19u ? 1 : 0)
-bk3 k3s 0 v=v(k3p)*(time < 4.19u ? 1 : 0)
-bk4 k4s 0 v=v(k4p)*(time < 4.19u ? 1 : 0)
-bkan kans 0 v=(time < 4.19u ? v(kanp) : {vdd})
-bkbn kbns 0 v=(time < 4.19u ? v(kbnp) : {vdd})
++ v(xm.w1)=4.2 v(xm.w2)=5 v(xm.w3)=5.8 v(xm.w4)=6.6 v(xm.w5)=6.6
++ v(xm.h1)=4.2 v(xm.h2)=5 v(xm.h3)=5.8 v(xm.h4)=6.6 v(xm.h5)=6.6
++ v(xm.p1)=4.2 v(xm.p2)=5 v(xm.p3)=5.8 v(xm.p4)=6.6 v(xm.p5)=6.6
+.option method=gear
 
 .control
-tran 0.5n 14u uic
+tran 0.5n 8u uic
 
-* well junctions: terminal above its n-well
-let f1 = (v(vdd)+v(n1)+abs(v(vdd)-v(n1)))/2-v(xm.w1)
-let f2 = (v(n1)+v(n2)+abs(v(n1)-v(n2)))/2-v(xm.w2)
-let f3 = (v(n2)+v(n3)+abs(v(n2)-v(n3)))/2-v(xm.w3)
-let f4 = (v(n3)+v(n4)+abs(v(n3)-v(n4)))/2-v(xm.w4)
-let f5 = (v(n4)+v(vlcd)+abs(v(n4)-v(vlcd)))/2-v(xm.w5)
-meas tran sk1 max f1 from=4.3u to=14u
-meas tran sk2 max f2 from=4.3u to=14u
-meas tran sk3 max f3 from=4.3u to=14u
-meas tran sk4 max f4 from=4.3u to=14u
-meas tran sk5 max f5 from=4.3u to=14u
+* well junctions: highest p+ terminal in each well over the well, switches included
+let u1 = (v(vdd)+v(n1)+abs(v(vdd)-v(n1)))/2
+let q1 = (v(xm.h1)+v(xm.p1)+abs(v(xm.h1)-v(xm.p1)))/2
+let f1 = (u1+q1+abs(u1-q1))/2-v(xm.w1)
+let u2 = (v(n1)+v(n2)+abs(v(n1)-v(n2)))/2
+let q2 = (v(xm.h2)+v(xm.p2)+abs(v(xm.h2)-v(xm.p2)))/2
+let f2 = (u2+q2+abs(u2-q2))/2-v(xm.w2)
+let u3 = (v(n2)+v(n3)+abs(v(n2)-v(n3)))/2
+let q3 = (v(xm.h3)+v(xm.p3)+abs(v(xm.h3)-v(xm.p3)))/2
+let f3 = (u3+q3+abs(u3-q3))/2-v(xm.w3)
+let u4 = (v(n3)+v(n4)+abs(v(n3)-v(n4)))/2
+let q4 = (v(xm.h4)+v(xm.p4)+abs(v(xm.h4)-v(xm.p4)))/2
+let f4 = (u4+q4+abs(u4-q4))/2-v(xm.w4)
+let u5 = (v(n4)+v(vlcd)+abs(v(n4)-v(vlcd)))/2
+let q5 = (v(xm.h5)+v(xm.p5)+abs(v(xm.h5)-v(xm.p5)))/2
+let f5 = (u5+q5+abs(u5-q5))/2-v(xm.w5)
+let c1 = (u1+v(g1)+abs(u1-v(g1)))/2-v(xa.x1)
+let c2 = (u2+v(g2)+abs(u2-v(g2)))/2-v(xa.x2)
+let c3 = (u3+v(g3)+abs(u3-v(g3)))/2-v(xa.x3)
+let c4 = (u4+v(g4)+abs(u4-v(g4)))/2-v(xa.x4)
+let c5 = (u5+v(g5)+abs(u5-v(g5)))/2-v(xa.x5)
+meas tran sk1 max f1 from=3.3u to=8u
+meas tran sk2 max f2 from=3.3u to=8u
+meas tran sk3 max f3 from=3.3u to=8u
+meas tran sk4 max f4 from=3.3u to=8u
+meas tran sk5 max f5 from=3.3u to=8u
+meas tran sc1 max c1 from=3.3u to=8u
+meas tran sc2 max c2 from=3.3u to=8u
+meas tran sc3 max c3 from=3.3u to=8u
+meas tran sc4 max c4 from=3.3u to=8u
+meas tran sc5 max c5 from=3.3u to=8u
 * compose misreads negative values, so the worst is taken pairwise
 let worst_skip = max(max(max(max(sk1, sk2), sk3), sk4), sk5)
 echo "skip_junction_max_v = $&worst_skip"
-meas tran pk2 max f2 from=3u to=4u
+let worst_skip_clamp = max(max(max(max(sc1, sc2), sc3), sc4), sc5)
+echo "skip_clamp_junction_max_v = $&worst_skip_clamp"
+meas tran pk2 max f2 from=2u to=2.9u
 echo "pumped_junction_m2_v = $&pk2"
 .endc
 .end

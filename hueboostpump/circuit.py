@@ -14,9 +14,10 @@ TMAX_NS = 2.0
 # Internal nodes saved for the figures; the well nodes give the junction peaks.
 CHAIN = ["xdut.n1", "xdut.n2", "xdut.n3", "xdut.n4"]
 WELLS = [f"xdut.xmainpump.w{stage}" for stage in range(1, 6)]
+HOLD_GATES = [f"xdut.xmainpump.{kind}{stage}" for kind in "hp" for stage in range(1, 6)]
 CLAMP_WELLS = [f"xdut.xauxpump.x{stage}" for stage in range(1, 6)]
 GATES = [f"xdut.g{stage}" for stage in range(1, 6)]
-SAVED = ["vlcd", "vdd", "clk_pin", "en_pin", "xdut.k1", "xdut.vfb", "xdut.low", "xdut.pump", "ready"] + CHAIN + WELLS + CLAMP_WELLS + GATES
+SAVED = ["vlcd", "vdd", "clk_pin", "en_pin", "xdut.k1", "xdut.vfb", "xdut.low", "xdut.pump", "ready"] + CHAIN + WELLS + HOLD_GATES + CLAMP_WELLS + GATES
 
 TESTBENCH = """\
 * SUPPLY, REFERENCE AND CLOCK
@@ -95,7 +96,10 @@ def initial_conditions(vlcd, vdd):
         levels[f"xdut.g{stage}"] = node
         levels[f"xdut.xmainpump.w{stage}"] = node + step
     levels["xdut.g5"] = vlcd
-    levels["xdut.xmainpump.w5"] = vlcd
+    levels["xdut.xmainpump.w5"] = levels["xdut.xmainpump.w4"]
+    for stage in range(1, 6):
+        for kind in "hp":
+            levels[f"xdut.xmainpump.{kind}{stage}"] = levels[f"xdut.xmainpump.w{stage}"]
     return ".ic " + " ".join(f"v({node})={value:.3f}" for node, value in levels.items()) + "\n"
 
 

@@ -14,11 +14,11 @@ STOP_NS = 6000.0
 PORT_NETS = {"vlcd": "vlcd", "vdd": "vdd", "vss": "0", "vref": "vref", "clk": "clk_pin",
              "en": "en_pin", "trim3": "trim3", "trim2": "trim2", "trim1": "trim1",
              "trim0": "trim0", "ready": "ready"}
-THIN_OXIDE = re.compile(r"sky130_fd_pr__[np]fet_01v8")
+THIN_OXIDE = re.compile(r"sky130_fd_pr__[np]fet_01v8|sky130_fd_sc_hd__\w+")  # drawn 1.8 V devices and kit cells
 
 
 def subcircuits(text):
-    """Ports and thin-oxide device nets of every subcircuit in a netlist."""
+    """Ports and the nets of thin-oxide devices and kit cells in every subcircuit of a netlist."""
     cells = {}
     name = None
     for line in re.sub(r"\n\+", " ", text).splitlines():
@@ -63,10 +63,10 @@ def thin_oxide_nodes(netlist_text, top_text):
 def main():
     folder, header, netlist, vdd = circuit.signoff_environment("enlow")
 
-    nodes = [node for node in thin_oxide_nodes(Path(netlist).read_text(), circuit.TOP.read_text())
-             if node not in circuit.SAVED]
-    if not any(".xdivider." in node for node in nodes):
+    watched = thin_oxide_nodes(Path(netlist).read_text(), circuit.TOP.read_text())
+    if not any(".xdivider." in node for node in watched):
         sys.exit("enlow: no thin-oxide net found inside the divider")
+    nodes = [node for node in watched if node not in circuit.SAVED]
     deck = circuit.write_deck(folder / "enlow.sp", header, netlist, code=CODE, load_ua=0.0,
                               stop_ns=STOP_NS, vlcd_start=VLCD_START, t_enable_ns=ENABLE_NS,
                               t_disable_ns=DISABLE_NS, vdd_value=vdd, extra_nodes=nodes)
@@ -75,19 +75,23 @@ def main():
 
     t = waves["time"]
     after = t >= DISABLE_NS * 1e-9
-    watched = nodes + ["xdut.vfb"]
+    if "xdut.vfb" not in watched:
+        watched.append("xdut.vfb")
     highest = {node: float(max(waves[f"v({node})"][after])) for node in watched}
     worst = max(highest, key=highest.get)
     regulating = {node: float(max(waves[f"v({node})"][~after])) for node in watched}
     worst_before = max(regulating, key=regulating.get)
+    lowest = {node: float(min(waves[f"v({node})"][~after])) for node in watched}
+    lowest_before = min(lowest, key=lowest.get)
     # String taps and tree nodes; the trim inverters' outputs are logic at VDD.
     tree = [node for node in watched
             if (".xdivider." in node and "trim" not in node.split(".")[-1]) or node == "xdut.vfb"]
     worst_tree = max(tree, key=highest.get)
     print(f"highest thin-oxide node after EN falls: {worst}; before: {worst_before}; "
-          f"in the divider: {worst_tree}")
+          f"in the divider: {worst_tree}; lowest before: {lowest_before}")
     for name, value in [("thin_oxide_max_v", highest[worst]),
                         ("thin_oxide_regulating_max_v", regulating[worst_before]),
+                        ("thin_oxide_regulating_min_v", lowest[lowest_before]),
                         ("divider_max_v", highest[worst_tree]),
                         ("vlcd_at_disable_v", float(waves["v(vlcd)"][after][0])),
                         ("vlcd_end_v", float(waves["v(vlcd)"][-1])),

@@ -40,16 +40,23 @@ def figures(waves, load_ua, settle_ns, cycles, vdd):
 
 
 def junction_peaks(waves, t0):
-    """Largest forward bias of each transfer device's p+ terminals over its n-well."""
+    """Largest forward bias of every p+ node over its n-well: transfer devices, well
+    hold switches and their restore pairs, and the gate clamps with their well switches."""
     chain = ["vdd"] + [f"xdut.n{stage}" for stage in range(1, 5)] + ["vlcd"]
     t = waves["time"]
     keep = t >= t0
     peaks = {}
     for stage, name in enumerate(["m1", "m2", "m3", "m4", "mr"]):
         well = waves[f"v(xdut.xmainpump.w{stage + 1})"][keep]
-        for terminal in chain[stage:stage + 2]:
+        for terminal in chain[stage:stage + 2] + [f"xdut.xmainpump.h{stage + 1}",
+                                                  f"xdut.xmainpump.p{stage + 1}"]:
             anode = waves[f"v({terminal})"][keep]
             peaks[f"{name}_{terminal.split('.')[-1]}"] = measure.peak_forward_bias(t[keep], anode, well)
+        clamp = waves[f"v(xdut.xauxpump.x{stage + 1})"][keep]
+        for terminal in chain[stage:stage + 2] + [f"xdut.g{stage + 1}"]:
+            anode = waves[f"v({terminal})"][keep]
+            peaks[f"{name}_clamp_{terminal.split('.')[-1]}"] = measure.peak_forward_bias(
+                t[keep], anode, clamp)
     return peaks
 
 
