@@ -20,7 +20,14 @@ CKREG    out    skip_ctrl clock, rises after the comparator decision
 K1..K4   out    bottom plates of the kick capacitors, 0 to VDD
 KAN      out    gate line of M2, M4, active low, idles high
 KBN      out    gate line of M1, M3, Mr, active low, idles high
+WAN      out    well hold pulse for W1, W3, active low, from ENA until KAN falls
+WBN      out    well hold pulse for W2, W4, W5, active low, from ENB until KBN falls
+PAN      out    restore line for W1, W3, high only inside the WAN pulse
+PBN      out    restore line for W2, W4, W5, high only inside the WBN pulse
 =======  =====  ==================================================================
+
+The four well lines are described in Well bias of the main pump. They are made by nand2 and
+nor2 cells outside the handshake chain and load none of its sensing nodes.
 
 Handshake structure
 -------------------
@@ -74,8 +81,9 @@ Drivers
 -------
 
 Each kick has its own final inverter of pfet_01v8 30/0.15 um in six fingers and nfet_01v8
-12/0.15 um in four fingers. Into 9.35 pF this gives a 3.9 ns rise and a 3.0 ns fall at tt, slow
-enough for the well switches and fast enough to leave the transfer window long. The P and N
+12/0.15 um in four fingers. Into the seven CK units (12.7 pF plus 0.25 pF) the kick edge takes
+5.4 ns at tt, 7.9 ns at ss_cold and 4.4 ns at ff_hot (edge_k_ns), and the transfer windows stay
+above 50 ns at ss_cold. With the first circuit's five units it took 3.9 ns at tt. The P and N
 gates have separate skewed predrivers. The PMOS gate predriver pulls up with 4 um and down with
 1 um, and the NMOS gate predriver pulls down with 2 um and up with 0.6 um, so each final device
 turns off before the other turns on. The supply charge of a pumped cycle is within 2 to 3 % of
@@ -90,8 +98,8 @@ Timing bench
 ------------
 
 benches/clkgen_timing.sp drives CLK through 200 Ohm with 1 ns edges and EN through 1 kOhm, and
-loads each kick with 9.1 pF plus 0.25 pF, KAN with 2 pF, KBN with 3 pF, STRB with 30 fF and
-CKREG with 20 fF. PUMP comes from a dfrtp_1 clocked by CKREG, whose D input follows a pattern of
+loads each kick with 12.7 pF plus 0.25 pF, KAN with 2 pF, KBN with 3 pF, WAN with 0.4 pF, WBN
+with 0.6 pF, PAN with 0.15 pF, PBN with 0.23 pF, STRB with 30 fF and CKREG with 20 fF. PUMP comes from a dfrtp_1 clocked by CKREG, whose D input follows a pattern of
 pumped, pumped, skipped, pumped, pumped and skipped cycles. The edge order figures are measured
 in cycle 4 (pumped after pumped), and the falling-edge chain also in cycle 3 (pumped after
 skipped). dead_min_ns is the smallest of all order margins in both cycles, and each window is the
@@ -103,20 +111,23 @@ schematic netlist. A run takes about 6 s of CPU time.
 =========================  ======  =======  ======  ==============
 Figure                     tt      ss_cold  ff_hot  Target
 =========================  ======  =======  ======  ==============
-kbn_to_k24_ns              4.27    6.02     3.54    above 0
-k24_to_strb_ns             2.03    3.71     1.51    above 0
-strb_to_ckreg_ns           4.68    6.15     4.27    decision time
-dead_rise_ns               9.74    14.04    8.26    above 0
-k13_to_kan_ns              1.45    2.15     1.37    above 0
-window1_ns                 74.8    65.2     78.4    50 at ss_cold
-kan_to_k13_ns              2.44    3.72     2.12    above 0
-dead_fall_ns               3.23    5.39     2.45    above 0
-k24_to_kbn_ns              1.47    2.20     1.43    above 0
-window2_ns                 81.4    73.5     84.1    50 at ss_cold
-dead_min_ns                1.44    2.15     1.18    above 0
-skip_kick_max_v            0.0     0.0      0.0     about 0
-edge_k_ns                  3.92    5.71     3.14    3 to 6
+kbn_to_k24_ns              4.30    6.23     3.62    above 0
+k24_to_strb_ns             1.60    3.46     0.93    above 0
+strb_to_ckreg_ns           4.77    6.14     4.41    decision time
+dead_rise_ns               9.48    14.10    8.14    above 0
+k13_to_kan_ns              0.57    1.05     0.66    above 0
+window1_ns                 73.3    62.6     76.9    50 at ss_cold
+kan_to_k13_ns              2.61    3.65     2.30    above 0
+dead_fall_ns               3.02    5.36     2.30    above 0
+k24_to_kbn_ns              0.53    1.21     0.58    above 0
+window2_ns                 79.8    71.1     82.7    50 at ss_cold
+dead_min_ns                0.53    1.05     0.55    above 0
+skip_kick_max_v            0.0     0.0      0.0001  about 0
+edge_k_ns                  5.39    7.90     4.36
 =========================  ======  =======  ======  ==============
+
+The slower kick edges of the seven CK units cut the margin between a kick finishing its rise
+and its gate line opening (k13_to_kan_ns, k24_to_kbn_ns) from about 1.45 ns to 0.53 ns at tt.
 
 Simulation notes
 ----------------

@@ -38,12 +38,12 @@ from the schematic; the note each row points to names the run that made them.
    * - 5
      - Cross-coupled well switches let p+/n-well junctions conduct on every kick edge
      - major
-     - Not fixed in this circuit: the wells use cross-coupled pairs. The forward bias is printed and listed as unmet
+     - Replaced by held wells (case R1). The forward bias left is printed and listed as unmet
      - stage (junction_max_v, row stage_junctions), startup and regulation (junction_peak_v and one figure a junction); listed in signoff/pending
    * - 6
      - Ripple budget with nominal CK reaches 87 to 94 mV at ff_hot
      - major
-     - CK of five 30 um units (9.1 pF)
+     - CK of five 30 um units (9.1 pF), later seven (case R2)
      - regulation, ripple_mv at every corner
    * - 7
      - Capacity budget left out the divider current
@@ -78,5 +78,109 @@ from the schematic; the note each row points to names the run that made them.
    * - W2
      - A well switch timed from the kicks has no correct instant at 1.98 V, so a junction is forward biased through skips
      - major
-     - No timed switch is used. The cross-coupled pairs leave a well floating at its peak while neither terminal leads by a threshold, so a skip forward biases nothing
-     - stage_skip at tt, ss_cold and ff_hot with signoff sim, outside CI since no row holds it (skip_junction_max_v, at most 7e-8 V through a 10 us skip); regulation at ff_hot with no load
+     - First circuit: no timed switch. The held wells of case R1 use pulsed hold switches, which pulse only in pumped cycles, after the upstream kick has fallen, so a skip leaves every well at its peak
+     - stage_skip at tt, ss_cold and ff_hot with signoff sim, run whole in CI, no row (skip_junction_max_v, at most 4.9e-5 V through a 25-cycle skip); regulation at ff_hot with no load
+
+Repairs from the design read of the first circuit
+-------------------------------------------------
+
+A design read of the whole circuit on transistors (netlists, stage and clkgen benches re-run,
+copies of the stage bench driven with clkgen's real edges, regulation waveforms at tt) found six
+faults. Each row names the run that shows the repair. Figures are from the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R1
+     - p+/n-well junctions forward biased on every pumped cycle: 0.86 V in regulation at tt (M3), 1.10 V at start-up at ss_cold, 0.43 to 0.58 V in the stage bench
+     - critical
+     - Held wells with pulsed hold switches, a restore pair on its own line and well reservoirs (see Well bias of the main pump), the best of three recorded attempts (see Attempts on the well bias). In regulation the forward bias falls to 0.08 to 0.11 V. Start-up is not fixed: about 1.1 V from 0 V. Unmet rows stay listed
+     - stage at tt, ss_cold, ff_hot (row stage_junctions, listed); stage_startup and stage_skip (junction_max_v, skip_junction_max_v); regulation and startup (junction_peak_v, every p+ node of every well; pending row pump_junctions)
+   * - R2
+     - Capacity at ss_cold 25.9 uA with clkgen's edges against 26.1 uA; the ideal-kick stage bench gave 27.1 uA. The held wells' body effect later cut it to 20.0 uA
+     - major
+     - Seven CK units of 30 um (12.7 pF a node) instead of five: 29.1 uA at ss_cold on the clkgen-driven stage bench, 11.5 % over the need
+     - stage at every corner (row pump_capacity); regulation (row load_headroom) and startup (row startup) at ss_cold; ripple at ff_hot in regulation
+   * - R3
+     - The stage bench's ideal kicks gave the gate clamps 10 ns before the downstream kick, where clkgen gives 3.1 ns at tt
+     - major
+     - stage, stage_skip and the new stage_startup are driven by clkgen itself, with PUMP held high (or taken low for the skip) and VLCD held at 5.0 V or, for start-up, from 0 V into 200 pF and 20 uA
+     - stage, stage_skip, stage_startup at every corner in signoff run. gate_reverse on real edges is 0.55 to 0.79 V (listed)
+   * - R4
+     - 1.8 V devices beyond their rating: KAN 2.62 V and KBN 2.4 V, comparator latch 2.28 V, clkgen delay nodes -0.39 V while regulating at ff_hot, a delay node at 2.076 V after EN falls
+     - major
+     - R4_FIX
+     - enlow at ff_hot (rows thin_oxide_en_low, thin_oxide_regulating, thin_oxide_regulating_min)
+   * - R5
+     - M3 ends its transfer at ss_cold with 0.22 V across it, where the other devices end at 3 mV or less
+     - minor
+     - Traced to the gate clamp MS3, which cannot pull G3 down to N3 in the dead time before K2 rises (see Gate drive of the main pump). Clamps widened to 20/0.5; the rest needs a larger gate swing and is explained, not fixed
+     - stage at ss_cold (left_m3_v 0.43 V with the held wells, vsg_end_m3_v); row gate_overdrive, listed
+   * - R6
+     - stage.sp and stage_skip.sp set no thread count, and stage.sp defined .param vdd=1.8, so a copy run outside signoff ran at 1.8 V
+     - minor
+     - The configuration's [spice] init sets num_threads=1 for every run, command benches included. No deck defines vdd; each takes it from the corner. The trim run of the regulation bench sets 1.8 V and 27 C because the specification trims there
+     - every bench in signoff run
+
+Review of the held-well scheme
+------------------------------
+
+Once the held wells ran on the stage bench, one reviewer who had not worked on them was given the specification and the scheme with its clock order, and worked each edge at
+ss_cold and ff_hot, start-up from 0 V, a 30-cycle skip and EN falling, by hand and in its own
+copies of the stage bench. The scheme it read had P on KAN and KBN and the earlier pulse end
+(attempt 3d). Its findings:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - V1
+     - Start-up from 0 V at ss_cold and ff_hot: every well forward biased by 0.93 to 1.17 V in the first cycle and 0.5 to 1.2 V for up to 30 cycles, because the upstream node's kicked level is above a well held at the downstream peak while the drive exceeds the kick
+     - critical
+     - Not fixed: a start-up mode in which each well follows its upstream node until VLCD is up (for example until READY rises) is not built. Listed
+     - stage_startup at every corner (junction_max_v); startup at ss_cold; pending row pump_junctions
+   * - V2
+     - At start-up the restore pair cannot bring H back onto a well that moved 2 V during the pulse, because P on KBN only swings 1.24 V below the well
+     - critical
+     - P now sits a line swing below the well between pulses (PAN, PBN high only inside the pulse), so MRH holds H on the well at every instant but the pulse
+     - stage_startup (junction figures include H and P); stage at every corner
+   * - V3
+     - P1 to P5 pushed 0.38 to 0.71 V above their wells in regulation when the opposite kick lifts KAN or KBN through Ca and Cb
+     - major
+     - P moved to its own lines PAN and PBN, which carry no gate capacitor: 0.098 V at tt, at most 0.114 V at ff_hot
+     - stage at every corner (row stage_junctions)
+   * - V4
+     - The held wells' body effect leaves 20.0 uA at ss_cold against 26.1 uA, with 1.19 V of Vsg at the end of transfer
+     - critical
+     - Capacity met by seven CK units (29.1 uA at ss_cold, case R2). The larger gate swing that would restore the overdrive is not built; gate_overdrive stays listed
+     - stage at ss_cold (rows pump_capacity, gate_overdrive)
+   * - V5
+     - Falling nodes drag a held well by about 3 %, leaving H and P above it; the well lags N4 and N2 by up to 0.1 V on the kick edge at ff_hot
+     - minor
+     - H now held on the well between pulses (V2). The lag and the P droop remain, about 0.1 V
+     - stage at every corner (row stage_junctions, listed)
+   * - V6
+     - With EN low the floating wells settle 0.08 to 0.5 V below their highest node in a DC operating point, and W1 is not tied to VDD
+     - minor
+     - Not fixed: no EN-low tie for the wells is built. Listed
+     - pending row pump_junctions
+   * - V7
+     - The gate clamp wells X1 to X5 still use cross-coupled pairs and are forward biased by 0.6 to 1.1 V; the stage bench's junction print did not cover them
+     - major
+     - Not fixed. The stage benches now print clamp_junction_max_v, and regulation and startup include every clamp junction in junction_peak_v. Listed
+     - stage, stage_skip, stage_startup (clamp_junction_max_v); pending row clamp_junctions
+
+The reviewer also noted that each hold pulse starts only 0.24 to 0.5 ns before its kick and ends
+about 0.1 ns before KAN or KBN falls, and that the dead time the architecture asked to widen for
+the pulse was not built, because widening it with this switch drains the held well (attempt 3c).

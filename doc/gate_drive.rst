@@ -4,7 +4,9 @@ Gate drive of the main pump
 Each transfer device Mk (M1 to M4 and Mr, pfet_g5v0d10v5, 40/0.5 um in four fingers) connects
 the node upstream of it to the node downstream of it. Its gate Gk is kicked by a 0.65 pF
 cap_mim_m3_1 from KAN (G2, G4) or KBN (G1, G3, G5), and a gate clamp MSk (pfet_g5v0d10v5,
-10/0.5 um) connects Gk to the downstream node.
+20/0.5 um in four fingers) connects Gk to the downstream node. Each chain node carries seven
+30 um CK units (12.7 pF), and each well is held at its downstream node's peak (see Well bias of
+the main pump).
 
 We chose the bootstrapped gate. The clamp is on while the device blocks and stays on while the
 downstream node falls at the end of its kick, so the gate rides down with it. Only then does the
@@ -32,46 +34,54 @@ drive for every stage, because its source sits at the stage's voltage.
 Stage bench
 -----------
 
-benches/stage.sp drives the main and auxiliary pumps with ideal four-phase kicks through 20 Ohm
-(100 Ohm for KAN and KBN), 5 ns kick edges and 2 ns gate edges, and holds VLCD at 5.0 V, so the
-pump runs at full duty into its worst output. It prints the capacity, the efficiency at full
-duty, the source-gate voltage of every device at the end of its transfer, its largest reverse
-drive (downstream terminal to gate, while that terminal is the higher one), its peak source-gate
-voltage, and the largest forward bias of a p+ terminal over its n-well. The figures below are
-from `make stage` on the schematic (stage bench at tt, ss_cold and ff_hot).
+benches/stage.sp drives the main and auxiliary pumps from clkgen itself, with CLK at 5 MHz
+through 200 Ohm, EN and PUMP held high through 1 kOhm and VLCD held at 5.0 V, so the pump runs
+at full duty into its worst output on the real kick and gate edges. It prints the capacity, the
+efficiency at full duty, the source-gate voltage of every device at the end of its transfer, the
+voltage left across it then, its largest reverse drive (downstream terminal to gate, while that
+terminal is the higher one), its peak source-gate voltage, and the largest forward bias of a p+
+node over its n-well, for the main wells and for the gate clamp wells. benches/stage_skip.sp
+takes PUMP low after ten cycles and holds it low for twenty-five. benches/stage_startup.sp starts
+every node at 0 V into 200 pF and 20 uA and stops once VLCD passes 4.55 V. The figures below are
+from `signoff sim` of each bench at each corner on the schematic.
 
 =====================================  ======  =======  ======  ====================
 Figure                                 tt      ss_cold  ff_hot  Target
 =====================================  ======  =======  ======  ====================
-Capacity at 5.0 V, full duty (uA)      42.0    27.1     58.2    26.1 at ss_cold
-Efficiency at full duty (%)            56.7    62.6     51.7    bound 55.6/61.7/50.5
-Vsg at end of transfer, M2-M4 (V)      1.53    1.26     1.84    abs(Vt) + 0.5
-Vsg at end of transfer, M1 (V)         2.31    1.82     2.74
-Vsg at end of transfer, Mr (V)         1.65    1.48     1.83
-Reverse drive, worst (V)               0.24    0.23     0.28    at most 0
-Peak Vsg, worst (V)                    2.33    1.94     2.76    at most 5.5
-Junction forward bias, worst (V)       0.58    0.43     0.55    at most 0
+Capacity at 5.0 V, full duty (uA)      59.9    29.1     83.0    26.1 at ss_cold
+Efficiency at full duty (%)            50.0    50.6     45.9
+Vsg at end of transfer, M2-M4 (V)      1.31    1.24     1.56    abs(Vt) + 0.5
+Vsg at end of transfer, M1 (V)         2.12    1.66     2.51
+Vsg at end of transfer, Mr (V)         1.52    1.35     1.67
+Left across M3 at end (V)              0.004   0.434    0.002
+Reverse drive, worst (V)               0.67    0.55     0.79    at most 0
+Peak Vsg, worst (V)                    2.30    1.84     2.71    at most 5.5
+Junction forward bias, worst (V)       0.098   0.081    0.114   at most 0
+Start-up to 4.5 V, stage (us)          12.9    36.7     8.9
+Peak Vsg through start-up (V)          2.85    2.57     3.29    at most 5.5
 =====================================  ======  =======  ======  ====================
 
-The efficiency exceeds the ideal bound VLCD / 5 VDD slightly because the bench's kick sources
-are separate from VDD and their edges return some charge. The figures that miss their targets
-are these:
+The figures that miss their targets are these:
 
-- The end-of-transfer Vsg of M2 to M4 at ss_cold is 1.26 V, under the 1.67 V target
-  (abs(Vt) of 1.17 V plus 0.5 V). A single VDD kick cannot reach 1.67 V at 1.62 V. The
-  capacity at ss_cold is still 92 % of the ideal-switch figure of 29.4 uA, so the transfer is
-  nearly complete within the phase. The doubled kick would meet the target at the cost of a
-  doubler, level shifters and 2 VDD drivers.
-- The reverse drive peaks at 0.2 to 0.3 V during the rising kick edge, while the clamp drags the
-  gate up. It stays below the threshold at every corner, so no charge flows back.
-- Each p+/n-well junction is forward biased by up to 0.58 V for a few ns on the kick edges,
-  because the cross-coupled well switches act only once the terminals differ by a threshold.
-  This is listed as unmet in signoff/pending.
+- The end-of-transfer Vsg of M2 to M4 at ss_cold is 1.24 V, under the 1.67 V target
+  (abs(Vt) of 1.17 V plus 0.5 V). A single VDD kick cannot reach 1.67 V at 1.62 V, and the held
+  wells add body effect during the transfer, which the larger gate swing of the architecture
+  would recover. It is not built.
+- The reverse drive peaks at 0.55 to 0.79 V during the rising kick edge, while the clamp drags
+  the gate up. On the ideal kicks of the first stage bench, with 10 ns between the gate clamp
+  and the downstream kick, it was 0.2 to 0.3 V. It stays listed.
+- The junction forward bias is described in Well bias of the main pump.
 
-The capacity and the overdrive fell (from 28.0 uA and 1.40 V at ss_cold) in the change that
-added a well-to-substrate junction to every pump n-well and moved each clamp well off its chain
-node (see Design failures). Moving the clamp wells to the higher of VDD and the node, which
-removes the clamp's body effect, gave the same figures (see Attempts on the pump's capacity at
-ss_cold), so the body effect is not the cause. Without the well-to-substrate junctions the capacity is
-28.2 uA: the switched wells' capacitance to the substrate takes charge from the chain every
-cycle.
+M3's unfinished transfer
+------------------------
+
+At ss_cold M3 ends its transfer with 0.43 V across it, where M1 and Mr end at under 10 mV and
+M2 and M4 at about 0.18 V. We traced it to the gate clamp. After K3 falls, N3 drops to about
+2.55 V and MS3 should pull G3 down with it before K2 rises and turns MS3 off. MS3's control, N2
+before its kick, sits only about 1.3 V below G3, so at ss_cold the clamp pulls G3 only from
+4.1 V to 3.6 V in the 5 ns dead time. KBN then kicks G3 down from 3.7 V instead of 2.55 V, and
+M3 conducts with about 0.1 V less overdrive than M2 and M4, near its threshold, which doubles its
+on-resistance. Widening the clamps from 10/0.5 to 20/0.5 cut the voltage left across M3 from
+0.50 V to 0.41 V at five CK units (stage at ss_cold). The rest is explained rather than fixed: it
+needs the larger gate swing, or a clamp control that stays low through the dead time. The
+capacity row is met with it at ss_cold.

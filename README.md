@@ -4,11 +4,12 @@ hueboostpump is an on-chip LCD bias charge pump for SKY130. It turns a 1.62 to 1
 into a regulated, trimmed 5.0 V VLCD for segment-LCD loads up to 20 uA. A four-stage Dickson
 pump with gate-boosted PMOS transfer devices (pfet_g5v0d10v5, cap_mim_m3_1 kick capacitors)
 carries the load, a small auxiliary pump kicks the transfer gates so that each device conducts
-in its linear region, and a StrongARM comparator with skip logic in SystemVerilog pumps or skips
-each whole 5 MHz clock cycle.
+in its linear region, each transfer device's n-well is held at its downstream node's peak by a
+pulsed switch, and a StrongARM comparator with skip logic in SystemVerilog pumps or skips each
+whole 5 MHz clock cycle.
 
 ```
- CLK, EN --> clkgen --K1..K4---------------------> mainpump --+--> VLCD --> 200 pF, 0 to 20 uA
+ CLK, EN --> clkgen --K1..K4, WAN, WBN, PAN, PBN-> mainpump --+--> VLCD --> 200 pF, 0 to 20 uA
                |  ^   --KAN, KBN--> auxpump --G1..G5-->  ^     |
                |  |                    ^ N1..N4, VLCD ---+     |
                |  | PUMP                                       |
@@ -76,7 +77,7 @@ took 2057 s (34 min), most of it the start-up run at ss_cold (32 CPU minutes).
 | xschem/ | leaf cells; pumps.py, clkgen.py and divcomp.py generate the schematics beside them |
 | spice/hueboostpump.spice | top level, instances only |
 | rtl/skip_ctrl.sv | skip logic; scripts/ synthesises it and writes its SPICE netlist |
-| benches/ | ngspice decks: stage, stage_skip, clkgen_timing, trip |
+| benches/ | ngspice decks: stage, stage_skip, stage_startup, clkgen_timing, trip |
 | hueboostpump/ | whole-circuit benches (regulation, startup, enlow) and the measurement code |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest tests, test cases and planted faults |
