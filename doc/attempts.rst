@@ -6,7 +6,8 @@ and the specification asks the same through start-up, skips and EN falling. Ever
 changed xschem/pumps.py and xschem/clkgen.py and ran the stage bench (clkgen, auxpump and
 mainpump at full duty, VLCD held at 5.0 V) through `signoff sim` on the schematic. The figure is
 junction_max_v, the highest p+ node in W1 to W5 over its well, with its worst device. Attempts 1
-and 2 and steps 3a to 3e had five CK units; the last line is the circuit as it stands, with seven.
+and 2 and steps 3a to 3e had five CK units. The last line is the circuit as it stands, with seven,
+from the stage run of `signoff run` in .ci/run on a clean clone.
 
 =====  ===========================================================  ================  =========
 Try    Change                                                       Junction, V       Capacity
@@ -26,9 +27,9 @@ base   first circuit's cross-coupled well pairs                     0.865 tt (M3
                                                                     0.146 ss_cold     ss_cold
                                                                     0.196 ff_hot
 3e     gate clamps 10/0.5 to 20/0.5                                 0.150 ss_cold     20.7 uA
-3      P high only inside the pulse (nor2 of WAN and OPENA), seven  0.098 tt (M3)     29.1 uA
-       CK units                                                     0.081 ss_cold     ss_cold
-                                                                    0.114 ff_hot
+3      P high only inside the pulse (nor2 of WAN and OPENA), seven  0.095 tt          29.9 uA
+       CK units, KAN and KBN held at VDD (CI run)                   0.083 ss_cold     ss_cold
+                                                                    0.116 ff_hot
 =====  ===========================================================  ================  =========
 
 - Attempt 1: the followers pulled each well down to its upstream node every time the downstream
@@ -39,7 +40,7 @@ base   first circuit's cross-coupled well pairs                     0.865 tt (M3
 - Attempt 3 holds every well at its downstream node's peak. In regulation it cuts the forward
   bias to about 0.1 V, which is the well's lag on the kick edge and its droop under the floating
   P node. It has no start-up mode: from 0 V every well is forward biased by about 1.1 V for many
-  cycles (stage_startup, 1.69 V at tt, 1.55 V at ss_cold, 1.84 V at ff_hot, worst at M1). The review of this scheme (Design review, V1 to V7)
+  cycles (stage_startup in the CI run, 1.69 V at tt, 1.54 V at ss_cold, 1.84 V at ff_hot, worst at M1). The review of this scheme (Design review, V1 to V7)
   found the start-up mode, a larger gate swing and a bias for the clamp wells still to do.
 
 Attempt 3 is kept. It is the best of the three, and the rows stage_junctions and pump_junctions
@@ -81,3 +82,36 @@ on-resistance. A larger Ca or Cb also lowered the capacity, which we have not tr
 stronger clamp gains 1.2 %, short of the 5 % the row needs. The remaining routes are the
 doubled kick (a 2 VDD gate swing), which restores the overdrive that a single VDD kick cannot
 give at 1.62 V, and a shorter handshake chain in clkgen, which lengthens both transfer windows.
+
+Attempts on the 1.8 V nodes while regulating
+============================================
+
+The thin_oxide_regulating row asks that no terminal of a 1.8 V device rise above 1.98 V while
+regulating at ff_hot, where VDD is 1.98 V, and thin_oxide_en_low the same after EN falls. The
+figures come from the enlow bench at ff_hot on the schematic through `signoff sim`, except the
+last line, which is the enlow run of `signoff run` in .ci/run on a clean clone.
+
+=====  ==========================================================  ==========  ========
+Try    Change                                                      Regulating  After EN
+=====  ==========================================================  ==========  ========
+base   first circuit, drawn devices only watched                   2.53 KAN    2.08
+1      KAN and KBN final PMOS sixteen times wider                  2.04 KAN
+2      60/0.15 um hold PMOS on KAN and KBN, delay elements with    2.17 KB     2.01
+       their long gate held on, comparator reset from a delayed
+       STRB with an output equalizer
+3      KB inverter four times wider, kit-cell nets watched too     2.14 KAN    2.07
+=====  ==========================================================  ==========  ========
+
+- Attempt 1 was measured on a copy of the stage bench at ff_hot with its waveforms saved, not on
+  enlow. A wider final device only lowers the resistance through which
+  the charge that the gate kicks push into the line returns to VDD, and sixteen times the width
+  still left 60 mV, at a large cost in predriver load.
+- Attempt 2 returns that charge through a hold device that is on only while the line is high,
+  and fixed the delay nodes (-0.45 V to -0.03 V) and the comparator's latch (2.28 V to 2.01 V).
+  KB in auxpump, which has the 20/0.5 um clamp gate of M1 as its load, then set the figure.
+- Attempt 3 widened the KB inverter (KB 2.12 V). Watching the kit cells' nets showed that their
+  outputs rise 0.05 to 0.16 V above VDD when their inputs switch (ENB 2.13 V, LOW 2.09 V, WAN
+  2.07 V, PUMP 2.06 V), and after EN falls a skip_ctrl node reaches 2.07 V. The lowest node is
+  PBN at -0.15 V, within the -0.3 V of thin_oxide_regulating_min.
+
+Both rows stay in signoff/pending with the figures of attempt 3.

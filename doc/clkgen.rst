@@ -62,7 +62,10 @@ Delay elements
 
 The settling and dead-time delays are not std-cell delay gates, which give only 0.45 ns each at
 tt. Each delay element is a minimum PMOS and a 0.42 um wide long-channel NMOS driving an NMOS
-gate capacitor, restored by inv_1. The slow edge is the one that asserts the sensed condition,
+gate capacitor, restored by inv_1. The long NMOS stays on, gate at VDD, and a minimum NMOS above
+it takes the input, because a switched long gate dumped its channel charge on the capacitor node
+and drove it 0.45 V below ground and 0.13 V above VDD at ff_hot. A dummy long gate on the input
+keeps the load on the driving cell. The slow edge is the one that asserts the sensed condition,
 and the release edge takes about 0.5 ns. These elements slow down by only about 1.3 times from
 tt to ss_cold, while the kick edges and cells slow by about 1.5 times, which is why the margins
 below are tightest at ff_hot.
@@ -70,12 +73,16 @@ below are tightest at ff_hot.
 ==============  =======================  ============  =================================
 Element         Pull-down / cap (um)     Delay at tt   Use
 ==============  =======================  ============  =================================
-DREG            0.42/4, 2.6 x 2.6        4.9 ns        STRB to CKREG
-D13, D24H       0.42/4, 2 x 2            3.3 ns        kick high to gate line open
-D13L            0.42/4, 2 x 2            3.3 ns        dead time before K2, K4
-D24, DSEEN      0.42/3, 2 x 2            2.5 ns        K2, K4 settle; PUMP settles
-DKAN, DKBN      0.42/3, 2 x 2            2.5 ns        gate line high to kick fall
+DREG            0.42/4.4, 2.6 x 2.6      4.9 ns        STRB to CKREG
+D13, D24H       0.42/4.4, 2 x 2          3.3 ns        kick high to gate line open
+D13L            0.42/4.4, 2 x 2          3.3 ns        dead time before K2, K4
+D24, DSEEN      0.42/3.3, 2 x 2          2.5 ns        K2, K4 settle; PUMP settles
+DKAN, DKBN      0.42/3.3, 2 x 2          2.5 ns        gate line high to kick fall
 ==============  =======================  ============  =================================
+
+The delays in this table were measured on the earlier element, with a switched long gate and
+pull-downs 10 % shorter. On a copy of the stage bench at tt with waveforms saved, the present
+element moved the handshake delays by less than 0.3 ns.
 
 Drivers
 -------
@@ -90,9 +97,13 @@ turns off before the other turns on. The supply charge of a pumped cycle is with
 C V on the kick and gate line loads, so shoot-through is small.
 
 KAN is driven by 10/0.15 um PMOS and 4/0.15 um NMOS, and KBN by 14/0.15 um and 6/0.15 um,
-giving 1.8 to 4 ns edges into 2 pF and 3 pF.
+giving 1.8 to 4 ns edges into 2 pF and 3 pF. While a line is high, the gates on it follow their
+chain nodes up through the clamps, and Ca or Cb pushes about 2.3 pC into the line at ff_hot. A
+60/0.15 um hold PMOS on each line (MHKAN, MHKBN), on from the line's rise until its phase
+enable rises, returns that charge to VDD, so KAN peaks at 2.14 V instead of 2.53 V while
+regulating at ff_hot (enlow).
 
-The block has 164 transistors: 112 in sky130_fd_sc_hd cells and 52 drawn devices.
+The block has 226 transistors: 156 in 32 sky130_fd_sc_hd cells and 70 drawn devices.
 
 Timing bench
 ------------
@@ -105,29 +116,30 @@ in cycle 4 (pumped after pumped), and the falling-edge chain also in cycle 3 (pu
 skipped). dead_min_ns is the smallest of all order margins in both cycles, and each window is the
 shorter of the two. Every figure is positive when the order is right.
 
-The figures below come from `signoff sim` of the clkgen_timing bench at each corner on the
-schematic netlist. A run takes about 6 s of CPU time.
+The figures below come from the clkgen_timing runs of `signoff run` in .ci/run on a clean clone,
+on the schematic netlist. A run takes about 6 s of CPU time.
 
 =========================  ======  =======  ======  ==============
 Figure                     tt      ss_cold  ff_hot  Target
 =========================  ======  =======  ======  ==============
-kbn_to_k24_ns              4.30    6.23     3.62    above 0
-k24_to_strb_ns             1.60    3.46     0.93    above 0
-strb_to_ckreg_ns           4.77    6.14     4.41    decision time
-dead_rise_ns               9.48    14.10    8.14    above 0
-k13_to_kan_ns              0.57    1.05     0.66    above 0
-window1_ns                 73.3    62.6     76.9    50 at ss_cold
-kan_to_k13_ns              2.61    3.65     2.30    above 0
-dead_fall_ns               3.02    5.36     2.30    above 0
-k24_to_kbn_ns              0.53    1.21     0.58    above 0
-window2_ns                 79.8    71.1     82.7    50 at ss_cold
-dead_min_ns                0.53    1.05     0.55    above 0
+kbn_to_k24_ns              3.53    5.09     2.78    above 0
+k24_to_strb_ns             1.78    4.04     1.09    above 0
+strb_to_ckreg_ns           4.93    6.95     4.25    decision time
+dead_rise_ns               10.05   15.79    8.02    above 0
+k13_to_kan_ns              0.44    1.32     0.34    above 0
+window1_ns                 74.5    63.0     78.9    50 at ss_cold
+kan_to_k13_ns              3.27    4.83     2.61    above 0
+dead_fall_ns               2.96    5.93     2.17    above 0
+k24_to_kbn_ns              0.42    1.44     0.45    above 0
+window2_ns                 81.4    72.5     84.3    50 at ss_cold
+dead_min_ns                0.42    1.32     0.34    above 0
 skip_kick_max_v            0.0     0.0      0.0001  about 0
-edge_k_ns                  5.39    7.90     4.36
+edge_k_ns                  5.39    7.89     4.36
 =========================  ======  =======  ======  ==============
 
 The slower kick edges of the seven CK units cut the margin between a kick finishing its rise
-and its gate line opening (k13_to_kan_ns, k24_to_kbn_ns) from about 1.45 ns to 0.53 ns at tt.
+and its gate line opening (k13_to_kan_ns, k24_to_kbn_ns) from about 1.45 ns to 0.42 ns at tt
+and 0.34 ns at ff_hot.
 
 Simulation notes
 ----------------

@@ -79,7 +79,7 @@ from the schematic; the note each row points to names the run that made them.
      - A well switch timed from the kicks has no correct instant at 1.98 V, so a junction is forward biased through skips
      - major
      - First circuit: no timed switch. The held wells of case R1 use pulsed hold switches, which pulse only in pumped cycles, after the upstream kick has fallen, so a skip leaves every well at its peak
-     - stage_skip at tt, ss_cold and ff_hot with signoff sim, run whole in CI, no row (skip_junction_max_v, at most 4.9e-5 V through a 25-cycle skip); regulation at ff_hot with no load
+     - stage_skip at tt, ss_cold and ff_hot with signoff sim, outside CI since no row holds it (skip_junction_max_v, at most 1.7e-5 V through a 25-cycle skip); regulation at ff_hot with no load
 
 Repairs from the design read of the first circuit
 -------------------------------------------------
@@ -100,28 +100,28 @@ faults. Each row names the run that shows the repair. Figures are from the schem
    * - R1
      - p+/n-well junctions forward biased on every pumped cycle: 0.86 V in regulation at tt (M3), 1.10 V at start-up at ss_cold, 0.43 to 0.58 V in the stage bench
      - critical
-     - Held wells with pulsed hold switches, a restore pair on its own line and well reservoirs (see Well bias of the main pump), the best of three recorded attempts (see Attempts on the well bias). In regulation the forward bias falls to 0.08 to 0.11 V. Start-up is not fixed: about 1.1 V from 0 V. Unmet rows stay listed
+     - Held wells with pulsed hold switches, a restore pair on its own line and well reservoirs (see Well bias of the main pump), the best of three recorded attempts (see Attempts on the well bias). In regulation the forward bias falls to 0.08 to 0.12 V. Start-up is not fixed: 1.5 to 1.8 V from 0 V. Unmet rows stay listed
      - stage at tt, ss_cold, ff_hot (row stage_junctions, listed); stage_startup and stage_skip (junction_max_v, skip_junction_max_v); regulation and startup (junction_peak_v, every p+ node of every well; pending row pump_junctions)
    * - R2
      - Capacity at ss_cold 25.9 uA with clkgen's edges against 26.1 uA; the ideal-kick stage bench gave 27.1 uA. The held wells' body effect later cut it to 20.0 uA
      - major
-     - Seven CK units of 30 um (12.7 pF a node) instead of five: 29.1 uA at ss_cold on the clkgen-driven stage bench, 11.5 % over the need
+     - Seven CK units of 30 um (12.7 pF a node) instead of five: 29.9 uA at ss_cold on the clkgen-driven stage bench, 14.5 % over the need. The regulation bench pumps 67.2 % of cycles at 20 uA at ss_cold (80 % allowed), startup takes 23.5 us (50 us allowed), and the ripple at ff_hot is 95.6 mV (100 mV allowed)
      - stage at every corner (row pump_capacity); regulation (row load_headroom) and startup (row startup) at ss_cold; ripple at ff_hot in regulation
    * - R3
      - The stage bench's ideal kicks gave the gate clamps 10 ns before the downstream kick, where clkgen gives 3.1 ns at tt
      - major
      - stage, stage_skip and the new stage_startup are driven by clkgen itself, with PUMP held high (or taken low for the skip) and VLCD held at 5.0 V or, for start-up, from 0 V into 200 pF and 20 uA
-     - stage, stage_skip, stage_startup at every corner in signoff run. gate_reverse on real edges is 0.55 to 0.79 V (listed)
+     - stage and stage_startup at every corner in signoff run; stage_skip with signoff sim at every corner, outside CI. gate_reverse on real edges is 0.72 to 1.04 V (listed)
    * - R4
      - 1.8 V devices beyond their rating: KAN 2.62 V and KBN 2.4 V, comparator latch 2.28 V, clkgen delay nodes -0.39 V while regulating at ff_hot, a delay node at 2.076 V after EN falls
      - major
-     - R4_FIX
+     - KAN and KBN get a 60/0.15 um hold PMOS each, on while the line is high (KAN 2.53 V to 2.14 V). The KB inverter in auxpump is four times wider. Each delay element keeps its long pull-down on and switches it through a minimum device, so no switched long gate dumps charge on the MOS-cap node (-0.45 V to -0.03 V). The comparator's internal nodes lose their reset, and its output reset follows STRB through two inverters with an equalizer across the outputs (2.28 V to 2.0 V). The rows now watch kit-cell nets too, whose switching bumps reach 2.05 to 2.13 V, and stay unmet and listed
      - enlow at ff_hot (rows thin_oxide_en_low, thin_oxide_regulating, thin_oxide_regulating_min)
    * - R5
      - M3 ends its transfer at ss_cold with 0.22 V across it, where the other devices end at 3 mV or less
      - minor
      - Traced to the gate clamp MS3, which cannot pull G3 down to N3 in the dead time before K2 rises (see Gate drive of the main pump). Clamps widened to 20/0.5; the rest needs a larger gate swing and is explained, not fixed
-     - stage at ss_cold (left_m3_v 0.43 V with the held wells, vsg_end_m3_v); row gate_overdrive, listed
+     - stage at ss_cold (left_m3_v 0.38 V with the held wells, vsg_end_m3_v); row gate_overdrive, listed
    * - R6
      - stage.sp and stage_skip.sp set no thread count, and stage.sp defined .param vdd=1.8, so a copy run outside signoff ran at 1.8 V
      - minor
@@ -149,7 +149,7 @@ copies of the stage bench. The scheme it read had P on KAN and KBN and the earli
      - Start-up from 0 V at ss_cold and ff_hot: every well forward biased by 0.93 to 1.17 V in the first cycle and 0.5 to 1.2 V for up to 30 cycles, because the upstream node's kicked level is above a well held at the downstream peak while the drive exceeds the kick
      - critical
      - Not fixed: a start-up mode in which each well follows its upstream node until VLCD is up (for example until READY rises) is not built. Listed
-     - stage_startup at every corner (junction_max_v); startup at ss_cold; pending row pump_junctions
+     - stage_startup at every corner (row startup_junctions, listed); startup at ss_cold; pending row pump_junctions
    * - V2
      - At start-up the restore pair cannot bring H back onto a well that moved 2 V during the pulse, because P on KBN only swings 1.24 V below the well
      - critical
@@ -158,12 +158,12 @@ copies of the stage bench. The scheme it read had P on KAN and KBN and the earli
    * - V3
      - P1 to P5 pushed 0.38 to 0.71 V above their wells in regulation when the opposite kick lifts KAN or KBN through Ca and Cb
      - major
-     - P moved to its own lines PAN and PBN, which carry no gate capacitor: 0.098 V at tt, at most 0.114 V at ff_hot
+     - P moved to its own lines PAN and PBN, which carry no gate capacitor: 0.095 V at tt, at most 0.116 V at ff_hot
      - stage at every corner (row stage_junctions)
    * - V4
      - The held wells' body effect leaves 20.0 uA at ss_cold against 26.1 uA, with 1.19 V of Vsg at the end of transfer
      - critical
-     - Capacity met by seven CK units (29.1 uA at ss_cold, case R2). The larger gate swing that would restore the overdrive is not built; gate_overdrive stays listed
+     - Capacity met by seven CK units (29.9 uA at ss_cold, case R2). The larger gate swing that would restore the overdrive is not built; gate_overdrive stays listed
      - stage at ss_cold (rows pump_capacity, gate_overdrive)
    * - V5
      - Falling nodes drag a held well by about 3 %, leaving H and P above it; the well lags N4 and N2 by up to 0.1 V on the kick edge at ff_hot
@@ -179,7 +179,7 @@ copies of the stage bench. The scheme it read had P on KAN and KBN and the earli
      - The gate clamp wells X1 to X5 still use cross-coupled pairs and are forward biased by 0.6 to 1.1 V; the stage bench's junction print did not cover them
      - major
      - Not fixed. The stage benches now print clamp_junction_max_v, and regulation and startup include every clamp junction in junction_peak_v. Listed
-     - stage, stage_skip, stage_startup (clamp_junction_max_v); pending row clamp_junctions
+     - stage and stage_startup (clamp_junction_max_v, row clamp_junctions, listed); stage_skip (skip_clamp_junction_max_v, outside CI)
 
 The reviewer also noted that each hold pulse starts only 0.24 to 0.5 ns before its kick and ends
 about 0.1 ns before KAN or KBN falls, and that the dead time the architecture asked to widen for

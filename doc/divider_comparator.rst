@@ -95,6 +95,14 @@ both sides see the same load and the latch gets active-low set inputs. When VREF
 falls and LOW goes high. When VFB wins, SFB falls and LOW goes low. The latch holds LOW through
 the reset phase.
 
+The internal nodes DFB and DREF have no reset of their own. They precharge through the latch
+NMOS to about VDD minus a threshold, because the input pair's channel charge lifts them by about
+0.4 V when the tail turns on, which took a VDD precharge to 2.4 V at ff_hot. The output reset
+is driven from STRB through two inv_1, so it still holds the outputs while that charge arrives,
+and MEQ keeps the rising output from lifting the high one through the latch gates. At ff_hot
+while regulating the latch nodes now stay within 2.01 V, against 2.28 V before (enlow). The
+trip bench at tt gives 0.218 % of untrimmed sigma over 30 samples with this reset.
+
 ===========================  =============  ==========================================
 Device                       W/L (um)       Reason
 ===========================  =============  ==========================================
@@ -102,7 +110,8 @@ MFB, MREF (input pair)       8/0.5, nf=4    offset, fixed mainly by this pair
 MNFB, MNREF (nmos latch)     2/0.5          long L for matching
 MPFB, MPREF (pmos latch)     2/0.5          long L for matching
 MT (tail)                    4/0.15         fast evaluation at ss_cold
-MRFB, MRREF, MDFB, MDREF     0.5/0.15       reset of outputs and internal nodes
+MRFB, MRREF                  2/0.15         reset of the outputs, from STRB through two inv_1
+MEQ                          1/0.15         equalizes the outputs during reset
 CREF (cap_mim_m3_1)          27 x 27        about 1.46 pF on VREF against kickback
 ===========================  =============  ==========================================
 
@@ -140,20 +149,24 @@ Results
 -------
 
 All figures are from the schematic, with `signoff sim signoff/hueboostpump.toml trip --corner CORNER`
-(--samples 0 for the nominal run and --samples 30 for the mismatch runs).
+(--samples 0 for the nominal run and 30 samples for the mismatch runs), except the mismatch
+figures at tt, which come from the trip run of `signoff run` in .ci/run on a clean clone. They
+are for the comparator with the delayed output reset described above.
 
-=====================================  ======  =======  ======
-Figure                                 tt      ss_cold  ff_hot
-=====================================  ======  =======  ======
-vfb_ratio, nominal                     0.23904 0.23905  0.23903
-vlcd_error_pct, nominal (%)            -0.298  -0.318   -0.277
-vlcd_error_pct, mean of 30 (%)         -0.315  -0.347   -0.355
-vlcd_error_pct, sigma of 30 (%)        0.209   0.213    0.408
-vlcd_error_pct, worst of 30 (%)        -0.94   -0.94    -1.52
-=====================================  ======  =======  ======
+=====================================  =======  =======  =======
+Figure                                 tt       ss_cold  ff_hot
+=====================================  =======  =======  =======
+vfb_ratio, nominal                     0.23904  0.23905  0.23903
+vlcd_error_pct, nominal (%)            -0.276   -0.318   -0.277
+vlcd_error_pct, mean of 30 (%)         -0.277   -0.314   -0.280
+vlcd_error_pct, sigma of 30 (%)        0.218    0.236    0.226
+vlcd_error_pct, worst of 30 (%)        -0.92    -0.94    -0.94
+=====================================  =======  =======  =======
 
-The untrimmed_sigma row allows a sigma of 2 %, and the budget is 0.45 %. The ff_hot sigma is
-about twice the others, and we have not yet found why. The nominal error of about -0.3 % is a
+The untrimmed_sigma row allows a sigma of 2 %, and the budget is 0.45 %. With the earlier
+reset (internal nodes reset to VDD, outputs reset straight from STRB) the ff_hot sigma was
+0.408 %, about twice the others. With the delayed reset it is 0.226 %. We have not traced the
+change further. The nominal error of about -0.3 % is a
 systematic offset from kickback. The input devices draw charge from VFB and VREF at each
 rising STRB edge, VREF recovers through 10 kOhm while VFB recovers through the string, and so
 VFB reads high at the next decision. Trim removes it along with the rest of the untrimmed

@@ -57,3 +57,45 @@ Repeated times in a waveform file
   two rows carried the same time.
 - Fix: the decks print 15 digits, and the reader keeps the last row of a repeated time. A time
   that goes backwards still fails.
+
+Start-up followers that dragged the held wells
+----------------------------------------------
+
+- Seen in the first held-well circuit on the stage bench at tt (attempt 1 in Attempts on the
+  well bias): the wells sat up to 0.98 V below their nodes.
+- Cause: each follower was a PMOS from the upstream node to the well, gated by the downstream
+  node, meant to let the well follow the upstream node during start-up. In regulation the
+  downstream node falls below the held well by more than a threshold every cycle, so the
+  follower pulled the well down to the upstream node's low level, below the downstream node.
+  The restore pair then left H below the risen well, and the hold switch stayed half on.
+- Fix: the followers were removed. Start-up still needs its own mode (design review V1).
+
+Floating restore node on the gate lines
+---------------------------------------
+
+- Seen on the stage bench at tt (attempt 3a): P1 rose 0.96 V above W1 at the KAN overshoot.
+- Cause: P hung on KAN and KBN, which the gate kicks push above VDD, and P carried that step
+  into the well.
+- Fix: P hangs on PAN or PBN, small nor2 outputs that carry no gate capacitor.
+
+Hold pulse ahead of the kick
+----------------------------
+
+- Seen on the stage bench at tt (attempt 3c): with a 2.5 ns delay from the phase enable to the
+  kick predrive, the forward bias rose from 0.15 V to 0.37 V.
+- Cause: the open hold switch connected the held well to its node before the kick, and drained
+  it about 0.35 V toward the node's low level. The kick then rose faster than the switch could
+  bring the well back.
+- Fix: the pulse starts with the phase enable and the kick follows at once, 0.3 ns later at tt.
+
+Kick capacitor units on the next node's pins
+--------------------------------------------
+
+- Seen while raising CK from five to seven units: xschem exited with code 10, make still kept
+  the netlist, and CK2a appeared on N1 and K1.
+- Cause: pumps.py placed the units 100 units apart and the next node's units 600 apart, so the
+  seventh unit of one node sat on the first unit of the next, and their pin labels joined.
+  Stage runs made in that state had eight, seven, seven and six units on N1 to N4 and were
+  discarded.
+- Fix: the units are 60 apart, and the Makefile deletes a netlist whose recipe fails
+  (.DELETE_ON_ERROR), so a later make cannot pass over it.

@@ -43,43 +43,46 @@ terminal is the higher one), its peak source-gate voltage, and the largest forwa
 node over its n-well, for the main wells and for the gate clamp wells. benches/stage_skip.sp
 takes PUMP low after ten cycles and holds it low for twenty-five. benches/stage_startup.sp starts
 every node at 0 V into 200 pF and 20 uA and stops once VLCD passes 4.55 V. The figures below are
-from `signoff sim` of each bench at each corner on the schematic.
+from the stage and stage_startup runs of `signoff run` in .ci/run on a clean clone, on the
+schematic.
 
 =====================================  ======  =======  ======  ====================
 Figure                                 tt      ss_cold  ff_hot  Target
 =====================================  ======  =======  ======  ====================
-Capacity at 5.0 V, full duty (uA)      59.9    29.1     83.0    26.1 at ss_cold
-Efficiency at full duty (%)            50.0    50.6     45.9
-Vsg at end of transfer, M2-M4 (V)      1.31    1.24     1.56    abs(Vt) + 0.5
-Vsg at end of transfer, M1 (V)         2.12    1.66     2.51
-Vsg at end of transfer, Mr (V)         1.52    1.35     1.67
-Left across M3 at end (V)              0.004   0.434    0.002
-Reverse drive, worst (V)               0.67    0.55     0.79    at most 0
-Peak Vsg, worst (V)                    2.30    1.84     2.71    at most 5.5
-Junction forward bias, worst (V)       0.098   0.081    0.114   at most 0
-Start-up to 4.5 V, stage (us)          12.9    36.7     8.9
-Peak Vsg through start-up (V)          2.85    2.57     3.29    at most 5.5
+Capacity at 5.0 V, full duty (uA)      59.9    29.9     82.8    26.1 at ss_cold
+Efficiency at full duty (%)            49.7    50.6     45.5
+Vsg at end of transfer, M2-M4 (V)      1.32    1.25     1.55    abs(Vt) + 0.5
+Vsg at end of transfer, M1 (V)         2.12    1.67     2.47
+Vsg at end of transfer, Mr (V)         1.51    1.35     1.63
+Left across M3 at end (V)              0.002   0.382    0.002
+Reverse drive, worst (V)               0.84    0.72     1.00    at most 0
+Peak Vsg, worst (V)                    2.31    1.85     2.71    at most 5.5
+Junction forward bias, worst (V)       0.095   0.083    0.116   at most 0
+Start-up to 4.5 V, stage (us)          12.7    35.7     8.9
+Peak Vsg through start-up (V)          2.86    2.53     3.26    at most 5.5
 =====================================  ======  =======  ======  ====================
 
 The figures that miss their targets are these:
 
-- The end-of-transfer Vsg of M2 to M4 at ss_cold is 1.24 V, under the 1.67 V target
+- The end-of-transfer Vsg of M2 to M4 at ss_cold is 1.25 V, under the 1.67 V target
   (abs(Vt) of 1.17 V plus 0.5 V). A single VDD kick cannot reach 1.67 V at 1.62 V, and the held
   wells add body effect during the transfer, which the larger gate swing of the architecture
   would recover. It is not built.
-- The reverse drive peaks at 0.55 to 0.79 V during the rising kick edge, while the clamp drags
+- The reverse drive peaks at 0.72 to 1.00 V during the rising kick edge, while the clamp drags
   the gate up. On the ideal kicks of the first stage bench, with 10 ns between the gate clamp
-  and the downstream kick, it was 0.2 to 0.3 V. It stays listed.
+  and the downstream kick, it was 0.2 to 0.3 V. The hold that keeps KAN and KBN at VDD (see
+  Clock generator) raised it from 0.67 to 0.84 V at tt, because the gate line no longer rides
+  up with the kick. It stays listed.
 - The junction forward bias is described in Well bias of the main pump.
 
 M3's unfinished transfer
 ------------------------
 
-At ss_cold M3 ends its transfer with 0.43 V across it, where M1 and Mr end at under 10 mV and
-M2 and M4 at about 0.18 V. We traced it to the gate clamp. After K3 falls, N3 drops to about
+At ss_cold M3 ends its transfer with 0.38 V across it, where M1 and Mr end at under 10 mV and
+M2 and M4 at about 0.18 V (stage at ss_cold in the CI run). We traced it to the gate clamp. After K3 falls, N3 drops to about
 2.55 V and MS3 should pull G3 down with it before K2 rises and turns MS3 off. MS3's control, N2
 before its kick, sits only about 1.3 V below G3, so at ss_cold the clamp pulls G3 only from
-4.1 V to 3.6 V in the 5 ns dead time. KBN then kicks G3 down from 3.7 V instead of 2.55 V, and
+4.1 V to 3.6 V in the 5 ns dead time (stage waveforms at ss_cold, five CK units). KBN then kicks G3 down from 3.7 V instead of 2.55 V, and
 M3 conducts with about 0.1 V less overdrive than M2 and M4, near its threshold, which doubles its
 on-resistance. Widening the clamps from 10/0.5 to 20/0.5 cut the voltage left across M3 from
 0.50 V to 0.41 V at five CK units (stage at ss_cold). The rest is explained rather than fixed: it

@@ -6,7 +6,7 @@ terminal of Mk reaches is the peak of its downstream node, so we hold each well 
 W1 at N1's, W2 at N2's, W3 at N3's, and W4 and W5 (Mr) at N4's, because Mr's downstream side is
 the static VLCD. The first circuit's cross-coupled well pairs acted only once their terminals
 differed by a threshold and forward biased every junction on the kick edges. The held wells cut
-that by a factor of eight in regulation but leave start-up open, as described below.
+that by a factor of seven to nine in regulation but leave start-up open, as described below.
 
 Hold switch
 -----------
@@ -46,7 +46,8 @@ or OPENB:
 
 At tt each pulse lasts 4.0 ns, the kick crosses VDD/2 0.3 ns after the pulse starts, PAN or PBN
 rises 0.06 ns after it starts and falls 0.13 to 0.18 ns before it ends (stage bench waveforms
-at tt). These margins are thin; the review noted them too.
+at tt, before the KAN and KBN hold was added). These margins are thin; the review noted them
+too.
 
 Pk first hung on KAN and KBN themselves. The gate kicks push those lines above VDD, and Pk
 followed them 0.65 V above its well at tt (attempt 3a).
@@ -59,17 +60,20 @@ Figures
 -------
 
 The stage benches drive clkgen, auxpump and mainpump together at full duty (see Gate drive of
-the main pump). The figures are the highest p+ node in a well minus the well, on the schematic,
-from `signoff sim` of each bench at each corner with the final circuit (seven CK units).
+the main pump). The figures are the highest p+ node in a well minus the well, on the schematic.
+The stage and stage_startup figures come from `signoff run` in .ci/run on a clean clone, the
+skip figures from `signoff sim` of stage_skip at each corner on the same circuit, and the first
+circuit's from `signoff sim` of the stage bench on a copy with its cross-coupled wells and five
+CK units.
 
 ====================================================  =======  =======  =======
 Figure (V)                                            tt       ss_cold  ff_hot
 ====================================================  =======  =======  =======
-Regulation, stage bench, W1 to W5 (junction_max_v)     0.098    0.081    0.114
+Regulation, stage bench, W1 to W5 (junction_max_v)     0.095    0.083    0.116
 Regulation, stage bench, first circuit, 5 units        0.865    0.779    0.868
-Skip of 25 cycles, stage_skip (skip_junction_max_v)    3.2e-5   1.6e-5   4.9e-5
-Start-up from 0 V, stage_startup (junction_max_v)      1.69     1.55     1.84
-Gate clamp wells X1 to X5, stage bench                 0.65     0.61     0.70
+Skip of 25 cycles, stage_skip (skip_junction_max_v)    1.7e-5   1.2e-5   1.5e-5
+Start-up from 0 V, stage_startup (junction_max_v)      1.69     1.54     1.84
+Gate clamp wells X1 to X5, stage bench                 0.69     0.62     0.77
 ====================================================  =======  =======  =======
 
 What remains is the following:
@@ -79,13 +83,15 @@ What remains is the following:
   stage_junctions row stays unmet.
 - Start-up is not solved. While the drive exceeds the kick, the upstream node's kicked level is
   above a well held at the downstream node's peak, and every well is forward biased by about
-  1.1 V for many cycles (M1 1.55 to 1.84 V, since W1 starts at 0 V with VDD up). A start-up mode in
-  which each well follows its upstream node until VLCD is up, for example until READY rises, is
-  the fix the review found (case V1), and it is not built.
-- The gate clamp wells in auxpump still use cross-coupled pairs and are forward biased by 0.6 to
-  0.7 V in regulation (case V7).
+  1.1 V for many cycles (M1 1.54 to 1.84 V, since W1 starts at 0 V with VDD up). A start-up
+  mode in which each well follows its upstream node until VLCD is up, for example until READY
+  rises, is the fix the review found (case V1), and it is not built.
+- The gate clamp wells in auxpump still use cross-coupled pairs and are forward biased by 0.62 to
+  0.77 V in regulation (case V7). They set the regulation bench's junction_peak_v, 0.64 to
+  0.82 V. At start-up the held wells set the startup bench's figure, 1.16 V at ss_cold (N3 over
+  W4).
 - With EN low the wells float, and W1 is not tied to VDD (case V6).
 
 Holding the peak costs body effect during the transfer. With the first circuit's five CK units
 the pump carried 20.0 uA at ss_cold against 24.9 uA with the cross-coupled wells. Seven units
-give 29.1 uA (see Gate drive of the main pump).
+give 29.9 uA (see Gate drive of the main pump).
