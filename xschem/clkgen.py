@@ -153,7 +153,7 @@ def build():
     sh.cell("inv_2", "xholda2", 1450, 850, {"A": "HOLDAN", "Y": "HOLDA"},
             "_2: 0.13 pF hold gate")
     sh.fet("p", "MHKAN", 1650, 850, S["ah"], 0.15, int(S["ahf"]), "KAN", "HOLDA", "VDD", "VDD",
-           f"{num(S['ah'])}/0.15: KAN 0.1 V over VDD at ff_hot, 0.55 V without")
+           f"{num(S['ah'])}/0.15: KAN 0.16 V over VDD at ff_hot, 0.55 V without")
     sh.delay("DKAN", 0, 1000, "KAN", "KAND", S["dsl"], S["dsc"],
              f"0.42/{num(S['dsl'])}: KAN finishes rising")
     sh.cell("nor2_1", "xlow13", 700, 1000, {"A": "K1", "B": "K3", "Y": "LOW13"},
@@ -184,7 +184,7 @@ def build():
     sh.cell("inv_2", "xholdb2", 1450, 1550, {"A": "HOLDBN", "Y": "HOLDB"},
             "_2: 0.13 pF hold gate")
     sh.fet("p", "MHKBN", 1650, 1550, S["bh"], 0.15, int(S["bhf"]), "KBN", "HOLDB", "VDD", "VDD",
-           f"{num(S['bh'])}/0.15: KBN 0.1 V over VDD at ff_hot, 0.44 V without")
+           f"{num(S['bh'])}/0.15: KBN 0.16 V over VDD at ff_hot, 0.44 V without")
     sh.delay("DKBN", 0, 1700, "KBN", "KBND", S["dsl"], S["dsc"],
              f"0.42/{num(S['dsl'])}: KBN finishes rising")
 
