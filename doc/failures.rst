@@ -99,3 +99,23 @@ Kick capacitor units on the next node's pins
   discarded.
 - Fix: the units are 60 apart, and the Makefile deletes a netlist whose recipe fails
   (.DELETE_ON_ERROR), so a later make cannot pass over it.
+
+Well reservoirs beyond the MIM range
+------------------------------------
+
+- Seen in the stage and stage_startup benches at every corner, once they measured every
+  capacitor: CW4 reached 5.85 V at tt, 5.49 V at ss_cold and 6.03 V at ff_hot in regulation,
+  against the 5.0 V range of the cap_mim_m3_1 model (see Device and capacitor ratings).
+- Cause: each reservoir CWk runs from its held well to VSS, and the wells of M4 and Mr sit at
+  the peak of N4, 5.5 to 6.0 V (CW3, on the peak of N3, 5.0 to 5.3 V at tt and ff_hot).
+- Fix: not built. The reservoirs of W3 to W5 can be referred to VLCD, or made of two units in
+  series. The rows mim_voltage and startup_mim_voltage stay unmet until then.
+
+Comparisons taken as redirection in ngspice
+-------------------------------------------
+
+- Seen in the first run of the rating loop in the stage bench at ff_hot: ngspice reported
+  "No such file or directory" on every pass and ended with "gate_device: no such variable".
+- Cause: in a .control line, < and > are read as input and output redirection, so
+  (slot < 4) never reached the expression parser.
+- Fix: the loops compare with lt and gt.

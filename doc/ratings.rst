@@ -1,0 +1,107 @@
+Device and capacitor ratings
+============================
+
+The specification asks that every device and capacitor stay within its rating at 1.98 V. The
+1.8 V devices are held by the enlow rows thin_oxide_regulating, thin_oxide_regulating_min and
+thin_oxide_en_low. This note covers the pfet_g5v0d10v5 devices and the cap_mim_m3_1 capacitors
+of auxpump and mainpump, which carry the pumped voltages.
+
+Ratings
+-------
+
+The kit installed under $PDK_ROOT holds models, symbols and layouts but no device
+documentation, so the figures below come from the kit's published documentation, the SkyWater
+SKY130 PDK documentation, chapter Device Details:
+
+- Section "5.0V/10.5V PMOS FET", Spice Model Information, "Operating Voltages where SPICE models
+  are valid": V_DS = 0 to -11.0 V, V_GS = 0 to -5.5 V, V_BS = 0 to +5.5 V.
+- Section "MiM Capacitor", Spice Model Information, "Operating Voltages where SPICE models are
+  valid": abs(V_c0 - V_c1) = 0 to 5.0 V.
+
+Both are the ranges in which the models are valid. The documentation gives no breakdown,
+reliability or lifetime voltage for either device, and no gate-to-bulk limit for the PMOS.
+
+=================  ======================================  =========  ==========================
+Device             Quantity                                Limit (V)  Basis
+=================  ======================================  =========  ==========================
+pfet_g5v0d10v5     gate to source, drain or well           5.5        V_GS range
+pfet_g5v0d10v5     drain to source                         10.5       device title (5.0V/10.5V)
+cap_mim_m3_1       across the capacitor                    5.0        model range
+=================  ======================================  =========  ==========================
+
+We hold the gate to its drain and its well to the same 5.5 V as to its source, because each of
+them stresses the same thick gate oxide and the documentation names no other figure. For the
+drain we keep the 10.5 V of the device title, which is tighter than the 11.0 V model range. The
+V_BS range (well up to 5.5 V above the source) is not measured by these rows.
+
+Measurement
+-----------
+
+The stage bench (full duty, VLCD held at 5.0 V) and the stage_startup bench (every node from
+0 V into 200 pF and 20 uA) end with a loop over every pfet_g5v0d10v5 and cap_mim_m3_1 instance
+in auxpump and mainpump, listed by its terminal nodes. For each device it takes the largest
+magnitude of gate to source, gate to drain and gate to well, and of drain to source, and for
+each capacitor the largest magnitude across it. The benches print the worst of each
+(hv_gate_max_v, hv_drain_max_v, mim_max_v) with the device on its own line. The seven CK units
+of a node share their plates, so each node's group is measured once.
+
+- stage measures from 4.01 to 6 us, after the start from its initial conditions.
+- stage_startup measures the whole run, which stops at VLCD = 4.55 V, so the regulation peaks
+  come from stage.
+- The enlow bench prints the same three figures for every pfet_g5v0d10v5 and cap_mim_m3_1 of
+  the IP (the divider's and comparator's MIMs included) after EN falls from regulation at
+  code 0. Its netlist is read for the devices, so no list is kept by hand.
+
+For the stage bench at each corner we checked the loop against the waveforms written out from
+the same deck, with every device taken from the netlist. All 35 pfet_g5v0d10v5 and 48
+cap_mim_m3_1 instances gave the same three worst values and devices. The per-capacitor figures
+below come from that check.
+
+Figures
+-------
+
+From `signoff sim` of stage and stage_startup at each corner, and of enlow at each corner, on
+the schematic. The worst device follows each figure.
+
+=============================  =========================  =========================  =========================  =====
+Figure (V)                     tt                         ss_cold                    ff_hot                     Limit
+=============================  =========================  =========================  =========================  =====
+Gate, stage                    3.83 (M1, gate to well)    3.22 (M1, gate to well)    4.38 (M1, gate to well)    5.5
+Gate, stage_startup            4.05 (MS4, gate to source) 3.75 (MS4, gate to source) 4.37 (M1, gate to well)    5.5
+Gate, enlow after EN falls     2.52 (MH5, gate to drain)  2.33 (MS1, gate to well)   2.73 (MH5, gate to drain)
+Drain, stage                   3.44 (MXA4)                2.92 (MXA4)                3.77 (MXA3)                10.5
+Drain, stage_startup           4.05 (M4)                  3.75 (M4)                  4.29 (M4)                  10.5
+Drain, enlow after EN falls    2.52 (MH5)                 2.29 (MH4)                 2.73 (MH5)
+MIM, stage                     **5.85** (CW4)             **5.49** (CW4)             **6.03** (CW4)             5.0
+MIM, stage_startup             **5.47** (CW4)             **5.05** (CW4)             **5.57** (CW4)             5.0
+MIM, enlow after EN falls      5.55 (CW5)                 5.47 (CW4)                 5.62 (CW5)
+=============================  =========================  =========================  =========================  =====
+
+The gate and drain figures leave at least 1.1 V and 6.2 V of margin. The worst gate stress in
+regulation is M1's gate against its held well W1. In start-up it is the same at ff_hot, and at
+tt and ss_cold the clamp MS4, whose gate is N3 and whose source is N4, when the two nodes are
+furthest apart.
+
+What misses
+-----------
+
+Every MIM row misses, on the well reservoirs alone. CW1 to CW5 run from a held well to VSS, and
+a held well sits at its downstream node's peak, up to about 6 V at ff_hot. In the stage runs
+the reservoirs over 5.0 V are the following, and every other capacitor stays at or below the
+figure in the last row:
+
+=================================  =====  =======  ======
+Capacitor (V), stage               tt     ss_cold  ff_hot
+=================================  =====  =======  ======
+CW3                                5.04   4.65     5.28
+CW4                                5.85   5.49     6.03
+CW5                                5.85   5.48     6.02
+Highest other (CW2 or CK4)         4.23   3.98     4.51
+=================================  =====  =======  ======
+
+The gate coupling capacitors and CH, CP and CK stay at or below 4.24 V. With EN low the wells
+float near their last peak, so CW4 and CW5 stay above 5.0 V after EN falls as well. The enlow
+bench prints these figures without a row.
+
+A reservoir needs only a quiet node, not VSS. Tying CW3 to CW5 to VLCD, or splitting each into
+two units in series, would bring them inside the range. Neither has been simulated.

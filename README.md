@@ -27,8 +27,10 @@ netlist: clkgen, auxpump, mainpump, divider, comparator and the synthesised skip
 sky130_fd_sc_hd cells. The regulation, startup, stage and trip (tt) figures come from `signoff
 run signoff/hueboostpump.toml` in .ci/run on a clean clone. The trip figures at ss_cold and
 ff_hot, where no row runs it, come from `signoff sim signoff/hueboostpump.toml trip --corner
-ss_cold` and `--corner ff_hot` with 30 samples each, on the same circuit. Each corner's trim was chosen at 1.8 V and
-27 C at code 8 with 10 uA and held (code 7 at tt and ff_hot, 8 at ss_cold).
+ss_cold` and `--corner ff_hot` with 30 samples each, on the same circuit. The device and
+capacitor rating figures come from `signoff sim` of stage and stage_startup at each corner, on
+the same circuit. Each corner's trim was chosen at 1.8 V and 27 C at code 8 with 10 uA and held
+(code 7 at tt and ff_hot, 8 at ss_cold).
 
 | Figure | Limit | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|---|
@@ -44,6 +46,9 @@ ss_cold` and `--corner ff_hot` with 30 samples each, on the same circuit. Each c
 | Well junction forward bias, start-up (V) | 0 | **1.69** | **1.54** | **1.84** | stage_startup, schematic |
 | Gate clamp well forward bias (V) | 0 | **0.69** | **0.62** | **0.77** | stage, schematic |
 | Highest 1.8 V node while regulating / after EN falls (V) | 1.98 | | | **2.14 / 2.07** | enlow, schematic |
+| Highest g5v0d10v5 gate voltage, regulation / start-up (V) | 5.5 | 3.83 / 4.05 | 3.22 / 3.75 | 4.38 / 4.37 | stage, stage_startup, schematic |
+| Highest g5v0d10v5 drain-source voltage, regulation / start-up (V) | 10.5 | 3.44 / 4.05 | 2.92 / 3.75 | 3.77 / 4.29 | stage, stage_startup, schematic |
+| Highest MIM voltage, regulation / start-up (V) | 5.0 | **5.85 / 5.47** | **5.49 / 5.05** | **6.03 / 5.57** | stage, stage_startup, schematic |
 
 ![VLCD at tt](doc/plots/regulation_tt.png)
 
@@ -62,7 +67,10 @@ scheme in doc/wells.rst. Seven CK units a node carry 29.9 uA at ss_cold against 
 needed, which brought the 80 % duty and start-up rows within their limits. Kit-cell outputs
 and the gate lines still overshoot VDD by up to 0.16 V at ff_hot. doc/ also holds the design
 notes for the gate drive, the clock generator and the divider and comparator, the design review
-table and the failures met on the way.
+table, the device and capacitor ratings (doc/ratings.rst) and the failures met on the way.
+The well reservoirs CW4 and CW5 (and CW3 at tt and ff_hot) run from wells at up to 6.0 V to
+VSS and exceed the 5.0 V range of the MIM model at every corner. Every other capacitor and every
+g5v0d10v5 device stays within its rating.
 
 ## Set-up and use
 
