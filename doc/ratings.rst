@@ -87,8 +87,8 @@ What misses
 
 Every MIM row misses, on the well reservoirs alone. CW1 to CW5 run from a held well to VSS, and
 a held well sits at its downstream node's peak, up to about 6 V at ff_hot. In the stage runs
-the reservoirs over 5.0 V are the following, and every other capacitor stays at or below the
-figure in the last row:
+the reservoirs below pass 5.0 V at one corner or more, and every other capacitor stays at or
+below the figure in the last row:
 
 =================================  =====  =======  ======
 Capacitor (V), stage               tt     ss_cold  ff_hot
@@ -104,4 +104,4 @@ float near their last peak, so CW4 and CW5 stay above 5.0 V after EN falls as we
 bench prints these figures without a row.
 
 A reservoir needs only a quiet node, not VSS. Tying CW3 to CW5 to VLCD, or splitting each into
-two units in series, would bring them inside the range. Neither has been simulated.
+two units in series, should bring them inside the range. Neither has been simulated.
