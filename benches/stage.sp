@@ -184,7 +184,7 @@ set mim = ( xa.xcb1 g1 kbn xa.xca2 g2 kan xa.xcb3 g3 kbn xa.xca4 g4 kan xa.xcb5 
 set mim = ( $mim xm.xck1a-g n1 k1 xm.xck2a-g n2 k2 xm.xck3a-g n3 k3 xm.xck4a-g n4 k4 )
 set mim = ( $mim xm.xch1 xm.h1 wan xm.xch2 xm.h2 wbn xm.xch3 xm.h3 wan xm.xch4 xm.h4 wbn xm.xch5 xm.h5 wbn )
 set mim = ( $mim xm.xcp1 xm.p1 pan xm.xcp2 xm.p2 pbn xm.xcp3 xm.p3 pan xm.xcp4 xm.p4 pbn xm.xcp5 xm.p5 pbn )
-set mim = ( $mim xm.xcw1 xm.w1 ground xm.xcw2 xm.w2 ground xm.xcw3 xm.w3 ground xm.xcw4 xm.w4 ground xm.xcw5 xm.w5 ground )
+set mim = ( $mim xm.xcw1 xm.w1 ground xm.xcw2 xm.w2 ground xm.xcw3 xm.w3 vdd xm.xcw4 xm.w4 vdd xm.xcw5 xm.w5 vdd )
 
 let gate_worst = 0
 let drain_worst = 0

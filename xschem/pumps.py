@@ -108,9 +108,12 @@ def mainpump():
 
     # WELL RESERVOIRS
     # A held well floats between pulses; a falling node drags it through the device's
-    # junction capacitance, and the switch gate nodes inside it do not follow.
+    # junction capacitance, and the switch gate nodes inside it do not follow. W3 to W5
+    # sit at up to 6 V at ff_hot, beyond the MIM's 5.0 V range to VSS, so their
+    # reservoirs go to VDD. VLCD would be nearer but falls away from them once EN is low.
     for stage in range(5):
-        sheet.mim(f"CW{stage + 1}", stage * 600 + 450, 300, 15, f"W{stage + 1}", "VSS",
+        reference = "VSS" if stage < 2 else "VDD"
+        sheet.mim(f"CW{stage + 1}", stage * 600 + 450, 300, 15, f"W{stage + 1}", reference,
                   "15 um: 0.45 pF, a falling node moves the well by 3 %" if stage == 0 else None)
 
     # WELL TO SUBSTRATE JUNCTIONS
