@@ -108,8 +108,8 @@ Well reservoirs beyond the MIM range
   against the 5.0 V range of the cap_mim_m3_1 model (see Device and capacitor ratings).
 - Cause: each reservoir CWk runs from its held well to VSS, and the wells of M4 and Mr sit at
   the peak of N4, 5.5 to 6.0 V (CW3, on the peak of N3, 5.0 to 5.3 V at tt and ff_hot).
-- Fix: not built. The reservoirs of W3 to W5 can be referred to VLCD, or made of two units in
-  series. The rows mim_voltage and startup_mim_voltage stay unmet until then.
+- Fix: the reservoirs of W3 to W5 go to VDD. The worst capacitor is now CW2, at 4.51 V in
+  the stage run at ff_hot (signoff sim, schematic).
 
 Comparisons taken as redirection in ngspice
 -------------------------------------------

@@ -60,48 +60,37 @@ below come from that check.
 Figures
 -------
 
-From `signoff sim` of stage and stage_startup at each corner, and of enlow at each corner, on
-the schematic. The worst device follows each figure.
+From `signoff sim` of stage and stage_startup at each corner on the schematic, with the well
+reservoirs of W3 to W5 referred to VDD (see below). The worst device follows each figure.
 
-=============================  =========================  =========================  =========================  =====
-Figure (V)                     tt                         ss_cold                    ff_hot                     Limit
-=============================  =========================  =========================  =========================  =====
-Gate, stage                    3.83 (M1, gate to well)    3.22 (M1, gate to well)    4.38 (M1, gate to well)    5.5
-Gate, stage_startup            4.05 (MS4, gate to source) 3.75 (MS4, gate to source) 4.37 (M1, gate to well)    5.5
-Gate, enlow after EN falls     2.52 (MH5, gate to drain)  2.33 (MS1, gate to well)   2.73 (MH5, gate to drain)
-Drain, stage                   3.44 (MXA4)                2.92 (MXA4)                3.77 (MXA3)                10.5
-Drain, stage_startup           4.05 (M4)                  3.75 (M4)                  4.29 (M4)                  10.5
-Drain, enlow after EN falls    2.52 (MH5)                 2.29 (MH4)                 2.73 (MH5)
-MIM, stage                     **5.85** (CW4)             **5.49** (CW4)             **6.03** (CW4)             5.0
-MIM, stage_startup             **5.47** (CW4)             **5.05** (CW4)             **5.57** (CW4)             5.0
-MIM, enlow after EN falls      5.55 (CW5)                 5.47 (CW4)                 5.62 (CW5)
-=============================  =========================  =========================  =========================  =====
+==============================  ===================  ===================  ===================  =====
+Figure (V)                      tt                   ss_cold              ff_hot               Limit
+==============================  ===================  ===================  ===================  =====
+Gate, stage                     3.83 M1 to W1        3.22 M1 to W1        4.38 M1 to W1        5.5
+Gate, stage_startup             4.05 MS4 to N4       3.76 MS4 to N4       4.37 M1 to W1        5.5
+Drain, stage                    3.44 MXA4            2.92 MXA4            3.77 MXA3            10.5
+Drain, stage_startup            4.05 M4              3.76 M4              4.35 M4              10.5
+MIM, stage                      4.23 CW2             4.00 CW2             4.51 CW2             5.0
+MIM, stage_startup              4.09 CW2             3.73 CW2             4.34 CW2             5.0
+Gate, enlow after EN falls                                                2.73 MH5 to N4       5.5
+Drain, enlow after EN falls                                               2.73 MH5             10.5
+MIM, enlow after EN falls                                                 4.64 CP4             5.0
+==============================  ===================  ===================  ===================  =====
 
-The gate and drain figures leave at least 1.1 V and 6.2 V of margin. The worst gate stress in
-regulation is M1's gate against its held well W1. In start-up it is the same at ff_hot, and at
-tt and ss_cold the clamp MS4, whose gate is N3 and whose source is N4, when the two nodes are
-furthest apart.
+The enlow lines come from `signoff sim` of enlow at ff_hot alone, the corner with the highest
+supply. No row holds them.
 
-What misses
------------
+The gate and drain figures leave at least 1.1 V and 6.1 V of margin. The worst gate stress in
+regulation is M1's gate against its held well W1, and in start-up the clamp MS4, whose gate is
+N3 and whose source is N4, while N4 runs ahead of N3. The worst capacitor is the reservoir of W2,
+which is held at N2's peak against VSS, 0.49 V inside the range at ff_hot.
 
-Every MIM row misses, on the well reservoirs alone. CW1 to CW5 run from a held well to VSS, and
-a held well sits at its downstream node's peak, up to about 6 V at ff_hot. In the stage runs
-the reservoirs below pass 5.0 V at one corner or more, and every other capacitor stays at or
-below the figure in the last row:
+Well reservoirs
+---------------
 
-=================================  =====  =======  ======
-Capacitor (V), stage               tt     ss_cold  ff_hot
-=================================  =====  =======  ======
-CW3                                5.04   4.65     5.28
-CW4                                5.85   5.49     6.03
-CW5                                5.85   5.48     6.02
-Highest other (CW2 or CK4)         4.23   3.98     4.51
-=================================  =====  =======  ======
-
-The gate coupling capacitors and CH, CP and CK stay at or below 4.24 V. With EN low the wells
-float near their last peak, so CW4 and CW5 stay above 5.0 V after EN falls as well. The enlow
-bench prints these figures without a row.
-
-A reservoir needs only a quiet node, not VSS. Tying CW3 to CW5 to VLCD, or splitting each into
-two units in series, should bring them inside the range. Neither has been simulated.
+The reservoirs CW1 to CW5 first ran from each held well to VSS. A held well sits at its
+downstream node's peak, so CW3, CW4 and CW5 reached 5.28, 6.03 and 6.02 V in the stage run at
+ff_hot (5.85 V at tt and 5.49 V at ss_cold on CW4), and stayed above 5.0 V after EN fell (5.62 V
+on CW5 in enlow at ff_hot). A reservoir needs only a quiet node, so those three now go to VDD,
+which takes 1.62 to 1.98 V off each of them. VLCD would take more, but it falls away from the
+wells while EN is low and would pull them down under their nodes. CW1 and CW2 stay on VSS.
