@@ -9,7 +9,7 @@ CONFIG := signoff/hueboostpump.toml
 TOOLS := ngspice xschem yosys iverilog signoff
 
 .DELETE_ON_ERROR:
-.PHONY: all setup netlists run check test signoff stage clean
+.PHONY: all setup netlists run check test signoff stage crossings clean
 
 all: netlists
 
@@ -42,6 +42,28 @@ run: setup netlists
 # STAGE BENCHES: pumps driven by clkgen, every corner
 stage: setup netlists
 	for bench in stage stage_skip stage_startup; do for corner in tt ss_cold ff_hot; do signoff sim $(CONFIG) $$bench --corner $$corner --out build/$$bench/$$corner || exit 1; done; done
+
+# CORNER CROSSINGS: each block's shortest bench, outside CI
+# Each run is a phony folder so that a failed run keeps its log. The sub-make keeps going past
+# a failed run, holds the machine to two simulations and still exits non-zero.
+CROSSING_BENCHES := startup stage trip clkgen_timing
+CROSSING_CASES := ff_hot_1v62 ff_hot_slow_passives ss_cold_fast_passives
+CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(foreach case,$(CROSSING_CASES),build/crossings/$(bench)/$(case)))
+CROSSING_CONFIG := benches/crossings.toml
+CROSSING_ff_hot_1v62 := --corner ff_hot --at vdd=1.62
+CROSSING_ff_hot_slow_passives := --corner ff_hot_slow_passives
+CROSSING_ss_cold_fast_passives := --corner ss_cold_fast_passives
+CROSSING_trip := --samples 30
+crossing_bench = $(word 3,$(subst /, ,$@))
+.PHONY: $(CROSSING_RUNS)
+
+crossings: | setup netlists
+	@$(MAKE) --no-print-directory -k -j2 $(CROSSING_RUNS)
+
+$(CROSSING_RUNS): | setup netlists
+	@mkdir -p $(@D)
+	@signoff sim $(CROSSING_CONFIG) $(crossing_bench) $(CROSSING_$(notdir $@)) $(CROSSING_$(crossing_bench)) --out $@ >$@.log 2>&1; \
+	status=$$?; echo "== $(crossing_bench) $(notdir $@): exit $$status"; cat $@.log; exit $$status
 
 # TESTS AND SIGN-OFF
 check: test signoff

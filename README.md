@@ -62,7 +62,8 @@ scheme in doc/wells.rst. Seven CK units a node carry 29.9 uA at ss_cold against 
 needed, which brought the 80 % duty and start-up rows within their limits. Kit-cell outputs
 and the gate lines still overshoot VDD by up to 0.16 V at ff_hot. doc/ also holds the design
 notes for the gate drive, the clock generator and the divider and comparator, the design review
-table and the failures met on the way.
+table, the failures met on the way and a note on the corners and their crossings (`make
+crossings`, run outside CI).
 
 ## Set-up and use
 
@@ -87,7 +88,7 @@ the start-up run at ss_cold (15 CPU minutes).
 | xschem/ | leaf cells; pumps.py, clkgen.py and divcomp.py generate the schematics beside them |
 | spice/hueboostpump.spice | top level, instances only |
 | rtl/skip_ctrl.sv | skip logic; scripts/ synthesises it and writes its SPICE netlist |
-| benches/ | ngspice decks: stage, stage_skip, stage_startup, clkgen_timing, trip |
+| benches/ | ngspice decks: stage, stage_skip, stage_startup, clkgen_timing, trip; crossings.toml adds the crossing corners |
 | hueboostpump/ | whole-circuit benches (regulation, startup, enlow) and the measurement code |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest tests, test cases and planted faults |
