@@ -115,3 +115,99 @@ base   first circuit, drawn devices only watched                   2.53 KAN    2
   PBN at -0.15 V, within the -0.3 V of thin_oxide_regulating_min.
 
 Both rows stay in signoff/pending with the figures of attempt 3.
+
+Attempts on the gate reverse drive
+==================================
+
+The gate_reverse row asks that no transfer device see its downstream terminal above its gate
+while that terminal is the higher one. On the stage bench the worst case is the rising edge of
+the downstream kick. K1 rises from 0 to 1.58 V in about 1 ns at tt, and the clamp must pull the
+gate and its 0.65 pF Ca or Cb, whose line is held at VDD, up behind the node. The gate lags by
+about the clamp's on-resistance times that charge. Both attempts widened the gate clamps MS1 to
+MS5 and changed nothing else. Their figures come from the stage deck that `signoff sim` wrote at
+each corner, with the auxpump netlist edited and run through ngspice on the same models. The
+last line is `signoff sim` of the stage bench on the kept circuit. All are on the schematic. The
+capacity is stage.capacity_ua and the junction figure stage.junction_max_v.
+
+=====  ===========================================  =====================  ==============  =====================
+Try    Change                                       Reverse drive, V       Capacity, uA    Junction, V
+                                                    tt / ss_cold / ff_hot  ss_cold         tt / ss_cold / ff_hot
+=====  ===========================================  =====================  ==============  =====================
+base   clamps 20/0.5 in 4 fingers                   0.84 / 0.72 / 1.00     29.9            0.095 / 0.083 / 0.116
+1      clamps 40/0.5 in 8 fingers                   0.57 / 0.47 / 0.65     29.8            0.101 / 0.082 / 0.117
+2      clamps 80/0.5 in 16 fingers                  0.36 / 0.30 / 0.47     28.2            0.103 / 0.084 / 0.123
+kept   2, with the KB inverter four times wider     0.33 / 0.30 / 0.41     28.1            0.104 / 0.084 / 0.127
+       and the clamp well pairs 16/0.5 (below)
+=====  ===========================================  =====================  ==============  =====================
+
+- Attempt 1 cut the lag by about a third at every corner, and the capacity and the junction
+  figure hardly moved.
+- Attempt 2 cut it by more than half. The larger drain junctions on each gate take part of the
+  gate kick, so the capacity at ss_cold fell to 28.2 uA, still above 26.1 uA, and the main
+  wells' forward bias rose by 7 mV at ff_hot. The 80/0.5 clamp of M1 also pushed KB to 2.05 V at
+  tt, so the KB inverter was widened from 4/0.15 and 2/0.15 um to 16/0.15 and 8/0.15 um in the
+  kept circuit, which holds KB within 2.08 V on the stage bench at ff_hot (2.07 V before).
+
+Attempt 2 is kept. The row still misses, by 0.30 to 0.41 V. A wider clamp only shortens the
+lag, and the gate can lead its node only if its charge comes from the kick edge itself. A
+capacitor from the downstream kick to the gate would do that, but it takes from the KAN or KBN
+kick in the same ratio, and at ss_cold the overdrive has no margin for it.
+
+The faster gate also returns the charge of Ca and Cb to KAN and KBN in a sharper pulse. On the
+stage bench at ff_hot KAN peaks at 2.25 V and KBN at 2.22 V, against 2.18 V and 2.16 V with the
+20/0.5 clamps (2.24 V and 2.21 V with 40/0.5 clamps). The thin_oxide_regulating figure of the
+enlow bench is likely to rise with them. Enlow was not run on these circuits.
+
+Attempts on the gate clamp wells
+================================
+
+The clamp_junctions row asks that no p+ node of a gate clamp MSk rise above its own n-well Xk.
+The stage bench counts the gate Gk and both chain nodes around the device, because the well
+pairs MXAk and MXBk have their p+ terminals on those nodes. In the first circuit each well
+followed the higher chain node through two 1/0.5 um cross-coupled devices, which act only once
+the nodes differ by a threshold and are too small to charge the well behind the kick edge. The
+worst case was the downstream node over the well on its rising kick edge. The figures come from
+the same kinds of run as in Attempts on the gate reverse drive. Attempt 1 used the 20/0.5
+clamps, and attempts 2 and 3 the 80/0.5 clamps of that section. Start-up figures are given in
+Well bias of the main pump.
+
+=====  ===========================================  =====================  ==============  =============
+Try    Change                                       Clamp wells, V         Capacity, uA    Reverse, V
+                                                    tt / ss_cold / ff_hot  ss_cold         ss_cold
+=====  ===========================================  =====================  ==============  =============
+base   pairs 1/0.5, clamp well est. 60 um2          0.69 / 0.62 / 0.77     29.9            0.72
+1      each clamp in the held well Wk of its        0.074 / 0.051 / 0.085  21.2            0.73
+       device (W1 to W5 as ports), pairs removed
+2      pairs 16/0.5 in 4 fingers, clamp well        0.34 / 0.24 / 0.33     28.1            0.30
+       est. 200 um2 (kept circuit, signoff sim)
+3      5 um capacitors from both chain-node kicks   0.33 / 0.30 / 0.47     27.7            0.30
+       to each Xk, on attempt 2 with 8/0.5 pairs
+=====  ===========================================  =====================  ==============  =============
+
+- Attempt 1 puts every clamp well at its downstream node's peak, as Wk is held, and the clamp
+  figure falls to the main wells' own lag on the kick edge. The well is then a full kick above
+  the clamp's source while the clamp brings the gate down after the node has fallen. The body
+  effect leaves the gate higher when the gate kick starts. At ss_cold M1 ended its transfer with
+  1.52 V of source-gate voltage instead of 1.67 V, M2 and M4 left 0.44 V and 0.40 V across them
+  instead of 0.18 V, and the capacity fell to 21.2 uA against the 26.1 uA that pump_capacity
+  needs. The main wells rose to 0.113, 0.097 and 0.131 V. It was rejected at the stage bench, so
+  it was not run at start-up.
+- Attempt 2 keeps the pairs and makes them strong enough to follow the kick. At tt, with the
+  80/0.5 clamps, 1/0.5 pairs gave 0.51 V, 4/0.5 gave 0.45 V, 8/0.5 gave 0.38 V (0.38, 0.30 and
+  0.38 V at the three corners through `signoff sim`), 16/0.5 gave 0.34 V and 32/0.5 gave 0.31 V.
+  32/0.5 pairs gave 0.39 V at ff_hot, worse than 16/0.5, because while the node falls with the
+  upstream node low MXBk ties the well to the falling node before the clamp has brought the gate
+  down. The same happened at tt with 16/0.5 pairs on the 20/0.5 clamps (0.54 V).
+- Attempt 3 tried capacitors on the wells. Capacitors of 5 um from the kicks of both chain nodes
+  (K1 to X1 and X2, K2 to X2 and X3, and so on to K4 on X4 and X5) bring the well up with each
+  kick, and cut the figure of X5, which has only N4 kicking, from 0.38 to 0.08 V at tt. On X1 to
+  X4 each capacitor loads the other node's edge, and at ff_hot the wells then fall with K1 ahead
+  of their gates. 8 um capacitors gave 0.45 V at tt. A 10 um capacitor from each well to VSS
+  gave 0.67 V at tt and one to the downstream node 0.80 V, both slowing the well on the edges.
+  None was kept.
+
+Attempt 2 is kept. The row still misses, by 0.24 to 0.34 V. What remains is the well's lag on
+the kick edge and its drop when the gate kick drags it down through the clamp's drain junction
+while neither pair conducts (see Well bias of the main pump). The clamp well needs the higher
+of three terminals, and a pair switches between two. A well held at its peak, as attempt 1 did,
+without a full kick of body bias on the clamp, is what remains to be found.

@@ -4,7 +4,7 @@ Gate drive of the main pump
 Each transfer device Mk (M1 to M4 and Mr, pfet_g5v0d10v5, 40/0.5 um in four fingers) connects
 the node upstream of it to the node downstream of it. Its gate Gk is kicked by a 0.65 pF
 cap_mim_m3_1 from KAN (G2, G4) or KBN (G1, G3, G5), and a gate clamp MSk (pfet_g5v0d10v5,
-20/0.5 um in four fingers) connects Gk to the downstream node. Each chain node carries seven
+80/0.5 um in sixteen fingers) connects Gk to the downstream node. Each chain node carries seven
 30 um CK units (12.7 pF), and each well is held at its downstream node's peak (see Well bias of
 the main pump).
 
@@ -42,38 +42,53 @@ voltage left across it then, its largest reverse drive (downstream terminal to g
 terminal is the higher one), its peak source-gate voltage, and the largest forward bias of a p+
 node over its n-well, for the main wells and for the gate clamp wells. benches/stage_skip.sp
 takes PUMP low after ten cycles and holds it low for twenty-five. benches/stage_startup.sp starts
-every node at 0 V into 200 pF and 20 uA and stops once VLCD passes 4.55 V. The figures below are
-from the stage and stage_startup runs of `signoff run` in .ci/run on a clean clone, on the
-schematic.
+every node at 0 V into 200 pF and 20 uA and stops once VLCD passes 4.55 V. The figures below come
+from `signoff sim` of the stage and stage_startup benches at each corner, on the schematic.
 
 =====================================  ======  =======  ======  ====================
 Figure                                 tt      ss_cold  ff_hot  Target
 =====================================  ======  =======  ======  ====================
-Capacity at 5.0 V, full duty (uA)      59.9    29.9     82.8    26.1 at ss_cold
-Efficiency at full duty (%)            49.7    50.6     45.5
-Vsg at end of transfer, M2-M4 (V)      1.32    1.25     1.55    abs(Vt) + 0.5
-Vsg at end of transfer, M1 (V)         2.12    1.67     2.47
-Vsg at end of transfer, Mr (V)         1.51    1.35     1.63
-Left across M3 at end (V)              0.002   0.382    0.002
-Reverse drive, worst (V)               0.84    0.72     1.00    at most 0
-Peak Vsg, worst (V)                    2.31    1.85     2.71    at most 5.5
-Junction forward bias, worst (V)       0.095   0.083    0.116   at most 0
-Start-up to 4.5 V, stage (us)          12.7    35.7     8.9
-Peak Vsg through start-up (V)          2.86    2.53     3.26    at most 5.5
+Capacity at 5.0 V, full duty (uA)      58.4    28.1     81.2    26.1 at ss_cold
+Efficiency at full duty (%)            49.2    48.7     45.2
+Vsg at end of transfer, M2-M4 (V)      1.34    1.24     1.68    abs(Vt) + 0.5
+Vsg at end of transfer, M1 (V)         2.09    1.64     2.55
+Vsg at end of transfer, Mr (V)         1.41    1.26     1.61
+Left across M3 at end (V)              0.004   0.340    0.003
+Reverse drive, worst (V)               0.33    0.30     0.41    at most 0
+Peak Vsg, worst (V)                    2.31    1.81     2.74    at most 5.5
+Junction forward bias, worst (V)       0.104   0.084    0.127   at most 0
+Start-up to 4.5 V, stage (us)          12.9    39.9     9.1
+Peak Vsg through start-up (V)          2.80    2.46     3.24    at most 5.5
 =====================================  ======  =======  ======  ====================
 
 The figures that miss their targets are these:
 
-- The end-of-transfer Vsg of M2 to M4 at ss_cold is 1.25 V, under the 1.67 V target
+- The end-of-transfer Vsg of M2 to M4 at ss_cold is 1.24 V, under the 1.67 V target
   (abs(Vt) of 1.17 V plus 0.5 V). A single VDD kick cannot reach 1.67 V at 1.62 V, and the held
   wells add body effect during the transfer, which the larger gate swing of the architecture
   would recover. It is not built.
-- The reverse drive peaks at 0.72 to 1.00 V during the rising kick edge, while the clamp drags
-  the gate up. On the ideal kicks of the first stage bench, with 10 ns between the gate clamp
-  and the downstream kick, it was 0.2 to 0.3 V. The hold that keeps KAN and KBN at VDD (see
-  Clock generator) raised it from 0.67 to 0.84 V at tt, because the gate line no longer rides
-  up with the kick. It stays listed.
+- The reverse drive peaks at 0.30 to 0.41 V during the rising kick edge, while the clamp drags
+  the gate up behind its node. It is described below.
 - The junction forward bias is described in Well bias of the main pump.
+
+Reverse drive on the kick edge
+------------------------------
+
+The downstream kick makes most of its swing in about 1 ns (K1 from 0 to 1.58 V on the stage
+bench at tt), and the clamp must bring the gate and its Ca or Cb up behind the node. KAN and KBN are
+held at VDD through that edge (see Clock generator), so the whole 0.65 pF is charged through the
+clamp, and the gate lags by about the clamp's on-resistance times that charge. The lag is the
+reverse drive, 0.84 V at tt with 20/0.5 um clamps. We widened the clamps to 80/0.5 um, which
+cuts it to 0.33 V at tt (attempt 2 in Attempts on the gate reverse drive). The larger clamp
+gates load KB, so the KB inverter is 16/0.15 and 8/0.15 um. The larger drain junctions on the
+gates take part of the gate kick, and the capacity at ss_cold falls from 29.9 to 28.1 uA. The
+faster gate also returns the charge of Ca and Cb to KAN and KBN in a sharper pulse, and KAN
+peaks at 2.25 V instead of 2.18 V on the stage bench at ff_hot (waveforms saved from a copy of
+the signoff sim deck).
+
+A wider clamp only shortens the lag. The gate could lead its node only if its charge came from
+the kick edge itself, through a capacitor from the downstream kick, and that capacitor would take
+from the KAN or KBN kick in the same ratio. The row stays listed.
 
 M3's unfinished transfer
 ------------------------
@@ -85,6 +100,7 @@ before its kick, sits only about 1.3 V below G3, so at ss_cold the clamp pulls G
 4.1 V to 3.6 V in the 5 ns dead time (stage waveforms at ss_cold, five CK units). KBN then kicks G3 down from 3.7 V instead of 2.55 V, and
 M3 conducts with about 0.1 V less overdrive than M2 and M4, near its threshold, which doubles its
 on-resistance. Widening the clamps from 10/0.5 to 20/0.5 cut the voltage left across M3 from
-0.50 V to 0.41 V at five CK units (stage at ss_cold). The rest is explained rather than fixed: it
-needs the larger gate swing, or a clamp control that stays low through the dead time. The
-capacity row is met with it at ss_cold.
+0.50 V to 0.41 V at five CK units (stage at ss_cold), and from 20/0.5 to 80/0.5 from 0.38 V to
+0.34 V at seven (stage bench at ss_cold, signoff sim, schematic). The rest is explained rather
+than fixed: it needs the larger gate swing, or a clamp control that stays low through the dead
+time. The capacity row is met with it at ss_cold.

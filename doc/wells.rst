@@ -56,24 +56,54 @@ Each well also carries a 0.45 pF reservoir CWk to VSS. A falling node drags a fl
 down through the device's junction capacitance, by about 3 % of the node's step with the
 reservoir, and the floating nodes inside the well do not follow.
 
+Gate clamp wells
+----------------
+
+Each gate clamp MSk in auxpump has its own n-well Xk. Its p+ terminals are the gate Gk and the
+downstream node, and the well pairs MXAk and MXBk (pfet_g5v0d10v5 16/0.5 um in four fingers) add
+the upstream node, so Xk must sit at or above all three. The pairs tie Xk to the higher of the
+two chain nodes once they differ by a threshold. No clamp well sits on a chain node, because a
+falling kick pulls a low chain node below ground at start-up (see Design failures).
+
+The first circuit's 1/0.5 um pairs could not charge the well behind a kick edge of about 1.5 ns,
+and the downstream node rose 0.6 to 0.8 V above it. The 16/0.5 um pairs follow the kick within
+0.34 V. We kept the pairs rather than the held wells. With each clamp in its device's held well
+Wk, the well sits a full kick above the clamp's source while the clamp brings the gate down
+after the node falls. The body effect leaves the gate higher when the gate kick starts, and at
+ss_cold M1 ended its transfer with 1.52 V of source-gate voltage instead of 1.67 V and the
+capacity fell to 21.2 uA (attempt 1 in Attempts on the gate clamp wells). Pairs wider than
+16/0.5 um make the figure worse at ff_hot, because while the node falls with the upstream node
+low, MXBk ties the well to the falling node before the clamp has brought the gate down.
+
+Two effects remain, each about 0.3 V:
+
+- On the rising kick edge the well still lags the node, by less than the gate does.
+- When KAN or KBN falls, the gate drops by about VDD and drags the well down through the clamp's
+  drain junction. The two chain nodes are then within a threshold of each other, so neither pair
+  conducts and the well floats.
+
+Capacitors on each well, to VSS, to the downstream node or from the kicks of both chain nodes,
+did not help (attempt 3).
+
 Figures
 -------
 
 The stage benches drive clkgen, auxpump and mainpump together at full duty (see Gate drive of
 the main pump). The figures are the highest p+ node in a well minus the well, on the schematic.
-The stage and stage_startup figures come from `signoff run` in .ci/run on a clean clone, the
-skip figures from `signoff sim` of stage_skip at each corner on the same circuit, and the first
-circuit's from `signoff sim` of the stage bench on a copy with its cross-coupled wells and five
-CK units.
+The stage, stage_skip and stage_startup figures come from `signoff sim` of each bench at each
+corner, and the first circuit's from `signoff sim` of the stage bench on a copy with its
+cross-coupled wells and five CK units.
 
 ====================================================  =======  =======  =======
 Figure (V)                                            tt       ss_cold  ff_hot
 ====================================================  =======  =======  =======
-Regulation, stage bench, W1 to W5 (junction_max_v)     0.095    0.083    0.116
+Regulation, stage bench, W1 to W5 (junction_max_v)     0.104    0.084    0.127
 Regulation, stage bench, first circuit, 5 units        0.865    0.779    0.868
 Skip of 25 cycles, stage_skip (skip_junction_max_v)    1.7e-5   1.2e-5   1.5e-5
 Start-up from 0 V, stage_startup (junction_max_v)      1.69     1.54     1.84
-Gate clamp wells X1 to X5, stage bench                 0.69     0.62     0.77
+Clamp wells X1 to X5, stage (clamp_junction_max_v)     0.336    0.242    0.334
+Clamp wells, skip (skip_clamp_junction_max_v)          0.051    0.004    0.244
+Clamp wells, start-up (clamp_junction_max_v)           1.40     1.32     1.46
 ====================================================  =======  =======  =======
 
 What remains is the following:
@@ -86,12 +116,14 @@ What remains is the following:
   1.1 V for many cycles (M1 1.54 to 1.84 V, since W1 starts at 0 V with VDD up). A start-up
   mode in which each well follows its upstream node until VLCD is up, for example until READY
   rises, is the fix the review found (case V1), and it is not built.
-- The gate clamp wells in auxpump still use cross-coupled pairs and are forward biased by 0.62 to
-  0.77 V in regulation (case V7). They set the regulation bench's junction_peak_v, 0.64 to
-  0.82 V. At start-up the held wells set the startup bench's figure, 1.16 V at ss_cold (N3 over
-  W4).
+- The gate clamp wells in auxpump still use cross-coupled pairs, now 16/0.5 um, and are forward
+  biased by 0.24 to 0.34 V in regulation (case V7, see Gate clamp wells). With the 1/0.5 um
+  pairs they were 0.62 to 0.77 V on the stage bench and 1.58 V at tt and 1.68 V at ff_hot from
+  0 V (stage_startup, schematic). At start-up every clamp well's worst forward bias falls within the first
+  nanosecond, while the wells charge from 0 V with VDD already up, as W1's does.
 - With EN low the wells float, and W1 is not tied to VDD (case V6).
 
 Holding the peak costs body effect during the transfer. With the first circuit's five CK units
 the pump carried 20.0 uA at ss_cold against 24.9 uA with the cross-coupled wells. Seven units
-give 29.9 uA (see Gate drive of the main pump).
+give 29.9 uA with 20/0.5 um gate clamps and 28.1 uA with the present 80/0.5 um clamps (see Gate
+drive of the main pump).
