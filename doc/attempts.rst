@@ -123,11 +123,12 @@ The gate_reverse row asks that no transfer device see its downstream terminal ab
 while that terminal is the higher one. On the stage bench the worst case is the rising edge of
 the downstream kick. K1 rises from 0 to 1.58 V in about 1 ns at tt, and the clamp must pull the
 gate and its 0.65 pF Ca or Cb, whose line is held at VDD, up behind the node. The gate lags by
-about the clamp's on-resistance times that charge. Both attempts widened the gate clamps MS1 to
-MS5 and changed nothing else. Their figures come from the stage deck that `signoff sim` wrote at
-each corner, with the auxpump netlist edited and run through ngspice on the same models. The
-last line is `signoff sim` of the stage bench on the kept circuit. All are on the schematic. The
-capacity is stage.capacity_ua and the junction figure stage.junction_max_v.
+about the clamp's on-resistance times that charge. Attempts 1 and 2 widened the gate clamps MS1
+to MS5 and changed nothing else, and attempt 3 slowed the rising kick edge in clkgen on the kept
+circuit. Their figures come from the stage deck that `signoff sim` wrote at each corner, with
+the auxpump or clkgen netlist edited and run through ngspice on the same models. The kept line
+is `signoff sim` of the stage bench. All are on the schematic. The capacity is
+stage.capacity_ua and the junction figure stage.junction_max_v.
 
 =====  ===========================================  =====================  ==============  =====================
 Try    Change                                       Reverse drive, V       Capacity, uA    Junction, V
@@ -136,6 +137,7 @@ Try    Change                                       Reverse drive, V       Capac
 base   clamps 20/0.5 in 4 fingers                   0.84 / 0.72 / 1.00     29.9            0.095 / 0.083 / 0.116
 1      clamps 40/0.5 in 8 fingers                   0.57 / 0.47 / 0.65     29.8            0.101 / 0.082 / 0.117
 2      clamps 80/0.5 in 16 fingers                  0.36 / 0.30 / 0.47     28.2            0.103 / 0.084 / 0.123
+3      kick rise predrive MNPGk 1/0.15 to 0.42/0.5  0.22 at tt             58.4 at tt      0.152 at tt
 kept   2, with the KB inverter four times wider     0.33 / 0.30 / 0.41     28.1            0.104 / 0.084 / 0.127
        and the clamp well pairs 16/0.5 (below)
 =====  ===========================================  =====================  ==============  =====================
@@ -147,6 +149,12 @@ kept   2, with the KB inverter four times wider     0.33 / 0.30 / 0.41     28.1 
   wells' forward bias rose by 7 mV at ff_hot. The 80/0.5 clamp of M1 also pushed KB to 2.05 V at
   tt, so the KB inverter was widened from 4/0.15 and 2/0.15 um to 16/0.15 and 8/0.15 um in the
   kept circuit, which holds KB within 2.08 V on the stage bench at ff_hot (2.07 V before).
+- Attempt 3 made the NMOS that pulls each kick driver's PMOS gate down weaker, so the kick rises
+  later and more slowly. The reverse drive fell to 0.22 V at tt (0.17 V with 0.42/1 um), but the
+  well hold pulse, which starts with the phase enable, then opens before the kick rises and
+  drains each held well into its node's low level, as in step 3c of Attempts on the well bias.
+  W1 fell from 3.29 to 3.20 V before K1 rose, and the main wells' forward bias rose to 0.152 V
+  (0.192 V with 0.42/1 um). It was rejected at tt, and clkgen is unchanged.
 
 Attempt 2 is kept. The row still misses, by 0.30 to 0.41 V. A wider clamp only shortens the
 lag, and the gate can lead its node only if its charge comes from the kick edge itself. A
