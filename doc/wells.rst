@@ -65,8 +65,8 @@ the upstream node, so Xk must sit at or above all three. The pairs tie Xk to the
 two chain nodes once they differ by a threshold. No clamp well sits on a chain node, because a
 falling kick pulls a low chain node below ground at start-up (see Design failures).
 
-The first circuit's 1/0.5 um pairs could not charge the well behind a kick edge of about 1.5 ns,
-and the downstream node rose 0.6 to 0.8 V above it. The 16/0.5 um pairs follow the kick within
+The original 1/0.5 um pairs could not charge the well behind a kick edge of about 1 ns, and the
+downstream node rose 0.6 to 0.8 V above it. The 16/0.5 um pairs follow the kick within
 0.34 V. We kept the pairs rather than the held wells. With each clamp in its device's held well
 Wk, the well sits a full kick above the clamp's source while the clamp brings the gate down
 after the node falls. The body effect leaves the gate higher when the gate kick starts, and at
@@ -119,8 +119,8 @@ What remains is the following:
 - The gate clamp wells in auxpump still use cross-coupled pairs, now 16/0.5 um, and are forward
   biased by 0.24 to 0.34 V in regulation (case V7, see Gate clamp wells). With the 1/0.5 um
   pairs they were 0.62 to 0.77 V on the stage bench and 1.58 V at tt and 1.68 V at ff_hot from
-  0 V (stage_startup, schematic). At start-up every clamp well's worst forward bias falls within the first
-  nanosecond, while the wells charge from 0 V with VDD already up, as W1's does.
+  0 V (stage_startup, schematic). At start-up every clamp well's worst forward bias falls within
+  the first nanosecond, while the wells charge from 0 V with VDD already up, as W1's does.
 - With EN low the wells float, and W1 is not tied to VDD (case V6).
 
 Holding the peak costs body effect during the transfer. With the first circuit's five CK units
