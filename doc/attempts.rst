@@ -138,8 +138,9 @@ base   clamps 20/0.5 in 4 fingers                   0.84 / 0.72 / 1.00     29.9 
 1      clamps 40/0.5 in 8 fingers                   0.57 / 0.47 / 0.65     29.8            0.101 / 0.082 / 0.117
 2      clamps 80/0.5 in 16 fingers                  0.36 / 0.30 / 0.47     28.2            0.103 / 0.084 / 0.123
 3      kick rise predrive MNPGk 1/0.15 to 0.42/0.5  0.22 at tt             58.4 at tt      0.152 at tt
-kept   2, with the KB inverter four times wider     0.33 / 0.30 / 0.41     28.1            0.104 / 0.084 / 0.127
-       and the clamp well pairs 16/0.5 (below)
+kept   2, with the KB inverter four times wider,    0.35 / 0.33 / 0.44     28.1            0.107 / 0.085 / 0.129
+       the clamp well pairs 16/0.5 (below) and
+       120/0.15 hold PMOS on KAN and KBN
 =====  ===========================================  =====================  ==============  =====================
 
 - Attempt 1 cut the lag by about a third at every corner, and the capacity and the junction
@@ -156,15 +157,18 @@ kept   2, with the KB inverter four times wider     0.33 / 0.30 / 0.41     28.1 
   W1 fell from 3.29 to 3.20 V before K1 rose, and the main wells' forward bias rose to 0.152 V
   (0.192 V with 0.42/1 um). It was rejected at tt, and clkgen is unchanged.
 
-Attempt 2 is kept. The row still misses, by 0.30 to 0.41 V. A wider clamp only shortens the
+Attempt 2 is kept. The row still misses, by 0.33 to 0.44 V. A wider clamp only shortens the
 lag, and the gate can lead its node only if its charge comes from the kick edge itself. A
 capacitor from the downstream kick to the gate would do that, but it takes from the KAN or KBN
 kick in the same ratio, and at ss_cold the overdrive has no margin for it.
 
 The faster gate also returns the charge of Ca and Cb to KAN and KBN in a sharper pulse. On the
-stage bench at ff_hot KAN peaks at 2.25 V and KBN at 2.22 V, against 2.18 V and 2.16 V with the
-20/0.5 clamps (2.24 V and 2.21 V with 40/0.5 clamps). The thin_oxide_regulating figure of the
-enlow bench is likely to rise with them. Enlow was not run on these circuits.
+stage bench at ff_hot KAN peaked at 2.25 V and KBN at 2.22 V, against 2.18 V and 2.16 V with the
+20/0.5 clamps (2.24 V and 2.21 V with 40/0.5 clamps), and enlow at ff_hot gave 2.22 V on KAN
+while regulating, against 2.14 V in the CI run of the 20/0.5 circuit. The hold PMOS on KAN and
+KBN in clkgen (MHKAN, MHKBN) were widened from 60/0.15 to 120/0.15 um, which brings KAN to
+2.14 V on the stage bench and the enlow figure to 2.12 V (KBN). Because the lines then ride up
+less with the gates, the reverse drive rose by 0.02 to 0.03 V, to the kept line of the table.
 
 Attempts on the gate clamp wells
 ================================
@@ -186,7 +190,7 @@ Try    Change                                       Clamp wells, V         Capac
 base   pairs 1/0.5, clamp well est. 60 um2          0.69 / 0.62 / 0.77     29.9            0.72
 1      each clamp in the held well Wk of its        0.074 / 0.051 / 0.085  21.2            0.73
        device (W1 to W5 as ports), pairs removed
-2      pairs 16/0.5 in 4 fingers, clamp well        0.34 / 0.24 / 0.33     28.1            0.30
+2      pairs 16/0.5 in 4 fingers, clamp well        0.34 / 0.24 / 0.33     28.1            0.33
        est. 200 um2 (kept circuit, signoff sim)
 3      5 um capacitors from both chain-node kicks   0.33 / 0.30 / 0.47     27.7            0.30
        to each Xk, on attempt 2 with 8/0.5 pairs

@@ -99,9 +99,15 @@ C V on the kick and gate line loads, so shoot-through is small.
 KAN is driven by 10/0.15 um PMOS and 4/0.15 um NMOS, and KBN by 14/0.15 um and 6/0.15 um,
 giving 1.8 to 4 ns edges into 2 pF and 3 pF. While a line is high, the gates on it follow their
 chain nodes up through the clamps, and Ca or Cb pushes about 2.3 pC into the line at ff_hot. A
-60/0.15 um hold PMOS on each line (MHKAN, MHKBN), on from the line's rise until its phase
-enable rises, returns that charge to VDD, so KAN peaks at 2.14 V instead of 2.53 V while
-regulating at ff_hot (enlow).
+hold PMOS on each line (MHKAN, MHKBN), on from the line's rise until its phase enable rises,
+returns that charge to VDD. At 60/0.15 um it held KAN at 2.14 V instead of 2.53 V while
+regulating at ff_hot with the 20/0.5 um gate clamps (enlow). The 80/0.5 um clamps bring the
+gates up faster and return the charge in a sharper pulse, and KAN then reached 2.22 V, so the
+hold devices are 120/0.15 um. The highest 1.8 V node while regulating at ff_hot is then KBN at
+2.12 V (enlow at ff_hot, signoff sim, schematic). The stronger hold also keeps the lines from
+riding up with the gates, which adds about 0.02 V to the reverse drive (see Gate drive of the
+main pump). With it, clkgen_timing gives dead_min_ns of 0.37, 1.37 and 0.35 ns at tt, ss_cold
+and ff_hot (signoff sim, schematic).
 
 The block has 226 transistors: 156 in 32 sky130_fd_sc_hd cells and 70 drawn devices.
 

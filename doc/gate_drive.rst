@@ -49,25 +49,25 @@ from `signoff sim` of the stage and stage_startup benches at each corner, on the
 Figure                                 tt      ss_cold  ff_hot  Target
 =====================================  ======  =======  ======  ====================
 Capacity at 5.0 V, full duty (uA)      58.4    28.1     81.2    26.1 at ss_cold
-Efficiency at full duty (%)            49.2    48.7     45.2
-Vsg at end of transfer, M2-M4 (V)      1.34    1.24     1.68    abs(Vt) + 0.5
-Vsg at end of transfer, M1 (V)         2.09    1.64     2.55
-Vsg at end of transfer, Mr (V)         1.41    1.26     1.61
-Left across M3 at end (V)              0.004   0.340    0.003
-Reverse drive, worst (V)               0.33    0.30     0.41    at most 0
-Peak Vsg, worst (V)                    2.31    1.81     2.74    at most 5.5
-Junction forward bias, worst (V)       0.104   0.084    0.127   at most 0
+Efficiency at full duty (%)            48.9    48.3     44.8
+Vsg at end of transfer, M2-M4 (V)      1.38    1.25     1.62    abs(Vt) + 0.5
+Vsg at end of transfer, M1 (V)         2.13    1.65     2.49
+Vsg at end of transfer, Mr (V)         1.45    1.26     1.55
+Left across M3 at end (V)              0.003   0.342    0.004
+Reverse drive, worst (V)               0.35    0.33     0.44    at most 0
+Peak Vsg, worst (V)                    2.31    1.82     2.74    at most 5.5
+Junction forward bias, worst (V)       0.107   0.085    0.129   at most 0
 Start-up to 4.5 V, stage (us)          12.9    39.9     9.1
-Peak Vsg through start-up (V)          2.80    2.46     3.24    at most 5.5
+Peak Vsg through start-up (V)          2.80    2.46     3.23    at most 5.5
 =====================================  ======  =======  ======  ====================
 
 The figures that miss their targets are these:
 
-- The end-of-transfer Vsg of M2 to M4 at ss_cold is 1.24 V, under the 1.67 V target
+- The end-of-transfer Vsg of M2 to M4 at ss_cold is 1.25 V, under the 1.67 V target
   (abs(Vt) of 1.17 V plus 0.5 V). A single VDD kick cannot reach 1.67 V at 1.62 V, and the held
   wells add body effect during the transfer, which the larger gate swing of the architecture
   would recover. It is not built.
-- The reverse drive peaks at 0.30 to 0.41 V during the rising kick edge, while the clamp drags
+- The reverse drive peaks at 0.33 to 0.44 V during the rising kick edge, while the clamp drags
   the gate up behind its node. It is described below.
 - The junction forward bias is described in Well bias of the main pump.
 
@@ -79,12 +79,12 @@ bench at tt), and the clamp must bring the gate and its Ca or Cb up behind the n
 held at VDD through that edge (see Clock generator), so the whole 0.65 pF is charged through the
 clamp, and the gate lags by about the clamp's on-resistance times that charge. The lag is the
 reverse drive, 0.84 V at tt with 20/0.5 um clamps. We widened the clamps to 80/0.5 um, which
-cuts it to 0.33 V at tt (attempt 2 in Attempts on the gate reverse drive). The larger clamp
+cuts it to 0.35 V at tt (attempt 2 in Attempts on the gate reverse drive). The larger clamp
 gates load KB, so the KB inverter is 16/0.15 and 8/0.15 um. The larger drain junctions on the
 gates take part of the gate kick, and the capacity at ss_cold falls from 29.9 to 28.1 uA. The
-faster gate also returns the charge of Ca and Cb to KAN and KBN in a sharper pulse, and KAN
-peaks at 2.25 V instead of 2.18 V on the stage bench at ff_hot (waveforms saved from a copy of
-the signoff sim deck).
+faster gate also returns the charge of Ca and Cb to KAN and KBN in a sharper pulse, so the
+hold devices on both lines are 120/0.15 um (see Clock generator). They hold the lines a little
+harder against the gates, which costs about 0.02 V of reverse drive.
 
 A wider clamp only shortens the lag. The gate could lead its node only if its charge came from
 the kick edge itself, through a capacitor from the downstream kick, and that capacitor would take

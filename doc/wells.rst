@@ -97,13 +97,13 @@ cross-coupled wells and five CK units.
 ====================================================  =======  =======  =======
 Figure (V)                                            tt       ss_cold  ff_hot
 ====================================================  =======  =======  =======
-Regulation, stage bench, W1 to W5 (junction_max_v)     0.104    0.084    0.127
+Regulation, stage bench, W1 to W5 (junction_max_v)     0.107    0.085    0.129
 Regulation, stage bench, first circuit, 5 units        0.865    0.779    0.868
 Skip of 25 cycles, stage_skip (skip_junction_max_v)    1.7e-5   1.2e-5   1.5e-5
 Start-up from 0 V, stage_startup (junction_max_v)      1.69     1.54     1.84
-Clamp wells X1 to X5, stage (clamp_junction_max_v)     0.336    0.242    0.334
-Clamp wells, skip (skip_clamp_junction_max_v)          0.051    0.004    0.244
-Clamp wells, start-up (clamp_junction_max_v)           1.40     1.32     1.46
+Clamp wells X1 to X5, stage (clamp_junction_max_v)     0.337    0.243    0.335
+Clamp wells, skip (skip_clamp_junction_max_v)          0.051    0.004    0.243
+Clamp wells, start-up (clamp_junction_max_v)           1.40     1.32     1.45
 ====================================================  =======  =======  =======
 
 What remains is the following:

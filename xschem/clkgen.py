@@ -14,7 +14,7 @@ S = dict(
     pgp=4, pgn=1, ngp=0.6, ngn=2,          # kick predrives
     gp=10, gpf=2, gn=4, gnf=1,             # KAN final
     hp=14, hpf=2, hn=6, hnf=1,             # KBN final
-    ah=60, ahf=12, bh=60, bhf=12,          # KAN, KBN hold while high
+    ah=120, ahf=24, bh=120, bhf=24,        # KAN, KBN hold while high
     dsl=3.3, dsc=2,                        # settle delay: pull-down L, cap side
     dhl=4.4, dhc=2,                        # kick-high sense delay
     dll=4.4, dlc=2.6,                      # register delay
@@ -147,13 +147,14 @@ def build():
 
     # KAN HOLD
     # G2 and G4 follow their nodes up through the clamps while KAN is high, and Ca
-    # pushes about 2.3 pC into the line at ff_hot. A wide PMOS, on from CLK falling
-    # until ENA rises, returns it to VDD; it is off long before OPENA pulls KAN down.
+    # pushes about 2.3 pC into the line at ff_hot, faster with the wide clamps. A wide
+    # PMOS, on from CLK falling until ENA rises, returns it to VDD; it is off long
+    # before OPENA pulls KAN down.
     sh.cell("inv_1", "xholda1", 1300, 850, {"A": "ENA", "Y": "HOLDAN"}, "light load on ENA")
     sh.cell("inv_2", "xholda2", 1450, 850, {"A": "HOLDAN", "Y": "HOLDA"},
-            "_2: 0.13 pF hold gate")
+            "_2: 0.26 pF hold gate")
     sh.fet("p", "MHKAN", 1650, 850, S["ah"], 0.15, int(S["ahf"]), "KAN", "HOLDA", "VDD", "VDD",
-           f"{num(S['ah'])}/0.15: KAN 0.16 V over VDD at ff_hot, 0.55 V without")
+           f"{num(S['ah'])}/0.15: KAN under 0.14 V over VDD at ff_hot, 0.24 V at 60/0.15")
     sh.delay("DKAN", 0, 1000, "KAN", "KAND", S["dsl"], S["dsc"],
              f"0.42/{num(S['dsl'])}: KAN finishes rising")
     sh.cell("nor2_1", "xlow13", 700, 1000, {"A": "K1", "B": "K3", "Y": "LOW13"},
@@ -182,9 +183,9 @@ def build():
     # Same as KAN, for G1 and G3 on the K1, K3 rise; on until ENB rises.
     sh.cell("inv_1", "xholdb1", 1300, 1550, {"A": "ENB", "Y": "HOLDBN"}, "light load on ENB")
     sh.cell("inv_2", "xholdb2", 1450, 1550, {"A": "HOLDBN", "Y": "HOLDB"},
-            "_2: 0.13 pF hold gate")
+            "_2: 0.26 pF hold gate")
     sh.fet("p", "MHKBN", 1650, 1550, S["bh"], 0.15, int(S["bhf"]), "KBN", "HOLDB", "VDD", "VDD",
-           f"{num(S['bh'])}/0.15: KBN 0.16 V over VDD at ff_hot, 0.44 V without")
+           f"{num(S['bh'])}/0.15: KBN 0.14 V over VDD at ff_hot")
     sh.delay("DKBN", 0, 1700, "KBN", "KBND", S["dsl"], S["dsc"],
              f"0.42/{num(S['dsl'])}: KBN finishes rising")
 

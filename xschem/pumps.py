@@ -157,7 +157,7 @@ def auxpump():
     for gate in range(1, 6):
         sheet.pfet5(f"MS{gate}", gate * 300, 0, 80, 16, f"G{gate}", controls[gate],
                     downstream[gate], f"X{gate}",
-                    "80/0.5: gate lags its node's kick by at most 0.41 V" if gate == 1 else None)
+                    "80/0.5: gate lags its node's kick by at most 0.44 V" if gate == 1 else None)
 
     # CLAMP WELLS
     # A falling kick pulls a chain node below ground while the chain is still low at
