@@ -124,8 +124,8 @@ while that terminal is the higher one. On the stage bench the worst case is the 
 the downstream kick. K1 rises from 0 to 1.58 V in about 1 ns at tt, and the clamp must pull the
 gate and its 0.65 pF Ca or Cb, whose line is held at VDD, up behind the node. The gate lags by
 about the clamp's on-resistance times that charge. Attempts 1 and 2 widened the gate clamps MS1
-to MS5 and changed nothing else, and attempt 3 slowed the rising kick edge in clkgen on the kept
-circuit. Their figures come from the stage deck that `signoff sim` wrote at each corner, with
+to MS5 and changed nothing else, and attempt 3 slowed the rising kick edge in clkgen on the
+circuit of attempt 2 with the 16/0.5 pairs. Their figures come from the stage deck that `signoff sim` wrote at each corner, with
 the auxpump or clkgen netlist edited and run through ngspice on the same models. The kept line
 is `signoff sim` of the stage bench. All are on the schematic. The capacity is
 stage.capacity_ua and the junction figure stage.junction_max_v.
@@ -155,7 +155,7 @@ kept   2, with the KB inverter four times wider,    0.35 / 0.33 / 0.44     28.1 
   well hold pulse, which starts with the phase enable, then opens before the kick rises and
   drains each held well into its node's low level, as in step 3c of Attempts on the well bias.
   W1 fell from 3.29 to 3.20 V before K1 rose, and the main wells' forward bias rose to 0.152 V
-  (0.192 V with 0.42/1 um). It was rejected at tt, and clkgen is unchanged.
+  (0.192 V with 0.42/1 um). It was rejected at tt, and the kick predrives are unchanged.
 
 Attempt 2 is kept. The row still misses, by 0.33 to 0.44 V. A wider clamp only shortens the
 lag, and the gate can lead its node only if its charge comes from the kick edge itself. A
@@ -164,10 +164,11 @@ kick in the same ratio, and at ss_cold the overdrive has no margin for it.
 
 The faster gate also returns the charge of Ca and Cb to KAN and KBN in a sharper pulse. On the
 stage bench at ff_hot KAN peaked at 2.25 V and KBN at 2.22 V, against 2.18 V and 2.16 V with the
-20/0.5 clamps (2.24 V and 2.21 V with 40/0.5 clamps), and enlow at ff_hot gave 2.22 V on KAN
-while regulating, against 2.14 V in the CI run of the 20/0.5 circuit. The hold PMOS on KAN and
-KBN in clkgen (MHKAN, MHKBN) were widened from 60/0.15 to 120/0.15 um, which brings KAN to
-2.14 V on the stage bench and the enlow figure to 2.12 V (KBN). Because the lines then ride up
+20/0.5 clamps (2.24 V and 2.21 V with 40/0.5 clamps), and the enlow bench at ff_hot (signoff
+sim) gave 2.22 V on KAN while regulating, against 2.14 V in the CI run of the 20/0.5 circuit.
+The hold PMOS devices on KAN and KBN in clkgen (MHKAN, MHKBN) were widened from 60/0.15 to
+120/0.15 um, which brings KAN to 2.14 V on the stage bench and the enlow figure to 2.12 V
+(KBN). Because the lines then ride up
 less with the gates, the reverse drive rose by 0.02 to 0.03 V, to the kept line of the table.
 
 Attempts on the gate clamp wells
