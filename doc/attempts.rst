@@ -224,3 +224,131 @@ the kick edge and its drop when the gate kick drags it down through the clamp's 
 while neither pair conducts (see Well bias of the main pump). The clamp well needs the higher
 of three terminals, and a pair switches between two. A well held at its peak, as attempt 1 did,
 without a full kick of body bias on the clamp, is what remains to be found.
+
+Attempts on the gate overdrive
+==============================
+
+The gate_overdrive row asks that every transfer device end its transfer with at least 1.67 V
+of source-gate voltage at ss_cold, abs(Vt) of pfet_g5v0d10v5 (1.17 V) plus 0.5 V. The stage
+bench takes the figure, vsg_end_min_v, as KAN or KBN rises through 10 % of VDD at the end of the
+transfer. Every attempt added dead-time clamps MDk to auxpump in xschem/pumps.py, in parallel
+with the gate clamps MSk and in the same clamp wells Xk. Each ran the stage bench through
+`signoff sim` on the schematic at ss_cold first and, if it held there, at tt and ff_hot and
+stage_startup at ff_hot. The new devices were added to the rating lists of stage and
+stage_startup. The base line
+is `signoff sim` of the stage bench at ss_cold on the circuit of Gate drive of the main pump, and
+its tt and ff_hot figures are that note's.
+
+=====  ===============================================  ==========  ========  ===================  =====================
+Try    Change                                           Vsg at      Capacity  Reverse drive, V     Junction, V
+                                                        end, V      uA                             tt / ss_cold / ff_hot
+                                                        ss_cold     ss_cold   tt / ss_cold / ff
+=====  ===============================================  ==========  ========  ===================  =====================
+base   clamps MSk on the upstream node, MS1 on KB       1.246 M3    28.2      0.35 / 0.32 / 0.44   0.107 / 0.087 / 0.129
+1      MD2 on K1, MD3 and MD4 on K2 and K1 lifted by    0.722 M4    37.1      0.57 at ss_cold      0.088 at ss_cold
+       VDD (U2, U1); K1 and K2 added to the ports
+2      MD2 on KA (inverted KAN), MD3 on KB lifted by    1.273 M4    31.9      0.35 / 0.37 / 0.43   0.113 / 0.093 / 0.142
+       VDD (VB), from a KA, KB doubler
+3a     2 with MD4 on VA and Ca, Cb 22 um (0.97 pF)      1.331 Mr    35.7      0.40 / 0.29 / 0.50   0.130 / 0.100 / 0.147
+3b     2 with MD4 on VA, Ca, Cb 18 um, KA inverter      1.281 Mr    37.4      0.35 / 0.25 / 0.44   0.137 / 0.103 / 0.146
+       16/0.15 and 8/0.15 um
+=====  ===============================================  ==========  ========  ===================  =====================
+
+- Attempt 1 drove the clamps from the kick lines, which turn them off 3 ns before the gate
+  line falls. MD2 to MD4 were 20/0.5 um in four fingers, and U1 and U2 came from a
+  cross-coupled nfet_g5v0d10v5 doubler with 10 um capacitors from K1 and K2. M2 and M3 ended
+  at 1.88 and 1.80 V with under 4 mV left across them. U1 rose only to 2.83 V while N4 reached
+  4.12 V in the transfer, so MD4 conducted, G4 rose from 2.15 to 3.28 V through it and M4
+  ended at 0.72 V. Because each gate now started its kick at the node's low level, it came back
+  below the node's end level when KAN or KBN rose, and stayed there until the kick line fell
+  and turned the dead-time clamp on. M2's reverse drive rose to 0.57 V as K1 fell. It was
+  rejected at ss_cold.
+- Attempt 2 turns each clamp on when its gate line rises, so the gate is on its node again
+  before the upstream kick falls, and needs no new ports. KA comes from an inverter like KB's,
+  and VB from a doubler of two 2/0.5 um nfet_g5v0d10v5 ties with 14 um (0.4 pF) capacitors
+  from KA and KB, which lifts VB from 1.53 to 3.03 V at ss_cold. M4 had no dead-time clamp:
+  with N3 higher, MS4 now left G4 1.07 V above N4 and M4 ended at 1.27 V with 0.41 V left
+  across it. The clamps turn off while their line falls, so they take part of the kick (M2
+  1.66 V against 1.88 V in attempt 1).
+- Attempt 3a adds MD4 on VA and the larger Ca and Cb. M1 to M4 ended at 1.71, 1.85, 1.80 and
+  1.70 V, and Mr at 1.33 V. The capacity at tt and ff_hot fell to 54.0 and 76.3 uA, the
+  efficiency at full duty to 47.2 and 43.6 %, and the reverse drive rose by 0.05 to 0.06 V at
+  tt and ff_hot, because the clamps must bring the larger capacitors up behind each kick. While a device blocks, its gate follows the
+  downstream node through the clamp with KAN or KBN held at VDD, so Ca or Cb loads the node's
+  kick like a capacitor to a quiet node. By the capacitor ratio, 0.97 pF takes about 2 % more
+  of every node's swing than 0.65 pF. That is the likely cause of the capacity lost here and
+  of the untraced loss with 22 um capacitors in Attempts on the pump's capacity at ss_cold.
+- Attempt 3b keeps 18 um. With a KA inverter of 8/0.15 and 4/0.15 um, KA reached 2.20 V while
+  regulating at ff_hot (enlow, signoff sim), because MD4's gate follows G4 up when KAN rises
+  and CUA passes that step to KA. The KA inverter is therefore the size of the KB inverter,
+  which holds KA at 2.12 V. VA reaches 3.0 V in the transfer, and G4 rises by only 0.07 V
+  through MD4 at ss_cold. The figures of attempt 3b are given below.
+
+Attempt 3b against the base circuit, stage and stage_startup at each corner (signoff sim,
+schematic, base start-up figures from Well bias of the main pump and Gate drive of the main
+pump):
+
+==============================================  ========================  ========================
+Figure                                          Base                      Attempt 3b
+                                                tt / ss_cold / ff_hot     tt / ss_cold / ff_hot
+==============================================  ========================  ========================
+Capacity at 5.0 V, full duty (uA)               58.4 / 28.2 / 81.2        56.3 / 37.4 / 79.0
+Efficiency at full duty (%)                     48.9 / 48.5 / 44.8        48.4 / 51.1 / 44.4
+Vsg at end of transfer, M2 to M4, worst (V)     1.38 / 1.25 / 1.62        1.93 / 1.65 / 2.09
+Vsg at end of transfer, Mr (V)                  1.45 / 1.26 / 1.55        1.44 / 1.28 / 1.56
+Left across M3 at end (V)                       0.003 / 0.342 / 0.004     0.002 / 0.002 / 0.003
+Reverse drive, worst (V)                        0.35 / 0.32 / 0.44        0.35 / 0.25 / 0.44
+Clamp wells, worst (V)                          0.337 / 0.243 / 0.335     0.341 / 0.201 / 0.326
+Main wells, worst (V)                           0.107 / 0.087 / 0.129     0.137 / 0.103 / 0.146
+g5v0d10v5 gate, worst (V)                                                 4.18 / 3.95 / 4.42
+MIM, worst (V)                                                            4.20 / 4.15 / 4.35
+Start-up to 4.5 V, stage_startup (us)           12.9 / 39.9 / 9.1         13.1 / 23.3 / 9.1
+Peak Vsg through start-up (V)                   2.80 / 2.46 / 3.23        3.05 / 2.62 / 3.47
+g5v0d10v5 gate through start-up (V)                                       4.49 / 4.05 / 4.84
+MIM through start-up (V)                                                  4.00 / 3.80 / 4.18
+Main wells through start-up (V)                 1.69 / 1.54 / 1.84        1.68 / 1.53 / 1.83
+==============================================  ========================  ========================
+
+The worst gate stress of attempt 3b is a dead-time clamp, MD2 or MD4 against its drain, well or
+source, 0.66 V inside the 5.5 V range through start-up at ff_hot. The drain figures stay under
+4.4 V. The stage_skip bench at each corner gave 1.0e-5 to 3.1e-5 V on the main wells and no
+forward bias on the clamp wells (0.051, 0.004 and 0.243 V before), with the 8/0.15 um KA
+inverter. The KA inverter and the doubler draw about 1.3 pC a cycle from VDD for CUA and CUB,
+and Ca and Cb are unchanged. The efficiency at full duty moves by -0.5, +2.6 and -0.4 points,
+mostly with the capacity.
+
+Attempt 3b lifts M2 to M4 above the target at tt and ff_hot and to 1.65 to 1.81 V at ss_cold,
+and adds 33 % of capacity at ss_cold. It was not kept, because the forward bias of the main
+wells rises by 0.016 V at ss_cold, 0.030 V at tt and 0.017 V at ff_hot, and because the row
+itself gains only 0.035 V: Mr sets the figure. The main wells rise because each device now
+conducts as soon as the upstream kick lifts its source, with the gate still on the downstream
+node, so the node's peak becomes a short spike on the kick edge that the held well does not
+reach. At tt the worst cycle of W3 lies between 0.114 and 0.137 V against 0.099 to 0.108 V in
+the base circuit (stage deck at tt run through ngspice with the wells saved).
+
+Where the overdrive goes, from the stage deck at ss_cold run through ngspice with G3, N2, N3,
+G5, N4 and KBN saved, on the base circuit:
+
+=================================================  ======  ======
+Term at ss_cold (V)                                M3      Mr
+=================================================  ======  ======
+Gate kick from KBN (0.90 VDD)                      1.46    1.48
+Gate above its downstream node when the kick       -0.90   -0.08
+starts
+Rise of the downstream node in the transfer        +0.47   0
+Left across the device at the end                  +0.34   +0.01
+Gate droop in the transfer                         +0.02   0
+Gate lifted by KBN at the 10 % point               -0.15   -0.15
+Vsg at end of transfer                             1.24    1.26
+=================================================  ======  ======
+
+For M2 to M4 the loss is the gate's start level. MS3 stops at 3.49 V, 1.07 V above its control
+N2 (2.42 V), while N3 has fallen to 2.62 V, and the rise of K2 lifts G3 by another 0.06 V. The
+clamp's control sets that level, so no clamp width can remove it, and the dead-time clamps
+remove most of it (G3 0.22 V above N3 after the dead time, G2 and G4 on their nodes).
+Mr is different. Its downstream side is the static VLCD, so its gate starts at VLCD and the node
+gains nothing in the transfer. A single kick of 1.62 V leaves at most about 1.4 V after the
+10 % point even with no loss on the gate, and Ca and Cb of 22 um gave 1.33 V. The row at
+ss_cold therefore needs the larger gate swing of the architecture at least for Mr, the doubled
+kick, whose start-up stress has still to be shown under 5.5 V. The circuit stays as described
+in Gate drive of the main pump, and the row stays listed.

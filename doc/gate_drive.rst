@@ -26,9 +26,9 @@ The architecture asked for the clamp to be controlled from the auxiliary lines a
 neighbouring chain nodes idle within a threshold of each other when VLCD is regulated at
 1.62 V. With the node control, the clamp releases while the downstream node falls, at the
 upstream node plus one threshold, instead of holding the gate at the node all the way down.
-At ss_cold this leaves the gate about 0.33 V above the node's low level, which the stage bench
-below includes. While the pump idles in skipped cycles the gate floats above both terminals, so
-the device stays off. A clamp driven from KAN or KBN alone would need its own level-shifted
+At ss_cold this leaves G3 0.90 V above N3's low level when the kick starts, which the stage
+bench below includes (stage deck at ss_cold run through ngspice with the gates saved). While
+the pump idles in skipped cycles the gate floats above both terminals, so the device stays off. A clamp driven from KAN or KBN alone would need its own level-shifted
 drive for every stage, because its source sits at the stage's voltage.
 
 Stage bench
@@ -64,9 +64,10 @@ Peak Vsg through start-up (V)          2.80    2.46     3.23    at most 5.5
 The figures that miss their targets are these:
 
 - The end-of-transfer Vsg of M2 to M4 at ss_cold is 1.25 V, under the 1.67 V target
-  (abs(Vt) of 1.17 V plus 0.5 V). A single VDD kick cannot reach 1.67 V at 1.62 V, and the held
-  wells add body effect during the transfer, which the larger gate swing of the architecture
-  would recover. It is not built.
+  (abs(Vt) of 1.17 V plus 0.5 V), because each gate starts its kick well above its node.
+  Mr ends at 1.26 V. Its downstream side is the static VLCD, so a single VDD kick cannot bring
+  it to 1.67 V at 1.62 V with any clamp, and only the larger gate swing of the architecture
+  would. It is not built (see Attempts on the gate overdrive).
 - The reverse drive peaks at 0.33 to 0.44 V during the rising kick edge, while the clamp drags
   the gate up behind its node. It is described below.
 - The junction forward bias is described in Well bias of the main pump.
@@ -101,6 +102,8 @@ before its kick, sits only about 1.3 V below G3, so at ss_cold the clamp pulls G
 M3 conducts with about 0.1 V less overdrive than M2 and M4, near its threshold, which doubles its
 on-resistance. Widening the clamps from 10/0.5 to 20/0.5 cut the voltage left across M3 from
 0.50 V to 0.41 V at five CK units (stage at ss_cold), and from 20/0.5 to 80/0.5 from 0.38 V to
-0.34 V at seven (stage bench at ss_cold, signoff sim, schematic). The rest is explained rather
-than fixed: it needs the larger gate swing, or a clamp control that stays low through the dead
-time. The capacity row is met with it at ss_cold.
+0.34 V at seven (stage bench at ss_cold, signoff sim, schematic). Dead-time clamps controlled
+by KA, and by KA and KB lifted by VDD, leave 2 mV across M3 and raise the capacity at ss_cold
+to 37.4 uA, but they add 0.016 to 0.030 V to the forward bias of the main wells and leave Mr,
+and so the row, where it is, so they are not built (attempt 3b in Attempts on the gate
+overdrive). The capacity row is met without them at ss_cold.
