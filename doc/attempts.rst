@@ -315,7 +315,9 @@ source, 0.66 V inside the 5.5 V range through start-up at ff_hot. The drain figu
 forward bias on the clamp wells (0.051, 0.004 and 0.243 V before), with the 8/0.15 um KA
 inverter. The KA inverter and the doubler draw about 1.3 pC a cycle from VDD for CUA and CUB,
 and Ca and Cb are unchanged. The efficiency at full duty moves by -0.5, +2.6 and -0.4 points,
-mostly with the capacity.
+mostly with the capacity. In regulation at ff_hot (regulation bench, signoff sim, schematic)
+attempt 3b gave 89.6 mV of ripple, 40.5 % efficiency and 12.7 uA of supply current without
+load, against 93.2 mV, 40.9 % and 11.6 uA for the base circuit in the same run.
 
 Attempt 3b lifts M2 to M4 above the target at tt and ff_hot and to 1.65 to 1.81 V at ss_cold,
 and adds 33 % of capacity at ss_cold. It was not kept, because the forward bias of the main
