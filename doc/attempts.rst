@@ -317,7 +317,7 @@ inverter. The KA inverter and the doubler draw about 1.3 pC a cycle from VDD for
 and Ca and Cb are unchanged. The efficiency at full duty moves by -0.5, +2.6 and -0.4 points,
 mostly with the capacity. In regulation at ff_hot (regulation bench, signoff sim, schematic)
 attempt 3b gave 89.6 mV of ripple, 40.5 % efficiency and 12.7 uA of supply current without
-load, against 93.2 mV, 40.9 % and 11.6 uA for the base circuit in the same run.
+load, against 93.2 mV, 40.9 % and 11.6 uA for the base circuit on the same bench.
 
 Attempt 3b lifts M2 to M4 above the target at tt and ff_hot and to 1.65 to 1.81 V at ss_cold,
 and adds 33 % of capacity at ss_cold. It was not kept, because the forward bias of the main
