@@ -201,8 +201,10 @@ def auxpump():
                     well, well, "16/0.5: well follows the kick within 0.34 V at ff_hot" if gate == 1 else None)
         sheet.pfet5(f"MXB{gate}", gate * 300 + 150, 450, 16, 4, downstream[gate], upstream[gate],
                     well, well)
-        sheet.well_diode(f"DS{gate}", gate * 300 + 100, 150, well, 200, 60,
-                         "est. clamp n-well, 200 um2" if gate == 1 else None)
+        area, perimeter = (240, 64) if gate in deadtime else (200, 60)
+        sheet.well_diode(f"DS{gate}", gate * 300 + 100, 150, well, area, perimeter,
+                         "est. clamp n-well, 200 um2" if gate == 1 else
+                         "est. 240 um2 with its dead-time clamp" if gate == 2 else None)
 
     # KB AND KA
     sheet.device("sky130_fd_pr/pfet_01v8.sym", 1800, 0,
