@@ -320,13 +320,18 @@ attempt 3b gave 89.6 mV of ripple, 40.5 % efficiency and 12.7 uA of supply curre
 load, against 93.2 mV, 40.9 % and 11.6 uA for the base circuit on the same bench.
 
 Attempt 3b lifts M2 to M4 above the target at tt and ff_hot and to 1.65 to 1.81 V at ss_cold,
-and adds 33 % of capacity at ss_cold. It was not kept, because the forward bias of the main
-wells rises by 0.016 V at ss_cold, 0.030 V at tt and 0.017 V at ff_hot, and because the row
-itself gains only 0.035 V: Mr sets the figure. The main wells rise because each device now
+completes M3's transfer at ss_cold and adds 33 % of capacity there, but the row itself gains
+only 0.035 V, because Mr sets the figure. It costs the main wells 0.016 V of forward bias at
+ss_cold, 0.030 V at tt and 0.017 V at ff_hot. The main wells rise because each device now
 conducts as soon as the upstream kick lifts its source, with the gate still on the downstream
 node, so the node's peak becomes a short spike on the kick edge that the held well does not
 reach. At tt the worst cycle of W3 lies between 0.114 and 0.137 V against 0.099 to 0.108 V in
 the base circuit (stage deck at tt run through ngspice with the wells saved).
+
+Attempt 3b is kept. The capacity at ss_cold was 8 % above the 26.1 uA that 80 % duty needs,
+under the 10 % margin of the CK budget and before any layout parasitic, and it is now 43 %
+above it. The stage_junctions row is unmet with or without the dead-time clamps, and its best
+figure, 0.129 V at ff_hot, stays recorded against the circuit without them.
 
 Where the overdrive goes, from the stage deck at ss_cold run through ngspice with G3, N2, N3,
 G5, N4 and KBN saved, on the base circuit:
@@ -352,5 +357,5 @@ Mr is different. Its downstream side is the static VLCD, so its gate starts at V
 gains nothing in the transfer. A single kick of 1.62 V leaves at most about 1.4 V after the
 10 % point even with no loss on the gate, and Ca and Cb of 22 um gave 1.33 V. The row at
 ss_cold therefore needs the larger gate swing of the architecture at least for Mr, the doubled
-kick, whose start-up stress has still to be shown under 5.5 V. The circuit stays as described
-in Gate drive of the main pump, and the row stays listed.
+kick, whose start-up stress has still to be shown under 5.5 V. The row stays listed with
+attempt 3b's 1.28 V.

@@ -31,6 +31,30 @@ bench below includes (stage deck at ss_cold run through ngspice with the gates s
 the pump idles in skipped cycles the gate floats above both terminals, so the device stays off. A clamp driven from KAN or KBN alone would need its own level-shifted
 drive for every stage, because its source sits at the stage's voltage.
 
+Dead-time clamps
+----------------
+
+A second clamp MDk (pfet_g5v0d10v5, 20/0.5 um in four fingers, in the clamp well Xk) ties G2,
+G3 and G4 to their downstream nodes through the dead time, so each gate starts its kick on its
+node's low level. MDk is on from the end of one transfer, when its gate line rises, to the start
+of the next, when the line falls, and off through the transfer:
+
+- MD2's control is KA, KAN inverted by a 16/0.15 and 8/0.15 um inverter like KB's. N2 sits below
+  VDD plus a threshold only at start-up, so a line at VDD turns MD2 off.
+- MD3 and MD4 sit on nodes that stay more than a threshold above VDD while their devices
+  conduct, so their controls are VB and VA, KB and KA lifted by VDD. A small doubler makes them:
+  14 um MIMs CUB and CUA from KB and KA, and cross-coupled nfet_g5v0d10v5 2/0.5 um ties MUA and
+  MUB from VDD, so VA and VB sit near VDD while their line is low and a line swing above VDD
+  while it is high (1.53 to 3.03 V at ss_cold).
+
+MD1 is not needed, because MS1's control KB is already a line, and Mr's gate starts within
+0.08 V of VLCD. Each MDk turns off as its line falls, so it takes part of the kick, as MS1 does.
+With the dead-time clamps, M3 ends its transfer at ss_cold with 2 mV across it instead of
+0.34 V, and the capacity at ss_cold rises from 28.2 to 37.4 uA. Each device now conducts as soon
+as the upstream kick lifts its source, so the downstream node's peak becomes a short spike on
+the kick edge, and the main wells' forward bias rises by 0.016 to 0.030 V (attempt 3b in
+Attempts on the gate overdrive).
+
 Stage bench
 -----------
 
@@ -43,32 +67,32 @@ terminal is the higher one), its peak source-gate voltage, and the largest forwa
 node over its n-well, for the main wells and for the gate clamp wells. benches/stage_skip.sp
 takes PUMP low after ten cycles and holds it low for twenty-five. benches/stage_startup.sp starts
 every node at 0 V into 200 pF and 20 uA and stops once VLCD passes 4.55 V. The figures below come
-from `signoff sim` of the stage and stage_startup benches at each corner, on the schematic.
+from the stage and stage_startup runs of `signoff run` in .ci/run on a clean clone, on the
+schematic.
 
 =====================================  ======  =======  ======  ====================
 Figure                                 tt      ss_cold  ff_hot  Target
 =====================================  ======  =======  ======  ====================
-Capacity at 5.0 V, full duty (uA)      58.4    28.1     81.2    26.1 at ss_cold
-Efficiency at full duty (%)            48.9    48.3     44.8
-Vsg at end of transfer, M2-M4 (V)      1.38    1.25     1.62    abs(Vt) + 0.5
-Vsg at end of transfer, M1 (V)         2.13    1.65     2.49
-Vsg at end of transfer, Mr (V)         1.45    1.26     1.55
-Left across M3 at end (V)              0.003   0.342    0.004
-Reverse drive, worst (V)               0.35    0.33     0.44    at most 0
-Peak Vsg, worst (V)                    2.31    1.82     2.74    at most 5.5
-Junction forward bias, worst (V)       0.107   0.085    0.129   at most 0
-Start-up to 4.5 V, stage (us)          12.9    39.9     9.1
-Peak Vsg through start-up (V)          2.80    2.46     3.23    at most 5.5
+Capacity at 5.0 V, full duty (uA)      @CAP@    26.1 at ss_cold
+Efficiency at full duty (%)            @EFF@
+Vsg at end of transfer, M2-M4 (V)      @VM24@    abs(Vt) + 0.5
+Vsg at end of transfer, M1 (V)         @VM1@
+Vsg at end of transfer, Mr (V)         @VMR@
+Left across M3 at end (V)              @LM3@
+Reverse drive, worst (V)               @REV@    at most 0
+Peak Vsg, worst (V)                    @PEAK@    at most 5.5
+Junction forward bias, worst (V)       @JUN@    at most 0
+Start-up to 4.5 V, stage (us)          @T45@
+Peak Vsg through start-up (V)          @SPEAK@    at most 5.5
 =====================================  ======  =======  ======  ====================
 
 The figures that miss their targets are these:
 
-- The end-of-transfer Vsg of M2 to M4 at ss_cold is 1.25 V, under the 1.67 V target
-  (abs(Vt) of 1.17 V plus 0.5 V), because each gate starts its kick well above its node.
-  Mr ends at 1.26 V. Its downstream side is the static VLCD, so a single VDD kick cannot bring
-  it to 1.67 V at 1.62 V with any clamp, and only the larger gate swing of the architecture
-  would. It is not built (see Attempts on the gate overdrive).
-- The reverse drive peaks at 0.33 to 0.44 V during the rising kick edge, while the clamp drags
+- Mr ends its transfer at ss_cold with @MRSS@ V, under the 1.67 V target (abs(Vt) of 1.17 V
+  plus 0.5 V). Its downstream side is the static VLCD, so a single VDD kick cannot bring it to
+  1.67 V at 1.62 V with any clamp, and only the larger gate swing of the architecture would. It
+  is not built (see Attempts on the gate overdrive). M2 to M4 end at @M24SS@ V there.
+- The reverse drive peaks at @REVR@ V during the rising kick edge, while the clamp drags
   the gate up behind its node. It is described below.
 - The junction forward bias is described in Well bias of the main pump.
 
@@ -102,8 +126,5 @@ before its kick, sits only about 1.3 V below G3, so at ss_cold the clamp pulls G
 M3 conducts with about 0.1 V less overdrive than M2 and M4, near its threshold, which doubles its
 on-resistance. Widening the clamps from 10/0.5 to 20/0.5 cut the voltage left across M3 from
 0.50 V to 0.41 V at five CK units (stage at ss_cold), and from 20/0.5 to 80/0.5 from 0.38 V to
-0.34 V at seven (stage bench at ss_cold, signoff sim, schematic). Dead-time clamps controlled
-by KA, and by KA and KB lifted by VDD, leave 2 mV across M3 and raise the capacity at ss_cold
-to 37.4 uA, but they add 0.016 to 0.030 V to the forward bias of the main wells and leave Mr,
-and so the row, where it is, so they are not built (attempt 3b in Attempts on the gate
-overdrive). The capacity row is met without them at ss_cold.
+0.34 V at seven (stage bench at ss_cold, signoff sim, schematic). The dead-time clamps above
+hold the gate on the node through the dead time and leave 2 mV across M3.

@@ -52,38 +52,39 @@ of a node share their plates, so each node's group is measured once.
   the IP (the divider's and comparator's MIMs included) after EN falls from regulation at
   code 0. Its netlist is read for the devices, so no list is kept by hand.
 
-For the stage bench at each corner we checked the loop against the waveforms written out from
-the same deck, with every device taken from the netlist. All 35 pfet_g5v0d10v5 and 48
-cap_mim_m3_1 instances gave the same three worst values and devices. The per-capacitor figures
-below come from that check.
+Before the dead-time clamps were added, we checked the loop at each corner against the
+waveforms written out from the same stage deck, with every device taken from the netlist. All
+35 pfet_g5v0d10v5 and 48 cap_mim_m3_1 instances gave the same three worst values and devices.
+The dead-time clamps MD2 to MD4, the doubler's two nfet_g5v0d10v5 ties MUA and MUB and its
+capacitors CUA and CUB were then added to the lists by hand. The NMOS ties are held to the same
+5.5 V and 10.5 V as the PMOS. The kit documentation's own section on the 5.0V/10.5V NMOS FET was
+not read.
 
 Figures
 -------
 
-From `signoff sim` of stage and stage_startup at each corner on the schematic, with the well
-reservoirs of W3 to W5 referred to VDD (see below). The worst device follows each figure.
+The stage and stage_startup figures come from `signoff run` in .ci/run on a clean clone, on the
+schematic, and the enlow figures from `signoff sim` of enlow at ff_hot on the same circuit. The
+worst device follows each figure.
 
 ==============================  ===================  ===================  ===================  =====
 Figure (V)                      tt                   ss_cold              ff_hot               Limit
 ==============================  ===================  ===================  ===================  =====
-Gate, stage                     3.83 M1 to W1        3.22 M1 to W1        4.38 M1 to W1        5.5
-Gate, stage_startup             4.05 MS4 to N4       3.76 MS4 to N4       4.37 M1 to W1        5.5
-Drain, stage                    3.44 MXA4            2.92 MXA4            3.77 MXA3            10.5
-Drain, stage_startup            4.05 M4              3.76 M4              4.35 M4              10.5
-MIM, stage                      4.23 CW2             4.00 CW2             4.51 CW2             5.0
-MIM, stage_startup              4.09 CW2             3.73 CW2             4.34 CW2             5.0
-Gate, enlow after EN falls                                                2.73 MH5 to N4       5.5
-Drain, enlow after EN falls                                               2.73 MH5             10.5
-MIM, enlow after EN falls                                                 4.64 CP4             5.0
+Gate, stage                     @G_S@  5.5
+Gate, stage_startup             @G_SU@  5.5
+Drain, stage                    @D_S@  10.5
+Drain, stage_startup            @D_SU@  10.5
+MIM, stage                      @M_S@  5.0
+MIM, stage_startup              @M_SU@  5.0
+Gate, enlow after EN falls                                                2.47 MH5 to N4       5.5
+Drain, enlow after EN falls                                               2.47 MH5             10.5
+MIM, enlow after EN falls                                                 4.51 CP4             5.0
 ==============================  ===================  ===================  ===================  =====
 
-The enlow lines come from `signoff sim` of enlow at ff_hot alone, the corner with the highest
-supply. No row holds them.
-
-The gate and drain figures leave at least 1.1 V and 6.1 V of margin. The worst gate stress in
-regulation is M1's gate against its held well W1, and in start-up the clamp MS4, whose gate is
-N3 and whose source is N4, while N4 runs ahead of N3. The worst capacitor is the reservoir of W2,
-which is held at N2's peak against VSS, 0.49 V inside the range at ff_hot.
+No row holds the enlow lines. The worst gate stress in regulation is M1's gate against its held
+well W1, and in start-up a dead-time clamp (MD4) or the gate clamp MS4, whose gate is N3 and
+whose source is N4, while N4 runs ahead of N3. The worst capacitor is the reservoir of W2, which
+is held at N2's peak against VSS.
 
 Well reservoirs
 ---------------

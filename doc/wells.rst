@@ -90,40 +90,45 @@ Figures
 
 The stage benches drive clkgen, auxpump and mainpump together at full duty (see Gate drive of
 the main pump). The figures are the highest p+ node in a well minus the well, on the schematic.
-The stage, stage_skip and stage_startup figures come from `signoff sim` of each bench at each
-corner, and the first circuit's from `signoff sim` of the stage bench on a copy with its
-cross-coupled wells and five CK units.
+The stage and stage_startup figures come from `signoff run` in .ci/run on a clean clone, the
+stage_skip figures from `signoff sim` of that bench at each corner on the same circuit, and the
+first circuit's from `signoff sim` of the stage bench on a copy with its cross-coupled wells and
+five CK units.
 
 ====================================================  =======  =======  =======
 Figure (V)                                            tt       ss_cold  ff_hot
 ====================================================  =======  =======  =======
-Regulation, stage bench, W1 to W5 (junction_max_v)     0.107    0.085    0.129
+Regulation, stage bench, W1 to W5 (junction_max_v)     @SJ@
 Regulation, stage bench, first circuit, 5 units        0.865    0.779    0.868
-Skip of 25 cycles, stage_skip (skip_junction_max_v)    1.7e-5   1.2e-5   1.5e-5
-Start-up from 0 V, stage_startup (junction_max_v)      1.69     1.54     1.84
-Clamp wells X1 to X5, stage (clamp_junction_max_v)     0.337    0.243    0.335
-Clamp wells, skip (skip_clamp_junction_max_v)          0.051    0.004    0.243
-Clamp wells, start-up (clamp_junction_max_v)           1.40     1.32     1.45
+Skip of 25 cycles, stage_skip (skip_junction_max_v)    1.7e-5   1.0e-5   1.5e-5
+Start-up from 0 V, stage_startup (junction_max_v)      @SUJ@
+Clamp wells X1 to X5, stage (clamp_junction_max_v)     @SX@
+Clamp wells, skip (skip_clamp_junction_max_v)          3.1e-8   1.6e-8   9.7e-8
+Clamp wells, start-up (clamp_junction_max_v)           @SUX@
 ====================================================  =======  =======  =======
 
 What remains is the following:
 
 - In regulation the wells still lag their nodes by about 60 mV on the kick edge, and the
   floating Pk returns to the level the well had before it drooped, by up to 0.1 V. The
-  stage_junctions row stays unmet.
+  dead-time clamps of the gate drive add 0.016 to 0.030 V, because each node's peak becomes a
+  short spike on the kick edge (see Gate drive of the main pump). The stage_junctions row stays
+  unmet, with its best figure, 0.129 V at ff_hot, from the circuit without the dead-time clamps.
 - Start-up is not solved. While the drive exceeds the kick, the upstream node's kicked level is
   above a well held at the downstream node's peak, and every well is forward biased by about
   1.1 V for many cycles (M1 1.54 to 1.84 V, since W1 starts at 0 V with VDD up). A start-up
   mode in which each well follows its upstream node until VLCD is up, for example until READY
   rises, is the fix the review found (case V1), and it is not built.
 - The gate clamp wells in auxpump still use cross-coupled pairs, now 16/0.5 um, and are forward
-  biased by 0.24 to 0.34 V in regulation (case V7, see Gate clamp wells). With the 1/0.5 um
+  biased by @XR@ V in regulation (case V7, see Gate clamp wells). With the 1/0.5 um
   pairs they were 0.62 to 0.77 V on the stage bench and 1.58 V at tt and 1.68 V at ff_hot from
   0 V (stage_startup, schematic). At start-up every clamp well's worst forward bias falls within
   the first nanosecond, while the wells charge from 0 V with VDD already up, as W1's does.
-- With EN low the wells float, and W1 is not tied to VDD (case V6).
+- With EN low the wells float, and W1 is not tied to VDD (case V6). Over the 4 us after EN falls
+  in the enlow bench at ff_hot no transfer or clamp junction rises above its well by more than
+  0.2 mV, but a longer bleed-down is not simulated.
 
 Holding the peak costs body effect during the transfer. With the first circuit's five CK units
 the pump carried 20.0 uA at ss_cold against 24.9 uA with the cross-coupled wells. Seven units
-give 29.9 uA with 20/0.5 um gate clamps and 28.1 uA with the present 80/0.5 um clamps (see Gate
-drive of the main pump).
+give 29.9 uA with 20/0.5 um gate clamps, 28.1 uA with 80/0.5 um clamps and @CAPSS@ uA with the
+dead-time clamps added (see Gate drive of the main pump).

@@ -1,0 +1,152 @@
+Design report
+=============
+
+hueboostpump follows the two-pump gate-boosted generator of New Bias Voltage Generators for
+TFT-LCD's Drivers (IEICE Transactions on Electronics, vol. E83-C, no. 10, section 2): an
+auxiliary pump with small capacitors Ca and Cb drives the gates of the main pump's PMOS
+transfer devices and rectifying device, so that they conduct in the non-saturation region and
+lose no threshold per stage, while a Dickson main pump with large kick capacitors CK carries the
+load. The published generator is a ten-stage positive pump on a high-voltage process (section 3,
+Table 1: |VTO| of 0.40 V, 400 Å gate oxide), unregulated, with CK of thousands of pF for mA
+loads. We build a four-stage pump on SKY130 from a 1.62 to 1.98 V supply that regulates 5.0 V
+for up to 20 uA by skipping whole clock cycles. This note gives each change from the published
+form with its reason, then the well junctions through every mode of operation and the ratings
+of every device and capacitor at 1.98 V, with the figures of the runs that show them.
+
+Every figure here comes from ngspice on the schematic netlists (kit transistors with junction
+areas and estimated wire loads). Unless a line says otherwise, a figure comes from `signoff run
+signoff/hueboostpump.toml` in .ci/run on a clean clone.
+
+Changes from the published form
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 26 26 34
+
+   * - Item
+     - Published form
+     - hueboostpump
+     - Reason
+   * - Stages
+     - ten stages and Mr, output about (n + 1)(VDD - VDS), its equation (1)
+     - four stages and Mr
+     - Equation (1) with n = 4 gives 8.1 V at 1.62 V, which leaves 3.1 V of headroom at
+       5.0 V. The stage bench's 29.9 uA at ss_cold puts the output resistance near 104 kOhm.
+       Three stages would give 6.5 V open circuit and about four fifths of that resistance,
+       so about 18 uA at 5.0 V (an estimate scaled from that run), short of the 26.1 uA
+       needed. Five would cost a fifth more input charge for every output charge. The ideal
+       efficiency is VLCD / 5 VDD, 61.7 % at 1.62 V and 50.5 % at 1.98 V
+   * - Transfer and clamp devices
+     - high-voltage PMOS, |VTO| 0.40 V
+     - pfet_g5v0d10v5, 40/0.5 um (transfer) and 20/0.5 um (clamps), each in its own n-well
+     - The highest node is N4 at about VLCD + VDD, 7.2 V at ff_hot, which the 10.5 V drain
+       rating holds, and no gate-source voltage exceeds the 5.5 V gate rating (below). Their
+       |Vt| of about 1.17 V at ss_cold against a 1.62 V kick is the reason for the gate drive
+       and the held wells
+   * - Kick capacitors
+     - CK of 3,000 to 9,000 pF, Ca about 35 pF, for loads of several mA
+     - CK of seven 30 x 30 um cap_mim_m3_1 units a node (12.7 pF), Ca and Cb 18 x 18 um
+       (0.65 pF each, 3.3 pF in all against 50.8 pF of CK)
+     - Capacity scales with CK, and seven units carry 29.9 uA at 5.0 V at ss_cold against
+       the 26.1 uA that 80 % duty at 20 uA needs. The MIM's top plate is on the chain node
+       and its bottom plate, which has the larger parasitic to substrate, on the kick driver
+   * - Gate drive
+     - charge pump 1 kicks the gates by VDD through Ca and Cb
+     - bootstrapped gate: a clamp MSk holds Gk at the downstream node while Mk blocks and
+       through that node's fall, then the falling KAN or KBN edge kicks Gk 0.94 VDD further
+       down. The clamp is controlled by the upstream node (KB for M1)
+     - A plain VDD kick with a one-way clamp leaves the gate only about 0.9 VDD below the
+       drain's blocking peak, which is no better than a diode Dickson at 1.62 V. See Gate drive
+       of the main pump
+   * - Well bias
+     - the parasitic bipolar transistors are said to stay reverse biased (section 4, Fig. 12)
+     - each transfer device's n-well is held at its downstream node's peak by a pulsed hold
+       switch with a restore pair and a 0.45 pF reservoir; the clamp wells follow the higher
+       of their two chain nodes through a cross-coupled pair
+     - The kit's pfet_g5v0d10v5 passes 10 uA at 0.86 V of forward bias and has no vertical
+       PNP, so the substrate current of a forward-biased junction is not simulated at all. The
+       first circuit's cross-coupled wells were forward biased by 0.78 to 0.87 V. See Well bias
+       of the main pump
+   * - Clocks and regulation
+     - four clock phases of VDD amplitude, free running
+     - clkgen makes the four phases from one 5 MHz CLK by handshakes of sky130_fd_sc_hd cells,
+       and skip_ctrl pumps or skips each whole cycle on the StrongARM's decision against a
+       trimmed res_high_po divider
+     - A regulated 5.0 V within 1.5 % needs a loop, and skipping whole cycles keeps the kick
+       order of a pumped cycle intact. See Clock generator
+
+Well junctions
+--------------
+
+A p+/n-well junction of a pfet_g5v0d10v5 in the kit's BSIM4 model passes 3.7 nA at 0.58 V of
+forward bias, 10.4 uA at 0.86 V and 411 uA at 1.0 V for one 40/0.5 um device, and the model has
+no vertical PNP, so the share of that current that would go to the substrate is not simulated.
+The benches therefore print the highest p+ node of each well over the well, and the rows hold
+it at or below 0 V. Each well also carries a well-to-substrate diode, which the PMOS models do
+not have.
+
+The table gives the highest forward bias of any p+ node over its well, transfer-device wells
+W1 to W5 and gate-clamp wells X1 to X5 apart, in each mode of operation. A positive figure is a
+forward-biased junction.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 22 25 25
+
+   * - Mode
+     - Run
+     - Transfer wells, V (tt / ss_cold / ff_hot)
+     - Clamp wells, V (tt / ss_cold / ff_hot)
+   * - Pumping at full duty, VLCD at 5.0 V
+     - stage
+     - @STAGE_W@
+     - @STAGE_X@
+   * - Regulating at 20 uA, skips included
+     - regulation
+     - @REG_W@
+     - @REG_X@
+   * - A skip of 25 cycles
+     - stage_skip (signoff sim)
+     - 1.7e-5 / 1.2e-5 / 1.5e-5
+     - 0.051 / 0.004 / 0.243
+   * - Start-up from VLCD = 0 V, full duty
+     - stage_startup
+     - @SU_W@
+     - @SU_X@
+   * - Start-up of the whole circuit at 20 uA
+     - startup (ss_cold only)
+     - @STARTUP_W@
+     - @STARTUP_X@
+   * - EN falling after regulation, code 0, no load
+     - enlow (ff_hot only)
+     - @EN_W@
+     - @EN_X@
+
+The specification asks that every well junction stay reverse biased through start-up, pumping,
+skipping and EN falling. The design does not meet that yet, and the rows stage_junctions,
+clamp_junctions and startup_junctions stand unmet in signoff/pending with these figures:
+
+- While pumping, each transfer well is held at its downstream node's peak and lags the node by
+  about 0.1 V on the kick edge. The first circuit's cross-coupled wells were forward biased by
+  0.78 to 0.87 V on the same bench. Three attempts are recorded (Attempts on the well bias).
+- The gate-clamp wells follow the higher of their two chain nodes through cross-coupled pairs,
+  which act only past a threshold. Widening the pairs and the clamps halved the figure, and
+  holding the clamp wells with the transfer wells cost a quarter of the capacity (Attempts on
+  the gate clamp wells).
+- Through a skip the held wells keep their peaks, and after EN falls every hold switch opens and
+  the transfer wells stay above their nodes as the chain bleeds down.
+- At start-up the held wells have no start-up mode. While the drive exceeds the kick, the
+  upstream node's kicked level is above a well held at the downstream peak, so every well is
+  forward biased by about 1.1 V for many cycles, and W1 by more because it starts at 0 V with
+  VDD up. A mode in which each well follows its upstream node until READY rises is the fix found
+  in the review of the held wells (Design review, V1). It is not built.
+
+Extrapolated along the slope between the kit model's 3.7 nA at 0.58 V and 10.4 uA at 0.86 V,
+one 40/0.5 um device passes about 1 pA at 0.3 V, against 10 uA at the 0.86 V of the first
+circuit. That is an estimate, not a run, and the rows ask for 0 V, so they stay open.
+
+Ratings at 1.98 V
+-----------------
+
+@RATINGS@
