@@ -93,7 +93,7 @@ set hv = ( $hv xa.xms2 g2 n1 n2 xa.x2 xa.xmxa2 n1 n2 xa.x2 xa.x2 xa.xmxb2 n2 n1 
 set hv = ( $hv xa.xms3 g3 n2 n3 xa.x3 xa.xmxa3 n2 n3 xa.x3 xa.x3 xa.xmxb3 n3 n2 xa.x3 xa.x3 )
 set hv = ( $hv xa.xms4 g4 n3 n4 xa.x4 xa.xmxa4 n3 n4 xa.x4 xa.x4 xa.xmxb4 n4 n3 xa.x4 xa.x4 )
 set hv = ( $hv xa.xms5 g5 n4 vlcd xa.x5 xa.xmxa5 n4 vlcd xa.x5 xa.x5 xa.xmxb5 vlcd n4 xa.x5 xa.x5 )
-set hv = ( $hv xa.xmd2 g2 xa.ka n2 xa.x2 xa.xmd3 g3 xa.vb n3 xa.x3 xa.xmd4 g4 xa.va n4 xa.x4 )
+set hv = ( $hv xa.xmd2 g2 xa.ka n2 xa.x2 xa.xmd3 g3 xa.vb n3 xa.x3 )
 set hv = ( $hv xa.xmua vdd xa.vb xa.va ground xa.xmub vdd xa.va xa.vb ground )
 set hv = ( $hv xm.xm1 n1 g1 vdd xm.w1 xm.xmh1 n1 xm.h1 xm.w1 xm.w1 )
 set hv = ( $hv xm.xmrh1 xm.h1 xm.p1 xm.w1 xm.w1 xm.xmrp1 xm.p1 xm.h1 xm.w1 xm.w1 )

@@ -173,10 +173,11 @@ def auxpump():
     # downstream node's low level, so MSk lets go of the gate up to 1.07 V above that
     # level at ss_cold. MDk holds the gate on the node through the dead time. Its
     # control is low from the end of one transfer to the start of the next: KA for M2,
-    # and VB or VA, KB or KA lifted by VDD, for M3 and M4, whose nodes sit more than a
-    # threshold above VDD while they conduct. Each turns off as its gate line falls, so
-    # it takes part of the kick, as MS1 does.
-    deadtime = {2: "KA", 3: "VB", 4: "VA"}
+    # and VB, KB lifted by VDD, for M3, whose nodes sit more than a threshold above VDD
+    # while it conducts. Each turns off as its gate line falls, so it takes part of the
+    # kick, as MS1 does. M4 has none: N4 rises 1.05 V above VA in its transfer at ff
+    # with VDD at 1.62 V, so an MD4 on VA would pull G4 up to its node.
+    deadtime = {2: "KA", 3: "VB"}
     for gate, control in deadtime.items():
         sheet.pfet5(f"MD{gate}", gate * 300, 600, 20, 4, f"G{gate}", control,
                     downstream[gate], f"X{gate}",
@@ -184,7 +185,8 @@ def auxpump():
                     if gate == 2 else None)
 
     # CLAMP CONTROL DOUBLER
-    # VA and VB sit near VDD while KA or KB is low and a line swing above it while high.
+    # VB sits near VDD while KB is low and a line swing above it while high. VA is its
+    # cross-coupled partner and drives only MUB.
     sheet.mim("CUA", 1950, 450, 14, "VA", "KA")
     sheet.mim("CUB", 2100, 450, 14, "VB", "KB", "14 um: 0.4 pF, 93 % of the line on V")
     sheet.nfet5("MUA", 1950, 600, 2, 1, "VDD", "VB", "VA")
@@ -216,7 +218,7 @@ def auxpump():
                  {"D": "KB", "G": "KBN", "S": "VSS", "B": "VSS"}, "8/0.15: and at VSS")
     sheet.device("sky130_fd_pr/pfet_01v8.sym", 1950, 0,
                  "name=MIPA W=16 L=0.15 nf=4 mult=1 model=pfet_01v8 spiceprefix=X", PFET,
-                 {"D": "KA", "G": "KAN", "S": "VDD", "B": "VDD"}, "16/0.15: holds KA against the coupling of MD4's gate through CUA")
+                 {"D": "KA", "G": "KAN", "S": "VDD", "B": "VDD"}, "16/0.15: holds KA at VDD against MD2's gate and CUA")
     sheet.device("sky130_fd_pr/nfet_01v8.sym", 1950, 200,
                  "name=MINA W=8 L=0.15 nf=2 mult=1 model=nfet_01v8 spiceprefix=X", NFET,
                  {"D": "KA", "G": "KAN", "S": "VSS", "B": "VSS"})
