@@ -328,10 +328,20 @@ node, so the node's peak becomes a short spike on the kick edge that the held we
 reach. At tt the worst cycle of W3 lies between 0.114 and 0.137 V against 0.099 to 0.108 V in
 the base circuit (stage deck at tt run through ngspice with the wells saved).
 
-Attempt 3b is kept. The capacity at ss_cold was 8 % above the 26.1 uA that 80 % duty needs,
-under the 10 % margin of the CK budget and before any layout parasitic, and it is now 43 %
-above it. The stage_junctions row is unmet with or without the dead-time clamps, and its best
-figure, 0.129 V at ff_hot, stays recorded against the circuit without them.
+Attempt 3b was kept at first, because it took the capacity at ss_cold from 8 % above the
+26.1 uA that 80 % duty needs (under the 10 % margin of the CK budget, before any layout
+parasitic) to 43 % above it. The corner crossings then showed MD4 conducting through M4's
+transfer at ff with VDD at 1.62 V and 85 C: N4 rises to 4.1 V while VA reaches only 3.05 V,
+so G4 climbed from 2.2 to 3.8 V and M4 ended its transfer with 0.07 V of source-gate voltage
+(stage bench at that crossing, make crossings, schematic; see Corners and crossings). A
+doubled line cannot be both low enough in the dead time and high enough in the transfer at
+1.62 V, so MD4 was taken out and the kept circuit is attempt 2 with the KA inverter of 3b:
+MD2 on KA and MD3 on VB. It gives 31.8 uA at ss_cold (22 % above 26.1 uA), M4 ends its
+transfer at ss_cold with 1.23 V and 0.42 V left across it, and the main wells' forward bias
+is 0.113, 0.094 and 0.130 V (stage, signoff sim, schematic). The stage_junctions row is unmet
+with or without the dead-time clamps, and its best figure, 0.129 V at ff_hot, stays recorded
+against the circuit without them. The gate_overdrive row's best figure is attempt 3b's
+1.28 V, which the kept circuit does not reach (1.23 V on M4).
 
 Where the overdrive goes, from the stage deck at ss_cold run through ngspice with G3, N2, N3,
 G5, N4 and KBN saved, on the base circuit:
@@ -357,5 +367,4 @@ Mr is different. Its downstream side is the static VLCD, so its gate starts at V
 gains nothing in the transfer. A single kick of 1.62 V leaves at most about 1.4 V after the
 10 % point even with no loss on the gate, and Ca and Cb of 22 um gave 1.33 V. The row at
 ss_cold therefore needs the larger gate swing of the architecture at least for Mr, the doubled
-kick, whose start-up stress has still to be shown under 5.5 V. The row stays listed with
-attempt 3b's 1.28 V.
+kick, whose start-up stress has still to be shown under 5.5 V. The row stays listed.

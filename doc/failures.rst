@@ -119,3 +119,14 @@ Comparisons taken as redirection in ngspice
 - Cause: in a .control line, < and > are read as input and output redirection, so
   (slot < 4) never reached the expression parser.
 - Fix: the loops compare with lt and gt.
+
+Dead-time clamp of M4 on during the transfer
+--------------------------------------------
+
+- Seen in the stage bench at ff with VDD at 1.62 V and 85 C (make crossings, schematic): M4
+  ended its transfer with 0.07 V of source-gate voltage and 0.11 V left across it, where the
+  other devices ended above 1.3 V.
+- Cause: MD4's control VA is KA lifted by VDD, 3.05 V at that supply, while N4 rises to 4.1 V
+  in M4's transfer. At the fast corner 1.05 V is above the clamp's threshold, so MD4 conducted
+  and pulled G4 from 2.2 to 3.8 V. At ss_cold the higher threshold hid it.
+- Fix: MD4 is taken out. The row transfer_on_low_supply holds the case.
