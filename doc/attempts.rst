@@ -330,18 +330,25 @@ the base circuit (stage deck at tt run through ngspice with the wells saved).
 
 Attempt 3b was kept at first, because it took the capacity at ss_cold from 8 % above the
 26.1 uA that 80 % duty needs (under the 10 % margin of the CK budget, before any layout
-parasitic) to 43 % above it. The corner crossings then showed MD4 conducting through M4's
-transfer at ff with VDD at 1.62 V and 85 C: N4 rises to 4.1 V while VA reaches only 3.05 V,
-so G4 climbed from 2.2 to 3.8 V and M4 ended its transfer with 0.07 V of source-gate voltage
-(stage bench at that crossing, make crossings, schematic; see Corners and crossings). A
-doubled line cannot be both low enough in the dead time and high enough in the transfer at
-1.62 V, so MD4 was taken out and the kept circuit is attempt 2 with the KA inverter of 3b:
-MD2 on KA and MD3 on VB. It gives 31.8 uA at ss_cold (22 % above 26.1 uA), M4 ends its
-transfer at ss_cold with 1.23 V and 0.42 V left across it, and the main wells' forward bias
-is 0.113, 0.094 and 0.130 V (stage, signoff sim, schematic). The stage_junctions row is unmet
-with or without the dead-time clamps, and its best figure, 0.129 V at ff_hot, stays recorded
-against the circuit without them. The gate_overdrive row's best figure is attempt 3b's
-1.28 V, which the kept circuit does not reach (1.23 V on M4).
+parasitic) to 43 % above it. Two cases then showed that a control line of one or two VDD swings
+cannot keep a dead-time clamp off through its device's transfer:
+
+- The corner crossings showed MD4 conducting through M4's transfer at ff with VDD at 1.62 V and
+  85 C. N4 rises to 4.1 V while VA reaches only 3.05 V, so G4 climbed from 2.2 to 3.8 V and M4
+  ended its transfer with 0.07 V of source-gate voltage (stage bench at that crossing, make
+  crossings, schematic). Without MD4 (attempt 2 with the KA inverter of 3b) the capacity at
+  ss_cold was 31.8 uA and M4 ended with 1.23 V and 0.42 V left across it.
+- A review of the dead-time clamps then ran the enlow deck at ff_hot with EN held high for
+  30 us at code 0 and no load. At light load N2 reaches 3.0 V in M2's transfer against KA at
+  1.98 V, so MD2 conducted, pulled G2 from 0.74 to 2.52 V and took about 1.2 pC from N2, and M2
+  ended its transfer at 0.37 V instead of 2.34 V. At code 8 with 5 uA the first two pumped
+  cycles ended M2 at 0.26 and -0.02 V. The stage bench holds VLCD at 5.0 V at full load and
+  does not reach that case (Design review, D1).
+
+The dead-time clamps were therefore taken out again, and the circuit is the base line of the
+table above. Driving them from a line that swings from VSS to about 2 VDD, on a rail rectified
+from the doubler, is what the review proposed. It is not built. The gate_overdrive row's best
+figure is attempt 3b's 1.28 V, which the kept circuit does not reach (1.25 V on M3).
 
 Where the overdrive goes, from the stage deck at ss_cold run through ngspice with G3, N2, N3,
 G5, N4 and KBN saved, on the base circuit:

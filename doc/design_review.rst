@@ -184,3 +184,59 @@ copies of the stage bench. The scheme it read had P on KAN and KBN and the earli
 The reviewer also noted that each hold pulse starts only 0.24 to 0.5 ns before its kick and ends
 about 0.1 ns before KAN or KBN falls, and that the dead time the architecture asked to widen for
 the pulse was not built, because widening it with this switch drains the held well (attempt 3c).
+
+Review of the dead-time clamps
+------------------------------
+
+Dead-time clamps MD2 to MD4 were added to auxpump to hold G2 to G4 on their nodes through the
+dead time (attempt 3b in Attempts on the gate overdrive). One reviewer who had not worked on
+them was given the specification and the change, and worked each edge at ss_cold and ff_hot,
+start-up from 0 V, a 25-cycle skip, the first cycle after it and EN falling, in its own copies
+of the stage and enlow decks. The corner crossings found a further case before the review
+ended. The clamps were then taken out.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - D1
+     - Light load at ff_hot (enlow deck, code 0, no load, EN high for 30 us): N2 reaches 3.0 V in
+       M2's transfer against 1.98 V on KA, so MD2 conducts, pulls G2 from 0.74 to 2.52 V and
+       M2 ends at 0.37 V of source-gate voltage instead of 2.34 V
+     - major
+     - Dead-time clamps taken out. A control swinging from VSS to about 2 VDD would be needed,
+       and is not built
+     - stage at every corner (no dead-time clamp in the netlist); gate_overdrive listed
+   * - D2
+     - First pumped cycle after EN rises at ff_hot: VA and VB start at 0.95 V, so MD4 conducts
+       through M4's transfer and M4 ends at 0.54 V
+     - minor
+     - Taken out with D1
+     - none needed
+   * - D3
+     - KA, the new 1.8 V line, reaches 2.12 V while regulating at ff_hot
+     - minor
+     - Taken out with D1. KAN and KBN still reach 2.12 V (row thin_oxide_regulating, listed)
+     - enlow at ff_hot
+   * - D4
+     - The gate drive notes still described the clamps as not built
+     - minor
+     - Notes updated
+     - Gate drive of the main pump
+   * - X2
+     - Fast and hot at 1.62 V (make crossings): VA reaches 3.05 V while N4 rises to 4.1 V, so
+       MD4 conducts and M4 ends its transfer at 0.07 V
+     - major
+     - MD4 taken out first, then every dead-time clamp with D1. The case is kept as the row
+       transfer_on_low_supply
+     - stage at ff_hot with VDD at 1.62 V (row transfer_on_low_supply)
+
+The reviewer found no fault in the doubler's start from 0 V, the gate stress of the new devices
+(at most 4.81 V) or the long skip. It did not work EN falling or light load at ss_cold, tt,
+other trim codes, mismatch or extracted parasitics.
+

@@ -129,4 +129,6 @@ Dead-time clamp of M4 on during the transfer
 - Cause: MD4's control VA is KA lifted by VDD, 3.05 V at that supply, while N4 rises to 4.1 V
   in M4's transfer. At the fast corner 1.05 V is above the clamp's threshold, so MD4 conducted
   and pulled G4 from 2.2 to 3.8 V. At ss_cold the higher threshold hid it.
-- Fix: MD4 is taken out. The row transfer_on_low_supply holds the case.
+- Fix: MD4 is taken out. The row transfer_on_low_supply holds the case. MD2 then showed the same
+  fault at light load at ff_hot, on KA at 1.98 V against N2 at 3.0 V, so every dead-time clamp
+  is out (see Attempts on the gate overdrive).

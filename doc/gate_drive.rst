@@ -34,28 +34,16 @@ drive for every stage, because its source sits at the stage's voltage.
 Dead-time clamps
 ----------------
 
-A second clamp MDk (pfet_g5v0d10v5, 20/0.5 um in four fingers, in the clamp well Xk) ties G2
-and G3 to their downstream nodes through the dead time, so each gate starts its kick on its
-node's low level. MDk is on from the end of one transfer, when its gate line rises, to the start
-of the next, when the line falls, and off through the transfer:
-
-- MD2's control is KA, KAN inverted by a 16/0.15 and 8/0.15 um inverter like KB's. N2 sits below
-  VDD plus a threshold only at start-up, so a line at VDD turns MD2 off.
-- N3 stays more than a threshold above VDD while M3 conducts, so MD3's control is VB, KB lifted
-  by VDD. A small doubler makes it: 14 um MIMs CUB and CUA from KB and KA, and cross-coupled
-  nfet_g5v0d10v5 2/0.5 um ties MUA and MUB from VDD, so VB sits near VDD while KB is low and a
-  line swing above VDD while it is high (1.53 to 3.03 V at ss_cold).
-
-M1 needs none, because MS1's control KB is already a line, and Mr's gate starts within 0.08 V
-of VLCD. M4 has none either. An MD4 on VA conducted through M4's transfer at ff with VDD at
-1.62 V, where N4 rises 1.05 V above VA, and pulled G4 up to its node (see Design failures), so
-the row transfer_on_low_supply now holds every device on at the end of its transfer at that
-crossing. Each MDk turns off as its line falls, so it takes part of the kick, as MS1 does.
-With MD2 and MD3, M3 ends its transfer at ss_cold with 2 mV across it instead of 0.34 V, M4 is
-left with 0.42 V, and the capacity at ss_cold rises from 28.2 to 31.8 uA. Each device with a
-dead-time clamp now conducts as soon as the upstream kick lifts its source, so the downstream
-node's peak becomes a short spike on the kick edge, and the main wells' forward bias rises by
-up to 0.007 V (attempts 2 and 3b in Attempts on the gate overdrive).
+A second clamp on each gate, on from the end of one transfer to the start of the next, would
+hold the gate on its node through the dead time and so restore the overdrive of M2 to M4 and
+finish M3's transfer at ss_cold. We built it with the gate lines as controls (KA, KAN inverted,
+and KA or KB lifted by VDD through a small doubler) and took it out again, because those lines
+cannot keep the clamp off through the transfer. N2 reaches 3.0 V in M2's transfer at light load
+at ff_hot against 1.98 V on KA, and N4 reaches 4.1 V in M4's transfer at ff with VDD at 1.62 V
+against 3.05 V on VA. In both cases the clamp pulled the gate back up to its node. Attempts 2
+and 3 in Attempts on the gate overdrive give the figures, and Design review (D1 to D4) the
+cases. The row transfer_on_low_supply now holds every device on at the end of its transfer at
+the fast and hot crossing at 1.62 V.
 
 Stage bench
 -----------
@@ -90,10 +78,12 @@ Peak Vsg through start-up (V)          @SPEAK@    at most 5.5
 
 The figures that miss their targets are these:
 
-- Mr ends its transfer at ss_cold with @MRSS@ V, under the 1.67 V target (abs(Vt) of 1.17 V
-  plus 0.5 V). Its downstream side is the static VLCD, so a single VDD kick cannot bring it to
-  1.67 V at 1.62 V with any clamp, and only the larger gate swing of the architecture would. It
-  is not built (see Attempts on the gate overdrive). M2 to M4 end at @M24SS@ V there.
+- M2 to M4 end their transfers at ss_cold with @M24SS@ V and Mr with @MRSS@ V, under the 1.67 V
+  target (abs(Vt) of 1.17 V plus 0.5 V). The gates of M2 to M4 start their kicks up to 0.9 V
+  above their nodes, because each clamp lets go at its control plus a threshold. Mr's
+  downstream side is the static VLCD, so a single VDD kick cannot bring it to 1.67 V at 1.62 V
+  with any clamp, and only the larger gate swing of the architecture would. Neither is fixed
+  (see Attempts on the gate overdrive).
 - The reverse drive peaks at @REVR@ V during the rising kick edge, while the clamp drags
   the gate up behind its node. It is described below.
 - The junction forward bias is described in Well bias of the main pump.
@@ -128,6 +118,5 @@ before its kick, sits only about 1.3 V below G3, so at ss_cold the clamp pulls G
 M3 conducts with about 0.1 V less overdrive than M2 and M4, near its threshold, which doubles its
 on-resistance. Widening the clamps from 10/0.5 to 20/0.5 cut the voltage left across M3 from
 0.50 V to 0.41 V at five CK units (stage at ss_cold), and from 20/0.5 to 80/0.5 from 0.38 V to
-0.34 V at seven (stage bench at ss_cold, signoff sim, schematic). The dead-time clamp MD3 above
-holds the gate on the node through the dead time and leaves 2 mV across M3. M4, which has no
-dead-time clamp, is now the device left with 0.42 V at ss_cold.
+0.34 V at seven (stage bench at ss_cold, signoff sim, schematic). The dead-time clamps above
+left 2 mV across M3 but were taken out again.

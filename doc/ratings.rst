@@ -52,19 +52,15 @@ of a node share their plates, so each node's group is measured once.
   the IP (the divider's and comparator's MIMs included) after EN falls from regulation at
   code 0. Its netlist is read for the devices, so no list is kept by hand.
 
-Before the dead-time clamps were added, we checked the loop at each corner against the
-waveforms written out from the same stage deck, with every device taken from the netlist. All
-35 pfet_g5v0d10v5 and 48 cap_mim_m3_1 instances gave the same three worst values and devices.
-The dead-time clamps MD2 to MD4, the doubler's two nfet_g5v0d10v5 ties MUA and MUB and its
-capacitors CUA and CUB were then added to the lists by hand. The NMOS ties are held to the same
-5.5 V and 10.5 V as the PMOS. The kit documentation's own section on the 5.0V/10.5V NMOS FET was
-not read.
+For the stage bench at each corner we checked the loop against the waveforms written out from
+the same deck, with every device taken from the netlist. All 35 pfet_g5v0d10v5 and 48
+cap_mim_m3_1 instances gave the same three worst values and devices.
 
 Figures
 -------
 
 The stage and stage_startup figures come from `signoff run` in .ci/run on a clean clone, on the
-schematic, and the enlow figures from `signoff sim` of enlow at ff_hot on the same circuit. The
+schematic, and the enlow figures from the enlow run at ff_hot of the same CI run. The
 worst device follows each figure.
 
 ==============================  ===================  ===================  ===================  =====
@@ -76,13 +72,13 @@ Drain, stage                    @D_S@  10.5
 Drain, stage_startup            @D_SU@  10.5
 MIM, stage                      @M_S@  5.0
 MIM, stage_startup              @M_SU@  5.0
-Gate, enlow after EN falls                                                2.47 MH5 to N4       5.5
-Drain, enlow after EN falls                                               2.47 MH5             10.5
-MIM, enlow after EN falls                                                 4.51 CP4             5.0
+Gate, enlow after EN falls                                                @EG@       5.5
+Drain, enlow after EN falls                                               @ED@             10.5
+MIM, enlow after EN falls                                                 @EM@             5.0
 ==============================  ===================  ===================  ===================  =====
 
 No row holds the enlow lines. The worst gate stress in regulation is M1's gate against its held
-well W1, and in start-up a dead-time clamp (MD4) or the gate clamp MS4, whose gate is N3 and
+well W1, and in start-up M1 against W1 or the gate clamp MS4, whose gate is N3 and
 whose source is N4, while N4 runs ahead of N3. The worst capacitor is the reservoir of W2, which
 is held at N2's peak against VSS.
 

@@ -111,9 +111,7 @@ What remains is the following:
 
 - In regulation the wells still lag their nodes by about 60 mV on the kick edge, and the
   floating Pk returns to the level the well had before it drooped, by up to 0.1 V. The
-  dead-time clamps of the gate drive add 0.016 to 0.030 V, because each node's peak becomes a
-  short spike on the kick edge (see Gate drive of the main pump). The stage_junctions row stays
-  unmet, with its best figure, 0.129 V at ff_hot, from the circuit without the dead-time clamps.
+  stage_junctions row stays unmet.
 - Start-up is not solved. While the drive exceeds the kick, the upstream node's kicked level is
   above a well held at the downstream node's peak, and every well is forward biased by about
   1.1 V for many cycles (M1 1.54 to 1.84 V, since W1 starts at 0 V with VDD up). A start-up
@@ -130,5 +128,5 @@ What remains is the following:
 
 Holding the peak costs body effect during the transfer. With the first circuit's five CK units
 the pump carried 20.0 uA at ss_cold against 24.9 uA with the cross-coupled wells. Seven units
-give 29.9 uA with 20/0.5 um gate clamps, 28.1 uA with 80/0.5 um clamps and @CAPSS@ uA with the
-dead-time clamps added (see Gate drive of the main pump).
+give 29.9 uA with 20/0.5 um gate clamps and @CAPSS@ uA with the present 80/0.5 um clamps (see
+Gate drive of the main pump).
