@@ -7,7 +7,7 @@ auxiliary pump with small capacitors Ca and Cb drives the gates of the main pump
 transfer devices and rectifying device, so that they conduct in the non-saturation region and
 lose no threshold per stage, while a Dickson main pump with large kick capacitors CK carries the
 load. The published generator is a ten-stage positive pump on a high-voltage process (section 3,
-Table 1: |VTO| of 0.40 V, 400 Å gate oxide), unregulated, with CK of thousands of pF for mA
+Table 1: abs(VTO) of 0.40 V, 400 Å gate oxide), unregulated, with CK of thousands of pF for mA
 loads. We build a four-stage pump on SKY130 from a 1.62 to 1.98 V supply that regulates 5.0 V
 for up to 20 uA by skipping whole clock cycles. This note gives each change from the published
 form with its reason, then the well junctions through every mode of operation and the ratings
@@ -32,23 +32,24 @@ Changes from the published form
      - ten stages and Mr, output about (n + 1)(VDD - VDS), its equation (1)
      - four stages and Mr
      - Equation (1) with n = 4 gives 8.1 V at 1.62 V, which leaves 3.1 V of headroom at
-       5.0 V. The stage bench's 29.9 uA at ss_cold puts the output resistance near 104 kOhm.
+       5.0 V. The stage bench's 28.2 uA at ss_cold puts the output resistance near 110 kOhm.
        Three stages would give 6.5 V open circuit and about four fifths of that resistance,
-       so about 18 uA at 5.0 V (an estimate scaled from that run), short of the 26.1 uA
+       so about 17 uA at 5.0 V (an estimate scaled from that run), short of the 26.1 uA
        needed. Five would cost a fifth more input charge for every output charge. The ideal
        efficiency is VLCD / 5 VDD, 61.7 % at 1.62 V and 50.5 % at 1.98 V
    * - Transfer and clamp devices
-     - high-voltage PMOS, |VTO| 0.40 V
-     - pfet_g5v0d10v5, 40/0.5 um (transfer) and 20/0.5 um (clamps), each in its own n-well
-     - The highest node is N4 at about VLCD + VDD, 7.2 V at ff_hot, which the 10.5 V drain
-       rating holds, and no gate-source voltage exceeds the 5.5 V gate rating (below). Their
-       |Vt| of about 1.17 V at ss_cold against a 1.62 V kick is the reason for the gate drive
-       and the held wells
+     - high-voltage PMOS, abs(VTO) 0.40 V
+     - pfet_g5v0d10v5, 40/0.5 um (transfer) and 80/0.5 um (gate clamps), each in its own
+       n-well
+     - The highest node is N4, whose peak, held in W4, reaches about 6.0 V at ff_hot. No
+       drain-source voltage passes 4.4 V and no gate voltage 4.4 V, inside the 10.5 V and
+       5.5 V ratings (below). Their abs(Vt) of about 1.17 V at ss_cold against a 1.62 V kick is
+       the reason for the gate drive and the held wells
    * - Kick capacitors
      - CK of 3,000 to 9,000 pF, Ca about 35 pF, for loads of several mA
      - CK of seven 30 x 30 um cap_mim_m3_1 units a node (12.7 pF), Ca and Cb 18 x 18 um
        (0.65 pF each, 3.3 pF in all against 50.8 pF of CK)
-     - Capacity scales with CK, and seven units carry 29.9 uA at 5.0 V at ss_cold against
+     - Capacity scales with CK, and seven units carry 28.2 uA at 5.0 V at ss_cold against
        the 26.1 uA that 80 % duty at 20 uA needs. The MIM's top plate is on the chain node
        and its bottom plate, which has the larger parasitic to substrate, on the kick driver
    * - Gate drive
@@ -57,8 +58,10 @@ Changes from the published form
        through that node's fall, then the falling KAN or KBN edge kicks Gk 0.94 VDD further
        down. The clamp is controlled by the upstream node (KB for M1)
      - A plain VDD kick with a one-way clamp leaves the gate only about 0.9 VDD below the
-       drain's blocking peak, which is no better than a diode Dickson at 1.62 V. See Gate drive
-       of the main pump
+       drain's blocking peak, which is no better than a diode Dickson at 1.62 V. The clamp
+       still lets go up to 0.9 V above the node at ss_cold, and dead-time clamps that fixed it
+       conducted through the transfer at light load and were taken out. See Gate drive of the
+       main pump
    * - Well bias
      - the parasitic bipolar transistors are said to stay reverse biased (section 4, Fig. 12)
      - each transfer device's n-well is held at its downstream node's peak by a pulsed hold
@@ -100,28 +103,28 @@ forward-biased junction.
      - Clamp wells, V (tt / ss_cold / ff_hot)
    * - Pumping at full duty, VLCD at 5.0 V
      - stage
-     - @STAGE_W@
-     - @STAGE_X@
+     - 0.108 / 0.087 / 0.129
+     - 0.34 / 0.24 / 0.33
    * - Regulating at 20 uA, skips included
      - regulation
-     - @REG_W@
-     - @REG_X@
+     - 0.106 / 0.125 / 0.132
+     - 0.33 / 0.28 / 0.47
    * - A skip of 25 cycles
      - stage_skip (signoff sim)
      - 1.7e-5 / 1.2e-5 / 1.5e-5
      - 0.051 / 0.004 / 0.243
    * - Start-up from VLCD = 0 V, full duty
      - stage_startup
-     - @SU_W@
-     - @SU_X@
+     - 1.68 / 1.53 / 1.83
+     - 1.38 / 1.29 / 1.43
    * - Start-up of the whole circuit at 20 uA
      - startup (ss_cold only)
-     - @STARTUP_W@
-     - @STARTUP_X@
+     - 1.16
+     - 1.05
    * - EN falling after regulation, code 0, no load
      - enlow (ff_hot only)
-     - @EN_W@
-     - @EN_X@
+     - 0.000
+     - 0.26
 
 The specification asks that every well junction stay reverse biased through start-up, pumping,
 skipping and EN falling. The design does not meet that yet, and the rows stage_junctions,
@@ -135,7 +138,9 @@ clamp_junctions and startup_junctions stand unmet in signoff/pending with these 
   holding the clamp wells with the transfer wells cost a quarter of the capacity (Attempts on
   the gate clamp wells).
 - Through a skip the held wells keep their peaks, and after EN falls every hold switch opens and
-  the transfer wells stay above their nodes as the chain bleeds down.
+  the transfer wells stay above their nodes over the 4 us that enlow runs. The clamp wells
+  reach 0.24 V through a skip at ff_hot and 0.26 V after EN falls. A longer bleed-down after EN
+  falls is not simulated, and W1 is not tied to VDD while EN is low (Design review, V6).
 - At start-up the held wells have no start-up mode. While the drive exceeds the kick, the
   upstream node's kicked level is above a well held at the downstream peak, so every well is
   forward biased by about 1.1 V for many cycles, and W1 by more because it starts at 0 V with
@@ -149,4 +154,67 @@ circuit. That is an estimate, not a run, and the rows ask for 0 V, so they stay 
 Ratings at 1.98 V
 -----------------
 
-@RATINGS@
+The ratings come from the SkyWater SKY130 PDK documentation, chapter Device Details, because
+the kit installed here carries no device documentation (see Device and capacitor ratings). Its
+sections on the 5.0V/10.5V PMOS FET and the MiM capacitor give the ranges in which the models
+are valid: gate to source 5.5 V and drain to source 11.0 V for the PMOS, of which we hold the
+tighter 10.5 V of the device's name, and 5.0 V across the capacitor. We hold the gate to its
+drain and to its well to the same 5.5 V, because they stress the same oxide. The 1.8 V devices
+must keep every terminal between -0.3 V and 1.98 V.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 30 24
+
+   * - Quantity
+     - Limit
+     - Worst, tt / ss_cold / ff_hot
+     - Run
+   * - g5v0d10v5 gate to any terminal, full duty
+     - 5.5 V
+     - 3.79 / 3.19 / 4.35 V
+     - stage (row hv_gate)
+   * - g5v0d10v5 gate to any terminal, start-up from 0 V
+     - 5.5 V
+     - 4.01 / 3.64 / 4.34 V
+     - stage_startup (row startup_hv_gate)
+   * - g5v0d10v5 drain to source, full duty and start-up
+     - 10.5 V
+     - 3.35 / 2.82 / 3.67 V and 4.01 / 3.64 / 4.34 V
+     - stage, stage_startup (rows hv_drain, startup_hv_drain)
+   * - cap_mim_m3_1, full duty
+     - 5.0 V
+     - 4.19 / 3.97 / 4.45 V
+     - stage (row mim_voltage)
+   * - cap_mim_m3_1, start-up from 0 V
+     - 5.0 V
+     - 4.04 / 3.67 / 4.26 V
+     - stage_startup (row startup_mim_voltage)
+   * - g5v0d10v5 gate, drain and MIM after EN falls
+     - 5.5, 10.5, 5.0 V
+     - 2.69, 2.69 and 4.74 V (ff_hot only)
+     - enlow, no row
+   * - 1.8 V devices, highest node while regulating
+     - 1.98 V
+     - 2.117 V (ff_hot only)
+     - enlow (row thin_oxide_regulating)
+   * - 1.8 V devices, lowest node while regulating
+     - -0.3 V
+     - -0.151 V (ff_hot only)
+     - enlow (row thin_oxide_regulating_min)
+   * - 1.8 V devices, highest node after EN falls
+     - 1.98 V
+     - 2.077 V (ff_hot only)
+     - enlow (row thin_oxide_en_low)
+   * - Divider taps, tree and VFB after EN falls
+     - 1.98 V
+     - 1.234 V (ff_hot only)
+     - enlow (row divider_en_low)
+
+Every thick-oxide device and every capacitor stays within its rating. The well reservoirs of W3
+to W5 first ran to VSS and reached 6.0 V at ff_hot, beyond the MIM's range, and now go to VDD.
+The 1.8 V devices do not stay within theirs. The gate lines KAN and KBN and kit-cell outputs
+rise up to 0.14 V above VDD at ff_hot, where VDD is 1.98 V, because the gate kicks couple back
+through Ca, Cb and the clamp gates and fast cell inputs bump their outputs.
+The rows thin_oxide_regulating and thin_oxide_en_low stand unmet in signoff/pending after three
+recorded attempts (Attempts on the 1.8 V nodes while regulating).

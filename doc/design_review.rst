@@ -105,7 +105,7 @@ faults. Each row names the run that shows the repair. Figures are from the schem
    * - R2
      - Capacity at ss_cold 25.9 uA with clkgen's edges against 26.1 uA; the ideal-kick stage bench gave 27.1 uA. The held wells' body effect later cut it to 20.0 uA
      - major
-     - Seven CK units of 30 um (12.7 pF a node) instead of five: 29.9 uA at ss_cold on the clkgen-driven stage bench, 14.5 % over the need. The regulation bench pumps 67.2 % of cycles at 20 uA at ss_cold (80 % allowed), startup takes 23.5 us (50 us allowed), and the ripple at ff_hot is 95.6 mV (100 mV allowed)
+     - Seven CK units of 30 um (12.7 pF a node) instead of five: 29.9 uA at ss_cold on the clkgen-driven stage bench, 14.5 % over the need. The regulation bench pumps 67.2 % of cycles at 20 uA at ss_cold (80 % allowed), startup takes 23.5 us (50 us allowed), and the ripple at ff_hot is 95.6 mV (100 mV allowed). The wider gate clamps of R1's clamp-well work later took it to 28.2 uA, 8 % over the need and under the 10 % margin of the CK budget; the CI run then gave 71.9 % duty, 24.9 us and 93.2 mV
      - stage at every corner (row pump_capacity); regulation (row load_headroom) and startup (row startup) at ss_cold; ripple at ff_hot in regulation
    * - R3
      - The stage bench's ideal kicks gave the gate clamps 10 ns before the downstream kick, where clkgen gives 3.1 ns at tt

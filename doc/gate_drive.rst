@@ -63,28 +63,28 @@ schematic.
 =====================================  ======  =======  ======  ====================
 Figure                                 tt      ss_cold  ff_hot  Target
 =====================================  ======  =======  ======  ====================
-Capacity at 5.0 V, full duty (uA)      @CAP@    26.1 at ss_cold
-Efficiency at full duty (%)            @EFF@
-Vsg at end of transfer, M2-M4 (V)      @VM24@    abs(Vt) + 0.5
-Vsg at end of transfer, M1 (V)         @VM1@
-Vsg at end of transfer, Mr (V)         @VMR@
-Left across M3 at end (V)              @LM3@
-Reverse drive, worst (V)               @REV@    at most 0
-Peak Vsg, worst (V)                    @PEAK@    at most 5.5
-Junction forward bias, worst (V)       @JUN@    at most 0
-Start-up to 4.5 V, stage (us)          @T45@
-Peak Vsg through start-up (V)          @SPEAK@    at most 5.5
+Capacity at 5.0 V, full duty (uA)      58.4    28.2     81.2    26.1 at ss_cold
+Efficiency at full duty (%)            48.9    48.5     44.8
+Vsg at end of transfer, M2-M4 (V)      1.38    1.25     1.65    abs(Vt) + 0.5
+Vsg at end of transfer, M1 (V)         2.13    1.64     2.52
+Vsg at end of transfer, Mr (V)         1.45    1.26     1.58
+Left across M3 at end (V)              0.003   0.342    0.004
+Reverse drive, worst (V)               0.35    0.32     0.44    at most 0
+Peak Vsg, worst (V)                    2.31    1.82     2.74    at most 5.5
+Junction forward bias, worst (V)       0.108   0.087    0.129   at most 0
+Start-up to 4.5 V, stage (us)          12.9    39.9     9.1
+Peak Vsg through start-up (V)          2.83    2.46     3.22    at most 5.5
 =====================================  ======  =======  ======  ====================
 
 The figures that miss their targets are these:
 
-- M2 to M4 end their transfers at ss_cold with @M24SS@ V and Mr with @MRSS@ V, under the 1.67 V
+- M2 to M4 end their transfers at ss_cold with 1.25 V and Mr with 1.26 V, under the 1.67 V
   target (abs(Vt) of 1.17 V plus 0.5 V). The gates of M2 to M4 start their kicks up to 0.9 V
   above their nodes, because each clamp lets go at its control plus a threshold. Mr's
   downstream side is the static VLCD, so a single VDD kick cannot bring it to 1.67 V at 1.62 V
   with any clamp, and only the larger gate swing of the architecture would. Neither is fixed
   (see Attempts on the gate overdrive).
-- The reverse drive peaks at @REVR@ V during the rising kick edge, while the clamp drags
+- The reverse drive peaks at 0.32 to 0.44 V during the rising kick edge, while the clamp drags
   the gate up behind its node. It is described below.
 - The junction forward bias is described in Well bias of the main pump.
 

@@ -66,15 +66,15 @@ worst device follows each figure.
 ==============================  ===================  ===================  ===================  =====
 Figure (V)                      tt                   ss_cold              ff_hot               Limit
 ==============================  ===================  ===================  ===================  =====
-Gate, stage                     @G_S@  5.5
-Gate, stage_startup             @G_SU@  5.5
-Drain, stage                    @D_S@  10.5
-Drain, stage_startup            @D_SU@  10.5
-MIM, stage                      @M_S@  5.0
-MIM, stage_startup              @M_SU@  5.0
-Gate, enlow after EN falls                                                @EG@       5.5
-Drain, enlow after EN falls                                               @ED@             10.5
-MIM, enlow after EN falls                                                 @EM@             5.0
+Gate, stage                     3.79 M1 to well      3.19 M1 to well      4.35 M1 to well      5.5
+Gate, stage_startup             4.01 MS4 to source   3.64 MS4 to source   4.34 M1 to well      5.5
+Drain, stage                    3.35 MXA4            2.82 MXA4            3.67 MXA4            10.5
+Drain, stage_startup            4.01 M4              3.64 M4              4.34 M4              10.5
+MIM, stage                      4.19 CK4             3.97 CK4             4.45 CW2             5.0
+MIM, stage_startup              4.04 CW2             3.67 CW2             4.26 CW2             5.0
+Gate, enlow after EN falls                                                2.69 MH5 to drain       5.5
+Drain, enlow after EN falls                                               2.69 MH5             10.5
+MIM, enlow after EN falls                                                 4.74 CP5             5.0
 ==============================  ===================  ===================  ===================  =====
 
 No row holds the enlow lines. The worst gate stress in regulation is M1's gate against its held

@@ -98,13 +98,13 @@ five CK units.
 ====================================================  =======  =======  =======
 Figure (V)                                            tt       ss_cold  ff_hot
 ====================================================  =======  =======  =======
-Regulation, stage bench, W1 to W5 (junction_max_v)     @SJ@
+Regulation, stage bench, W1 to W5 (junction_max_v)     0.108    0.087    0.129  
 Regulation, stage bench, first circuit, 5 units        0.865    0.779    0.868
 Skip of 25 cycles, stage_skip (skip_junction_max_v)    1.7e-5   1.0e-5   1.5e-5
-Start-up from 0 V, stage_startup (junction_max_v)      @SUJ@
-Clamp wells X1 to X5, stage (clamp_junction_max_v)     @SX@
+Start-up from 0 V, stage_startup (junction_max_v)      1.68     1.53     1.83   
+Clamp wells X1 to X5, stage (clamp_junction_max_v)     0.337    0.243    0.335  
 Clamp wells, skip (skip_clamp_junction_max_v)          3.1e-8   1.6e-8   9.7e-8
-Clamp wells, start-up (clamp_junction_max_v)           @SUX@
+Clamp wells, start-up (clamp_junction_max_v)           1.38     1.29     1.43   
 ====================================================  =======  =======  =======
 
 What remains is the following:
@@ -118,7 +118,7 @@ What remains is the following:
   mode in which each well follows its upstream node until VLCD is up, for example until READY
   rises, is the fix the review found (case V1), and it is not built.
 - The gate clamp wells in auxpump still use cross-coupled pairs, now 16/0.5 um, and are forward
-  biased by @XR@ V in regulation (case V7, see Gate clamp wells). With the 1/0.5 um
+  biased by 0.24 to 0.34 V in regulation (case V7, see Gate clamp wells). With the 1/0.5 um
   pairs they were 0.62 to 0.77 V on the stage bench and 1.58 V at tt and 1.68 V at ff_hot from
   0 V (stage_startup, schematic). At start-up every clamp well's worst forward bias falls within
   the first nanosecond, while the wells charge from 0 V with VDD already up, as W1's does.
@@ -128,5 +128,5 @@ What remains is the following:
 
 Holding the peak costs body effect during the transfer. With the first circuit's five CK units
 the pump carried 20.0 uA at ss_cold against 24.9 uA with the cross-coupled wells. Seven units
-give 29.9 uA with 20/0.5 um gate clamps and @CAPSS@ uA with the present 80/0.5 um clamps (see
+give 29.9 uA with 20/0.5 um gate clamps and 28.2 uA with the present 80/0.5 um clamps (see
 Gate drive of the main pump).
