@@ -38,8 +38,8 @@ Measurement
 -----------
 
 The stage bench (full duty, VLCD held at 5.0 V) and the stage_startup bench (every node from
-0 V into 200 pF and 20 uA) end with a loop over every pfet_g5v0d10v5 and cap_mim_m3_1 instance
-in auxpump and mainpump, listed by its terminal nodes. For each device it takes the largest
+0 V into 200 pF and 20 uA) end with a loop, kept once in benches/ratings.inc, over every pfet_g5v0d10v5 and
+cap_mim_m3_1 instance in auxpump and mainpump, listed by its terminal nodes. For each device it takes the largest
 magnitude of gate to source, gate to drain and gate to well, and of drain to source, and for
 each capacitor the largest magnitude across it. The benches print the worst of each
 (hv_gate_max_v, hv_drain_max_v, mim_max_v) with the device on its own line. The seven CK units

@@ -102,7 +102,7 @@ the start-up run at ss_cold (15 CPU minutes).
 | xschem/ | leaf cells; pumps.py, clkgen.py and divcomp.py generate the schematics beside them |
 | spice/hueboostpump.spice | top level, instances only |
 | rtl/skip_ctrl.sv | skip logic; scripts/ synthesises it and writes its SPICE netlist |
-| benches/ | ngspice decks: stage, stage_skip, stage_startup, clkgen_timing, trip; crossings.toml adds the crossing corners |
+| benches/ | ngspice decks: stage, stage_skip, stage_startup, clkgen_timing, trip; ratings.inc, the rating loop that stage and stage_startup share; crossings.toml adds the crossing corners |
 | hueboostpump/ | whole-circuit benches (regulation, startup, enlow) and the measurement code |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest tests, test cases and planted faults |
