@@ -217,7 +217,7 @@ ended. The clamps were then taken out.
        through M4's transfer and M4 ends at 0.54 V
      - minor
      - Taken out with D1
-     - none needed
+     - stage_startup and stage at every corner (no dead-time clamp in the netlist)
    * - D3
      - KA, the new 1.8 V line, reaches 2.12 V while regulating at ff_hot
      - minor

@@ -48,6 +48,7 @@ LOADS = {
 
 CONTROL = """\
 .control
+set num_threads=1
 save {saved} i(vsupply)
 {stop_when}
 * Large steps before a strobe mis-resolve the comparator's latch: Gear, a tighter
@@ -104,10 +105,10 @@ def initial_conditions(vlcd, vdd):
 
 
 def write_deck(path, header, netlist, *, code, load_ua, stop_ns, start_ns=0.0, step_ns=1.0,
-               vlcd_start=None, t_enable_ns=20.0, overrides="", vdd_value=None, stop_above=None,
+               vdd_value, vlcd_start=None, t_enable_ns=20.0, overrides="", stop_above=None,
                load="current", t_disable_ns=None, extra_nodes=()):
     """One transient of the whole circuit; vlcd_start gives a held-code start near regulation."""
-    vdd = vdd_value if vdd_value is not None else float(os.environ.get("SIGNOFF_VDD", "1.8"))
+    vdd = vdd_value
     disable = ""
     if t_disable_ns is not None:
         disable = f" {t_disable_ns}n {{vdd}} {t_disable_ns + 2}n 0"
