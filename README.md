@@ -92,7 +92,7 @@ make check    # set-up, netlists, pytest, the pending list, then signoff run on 
 ```
 
 .ci/run calls `make check` on a clean clone with an empty HOME. On a clean clone on 8 cores it
-took 1044 s (17 min), most of it the no-load regulation runs (about 12 CPU minutes each) and
+took 1177 s (20 min) in its last run, most of it the no-load regulation runs (about 12 CPU minutes each) and
 the start-up run at ss_cold (15 CPU minutes).
 
 ## Layout of the tree
