@@ -4,14 +4,16 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XSCHEM := xschem -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' --rcfile $(XSCHEMRC)
 CELLS := clkgen auxpump mainpump divider comparator
 NETLISTS := $(CELLS:%=build/xschem/%.spice) build/logic/skip_ctrl.spice
+LAYOUTS := build/layout/mainpump.gds build/layout/auxpump.gds
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CONFIG := signoff/hueboostpump.toml
-TOOLS := ngspice xschem yosys iverilog signoff
+TOOLS := ngspice xschem yosys iverilog magic signoff
 
 .DELETE_ON_ERROR:
-.PHONY: all setup netlists run check test signoff stage crossings clean
+.PHONY: all setup netlists layout run check test signoff stage crossings clean
 
-all: netlists
+all: netlists layout
 
 # SET-UP
 setup: $(VENV)/.ready
@@ -34,6 +36,17 @@ build/logic/skip_ctrl.spice: rtl/skip_ctrl.sv scripts/synth_skip_ctrl.ys scripts
 	@mkdir -p build/logic
 	TMPDIR=/tmp yosys -q -l build/logic/synth.log -s scripts/synth_skip_ctrl.ys
 	$(PYTHON) scripts/verilog_to_spice.py build/logic/skip_ctrl.v $@
+
+# LAYOUT
+# Magic runs in the cell's own folder, where the generators leave their files, and writes the
+# GDS beside it. A Tcl error in batch mode does not stop Magic, so the log is read as well.
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl
+	@rm -rf build/layout/$* $@ && mkdir -p build/layout/$*
+	cd build/layout/$* && $(MAGIC) $(CURDIR)/$< </dev/null >../$*.log 2>&1
+	@! grep -n -i -E '^error|error while|invalid command|can.t read|no such' build/layout/$*.log || { rm -f $@; exit 1; }
+	@test -s $@ || { echo "Magic wrote no $@"; exit 1; }
 
 # MAIN JOB: the whole circuit at typical
 run: setup netlists
@@ -68,10 +81,10 @@ $(CROSSING_RUNS): | setup netlists
 # TESTS AND SIGN-OFF
 check: test signoff
 
-test: setup netlists
+test: setup netlists layout
 	$(VENV)/bin/python -m pytest -q tests
 
-signoff: setup netlists
+signoff: setup netlists layout
 	@echo "signoff/pending:"; cat signoff/pending
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
