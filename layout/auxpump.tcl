@@ -1,0 +1,245 @@
+load auxpump -silent
+
+# HELPERS
+proc um {value} {
+    return [format %.3fum $value]
+}
+
+proc rect {layer x0 y0 x1 y1} {
+    box [um $x0] [um $y0] [um $x1] [um $y1]
+    paint $layer
+}
+
+# A via of width w and height h centred on x y, with both metals grown 0.1 um around it.
+proc via {type x y {w 0.3} {h 0.3}} {
+    set metals [dict create mcon {locali metal1} via1 {metal1 metal2} \
+        via2 {metal2 metal3} via3 {metal3 metal4}]
+    set x0 [expr {$x - $w / 2.0}]
+    set y0 [expr {$y - $h / 2.0}]
+    set x1 [expr {$x + $w / 2.0}]
+    set y1 [expr {$y + $h / 2.0}]
+    foreach metal [dict get $metals $type] {
+        rect $metal [expr {$x0 - 0.1}] [expr {$y0 - 0.1}] [expr {$x1 + 0.1}] [expr {$y1 + 0.1}]
+    }
+    rect $type $x0 $y0 $x1 $y1
+}
+
+proc m1_to_m3 {x y} {
+    via via1 $x $y
+    via via2 $x $y
+}
+
+# Draw a device with the kit's generator and centre it on x y.
+proc device {kind name x y args} {
+    set parameters [sky130::${kind}_defaults]
+    foreach {key value} $args {
+        dict set parameters $key $value
+    }
+    box 0 0 0 0
+    magic::gencell sky130::$kind $name {*}$parameters
+    select cell $name
+    set bbox [box values]
+    set dx [expr {$x - [magic::i2u [expr {([lindex $bbox 0] + [lindex $bbox 2]) / 2.0}]]}]
+    set dy [expr {$y - [magic::i2u [expr {([lindex $bbox 1] + [lindex $bbox 3]) / 2.0}]]}]
+    move e [um $dx]
+    move n [um $dy]
+    select clear
+}
+
+proc net_label {name layer x0 y0 x1 y1 {port 0}} {
+    box [um $x0] [um $y0] [um $x1] [um $y1]
+    label $name c $layer
+    if {$port > 0} {
+        port make $port
+    }
+}
+
+# via1 on every other source/drain strip
+proc strip_vias {x0 pitch count parity y0 y1} {
+    for {set i $parity} {$i < $count} {incr i 2} {
+        set x [expr {$x0 + $i * $pitch}]
+        rect via1 [expr {$x - 0.13}] [expr {$y0 + 0.1}] [expr {$x + 0.13}] [expr {$y1 - 0.1}]
+    }
+}
+
+# FLOORPLAN
+set pitch 21.0
+set top 45.0
+set y_mim 15.2
+set y_clamp 30.5
+set y_well 40.0
+set x_inverter 5.5
+set y_nmos 30.0
+set y_pmos 39.8
+set x_kb 9.0
+set x_kbn 1.7
+set right [expr {22.0 + 4 * $pitch + 11.0}]
+
+proc column {k} {
+    return [expr {22.0 + ($k - 1) * $::pitch}]
+}
+
+# DRIVE LINES
+rect metal3 0 0 [expr {$right - 1.0}] 2.0
+rect metal3 0 2.8 [expr {$right - 1.0}] 4.8
+
+# STAGES
+set downstream {N1 N2 N3 N4 VLCD}
+for {set k 1} {$k <= 5} {incr k} {
+    set x [column $k]
+
+    # Gate coupling capacitor
+    if {$k % 2} {
+        set cap CB$k
+    } else {
+        set cap CA$k
+    }
+    device sky130_fd_pr__cap_mim_m3_1 X$cap $x $y_mim w 18 l 18
+    if {$k % 2} {
+        rect metal3 [expr {$x - 9.93}] 4.8 [expr {$x + 9.93}] 6.0
+    } else {
+        # KBN lies between the plate and KAN, so the bottom plate reaches KAN on metal4
+        # from the generator's plate contact at the right edge.
+        rect metal4 [expr {$x + 8.8}] 0.3 [expr {$x + 9.91}] 6.2
+        via via3 [expr {$x + 9.35}] 1.0 0.7 1.0
+    }
+    # The top-plate contact drops to metal3 1.34 um clear of capm (capm.11), which also
+    # sets the gap between the plates and KBN.
+    rect metal4 [expr {$x - 0.6}] 23.4 [expr {$x + 0.6}] 26.5
+    via via3 $x 26.0 0.7 0.6
+    rect metal3 [expr {$x - 0.5}] 25.6 [expr {$x + 0.5}] $top
+
+    # Gate clamp
+    # The gate node takes the eight inner strips and the chain node the nine outer ones,
+    # which keeps junction capacitance off the gate node.
+    set y $y_clamp
+    device sky130_fd_pr__pfet_g5v0d10v5 XMS$k $x $y w 5 l 0.5 nf 16
+    set x0 [expr {$x - 8 * 0.79}]
+    rect metal2 [expr {$x - 6.45}] [expr {$y - 2.2}] [expr {$x + 11.0}] [expr {$y - 0.4}]
+    strip_vias $x0 0.79 17 0 [expr {$y - 2.2}] [expr {$y - 0.4}]
+    rect metal2 [expr {$x - 5.66}] [expr {$y + 0.4}] [expr {$x + 5.66}] [expr {$y + 2.2}]
+    strip_vias $x0 0.79 17 1 [expr {$y + 0.4}] [expr {$y + 2.2}]
+    via via2 [expr {$x + 10.5}] [expr {$y - 1.3}] 0.6 1.4
+    via via2 $x [expr {$y + 1.3}] 0.6 1.4
+    if {$k == 1} {
+        set x_gate $x_kb
+    } else {
+        set x_gate [expr {$x - 10.5}]
+    }
+    rect metal1 [expr {$x_gate - 0.25}] [expr {$y + 2.705}] [expr {$x + 6.155}] [expr {$y + 2.935}]
+    m1_to_m3 $x_gate [expr {$y + 2.82}]
+    rect mcon [expr {$x - 6.4}] [expr {$y + 3.425}] [expr {$x + 6.4}] [expr {$y + 3.595}]
+    rect metal1 [expr {$x - 6.5}] [expr {$y + 3.365}] [expr {$x + 6.5}] [expr {$y + 3.655}]
+
+    # Clamp well pair
+    set y $y_well
+    set xa [expr {$x - 3.725}]
+    set xb [expr {$x + 3.725}]
+    device sky130_fd_pr__pfet_g5v0d10v5 XMXA$k $xa $y w 4 l 0.5 nf 4
+    device sky130_fd_pr__pfet_g5v0d10v5 XMXB$k $xb $y w 4 l 0.5 nf 4
+    rect metal2 [expr {$x - 11.0}] [expr {$y + 0.3}] [expr {$xa + 1.71}] [expr {$y + 1.7}]
+    strip_vias [expr {$xa - 1.58}] 0.79 5 0 [expr {$y + 0.3}] [expr {$y + 1.7}]
+    rect metal2 [expr {$xb - 1.71}] [expr {$y + 0.3}] [expr {$x + 11.0}] [expr {$y + 1.7}]
+    strip_vias [expr {$xb - 1.58}] 0.79 5 0 [expr {$y + 0.3}] [expr {$y + 1.7}]
+    via via2 [expr {$x - 10.5}] [expr {$y + 1.0}] 0.6 1.0
+    via via2 [expr {$x + 10.5}] [expr {$y + 1.0}] 0.6 1.0
+    rect metal2 [expr {$xa - 2.45}] [expr {$y - 1.7}] [expr {$xb + 2.45}] [expr {$y - 0.3}]
+    strip_vias [expr {$xa - 1.58}] 0.79 5 1 [expr {$y - 1.7}] [expr {$y - 0.3}]
+    strip_vias [expr {$xb - 1.58}] 0.79 5 1 [expr {$y - 1.7}] [expr {$y - 0.3}]
+    foreach side [list [expr {$xa - 2.25}] [expr {$xb + 2.25}]] {
+        rect mcon [expr {$side - 0.085}] [expr {$y - 2.2}] [expr {$side + 0.085}] [expr {$y + 2.2}]
+        rect metal1 [expr {$side - 0.115}] [expr {$y - 2.3}] [expr {$side + 0.115}] [expr {$y + 2.3}]
+        via via1 $side [expr {$y - 1.0}] 0.26 1.2
+    }
+    rect metal1 [expr {$xa - 1.415}] [expr {$y + 2.205}] [expr {$x + 0.25}] [expr {$y + 2.435}]
+    via via1 $x [expr {$y + 2.32}]
+    rect metal2 [expr {$x - 0.25}] [expr {$y + 2.1}] [expr {$x + 11.0}] [expr {$y + 2.55}]
+    via via2 [expr {$x + 10.5}] [expr {$y + 2.32}] 0.6 0.3
+    rect metal1 [expr {$x - 0.25}] [expr {$y - 2.435}] [expr {$xb + 1.415}] [expr {$y - 2.205}]
+    via via1 $x [expr {$y - 2.32}]
+    rect metal2 [expr {$x - 11.0}] [expr {$y - 2.55}] [expr {$x + 0.25}] [expr {$y - 2.1}]
+    via via2 [expr {$x - 10.5}] [expr {$y - 2.32}] 0.6 0.3
+
+    # Clamp well tie
+    rect metal1 [expr {$xa - 2.365}] [expr {$y_clamp + 3.4}] [expr {$xa - 2.135}] [expr {$y - 2.2}]
+    net_label X$k metal1 [expr {$xa - 2.365}] 35.0 [expr {$xa - 2.135}] 35.4
+
+    # Chain node trunk
+    set x_trunk [expr {$x + 10.5}]
+    rect metal3 [expr {$x_trunk - 0.5}] [expr {$y_clamp - 2.2}] [expr {$x_trunk + 0.5}] $top
+}
+
+# SUBSTRATE TIE
+# A p-tap row between the capacitors and the clamps keeps substrate returns short
+# for the clamp wells, which are kicked by the gate nodes every cycle.
+set y_tap 25.0
+rect psubdiff 3.38 [expr {$y_tap - 0.205}] [expr {$right - 1.12}] [expr {$y_tap + 0.205}]
+rect psubdiffcont 3.5 [expr {$y_tap - 0.085}] [expr {$right - 1.24}] [expr {$y_tap + 0.085}]
+rect locali 3.42 [expr {$y_tap - 0.085}] [expr {$right - 1.16}] [expr {$y_tap + 0.085}]
+rect mcon 3.5 [expr {$y_tap - 0.085}] [expr {$right - 1.24}] [expr {$y_tap + 0.085}]
+rect metal1 3.44 [expr {$y_tap - 0.2}] [expr {$right - 1.18}] [expr {$y_tap + 0.2}]
+rect metal1 [expr {$x_inverter + 0.935}] [expr {$y_tap - 0.2}] [expr {$x_inverter + 1.165}] [expr {$y_nmos - 2.3}]
+
+# KB INVERTER
+device sky130_fd_pr__nfet_01v8 XMIN $x_inverter $y_nmos w 4 l 0.15 nf 2
+device sky130_fd_pr__pfet_01v8 XMIP $x_inverter $y_pmos w 4 l 0.15 nf 4
+
+set x $x_inverter
+set y $y_nmos
+rect metal2 0 [expr {$y + 0.3}] [expr {$x + 1.2}] [expr {$y + 1.7}]
+strip_vias [expr {$x - 0.48}] 0.48 3 0 [expr {$y + 0.3}] [expr {$y + 1.7}]
+rect metal2 [expr {$x - 0.2}] [expr {$y - 1.7}] [expr {$x_kb + 0.5}] [expr {$y - 0.3}]
+strip_vias [expr {$x - 0.48}] 0.48 3 1 [expr {$y - 1.7}] [expr {$y - 0.3}]
+via via2 $x_kb [expr {$y - 1.0}] 0.6 1.0
+rect mcon [expr {$x + 0.965}] [expr {$y - 2.25}] [expr {$x + 1.135}] [expr {$y + 2.25}]
+rect metal1 [expr {$x + 0.935}] [expr {$y - 2.35}] [expr {$x + 1.165}] [expr {$y + 2.35}]
+via via1 [expr {$x + 1.05}] [expr {$y + 1.0}] 0.26 1.2
+rect metal1 [expr {$x - 2.5}] [expr {$y + 2.16}] [expr {$x + 0.385}] [expr {$y + 2.39}]
+rect metal1 [expr {$x - 2.5}] [expr {$y - 2.39}] [expr {$x - 0.095}] [expr {$y - 2.16}]
+
+set y $y_pmos
+rect metal2 [expr {$x - 1.09}] [expr {$y + 0.3}] [expr {$x_kb + 3.0}] [expr {$y + 1.7}]
+strip_vias [expr {$x - 0.96}] 0.48 5 0 [expr {$y + 0.3}] [expr {$y + 1.7}]
+rect metal2 [expr {$x - 0.61}] [expr {$y - 1.7}] [expr {$x_kb + 0.5}] [expr {$y - 0.3}]
+strip_vias [expr {$x - 0.96}] 0.48 5 1 [expr {$y - 1.7}] [expr {$y - 0.3}]
+via via2 $x_kb [expr {$y - 1.0}] 0.6 1.0
+rect mcon [expr {$x + 1.445}] [expr {$y - 2.3}] [expr {$x + 1.615}] [expr {$y + 2.3}]
+rect metal1 [expr {$x + 1.415}] [expr {$y - 2.4}] [expr {$x + 1.645}] [expr {$y + 2.4}]
+via via1 [expr {$x + 1.53}] [expr {$y + 1.0}] 0.26 1.2
+rect metal1 [expr {$x - 2.5}] [expr {$y + 2.205}] [expr {$x + 0.865}] [expr {$y + 2.435}]
+rect metal1 [expr {$x - 2.5}] [expr {$y - 2.435}] [expr {$x + 0.385}] [expr {$y - 2.205}]
+
+# Inverter input
+rect metal1 [expr {$x - 2.5}] [expr {$y_nmos - 2.39}] [expr {$x - 2.2}] [expr {$y_pmos + 2.435}]
+rect metal1 [expr {$x_kbn - 0.25}] 34.85 [expr {$x - 2.2}] 35.15
+m1_to_m3 $x_kbn 35.0
+rect metal3 [expr {$x_kbn - 0.5}] 2.8 [expr {$x_kbn + 0.5}] 35.4
+
+# Inverter output
+rect metal3 [expr {$x_kb - 0.5}] [expr {$y_nmos - 1.7}] [expr {$x_kb + 0.5}] [expr {$y_pmos - 0.3}]
+net_label KB metal3 [expr {$x_kb - 0.5}] 35.0 [expr {$x_kb + 0.5}] 35.4
+
+# VDD trunk
+set x_vdd [expr {[column 1] - 10.5}]
+via via2 $x_vdd [expr {$y_pmos + 1.0}] 0.6 1.0
+rect metal3 [expr {$x_vdd - 0.5}] 37.0 [expr {$x_vdd + 0.5}] $top
+
+# PORTS
+net_label VDD metal3 [expr {$x_vdd - 0.5}] [expr {$top - 0.5}] [expr {$x_vdd + 0.5}] $top 1
+net_label VSS metal2 0 [expr {$y_nmos + 0.3}] 0.5 [expr {$y_nmos + 1.7}] 2
+net_label KAN metal3 0 0 0.5 2.0 3
+net_label KBN metal3 0 2.8 0.5 4.8 4
+set index 5
+foreach name $downstream {
+    set x [expr {[column [expr {$index - 4}]] + 10.5}]
+    net_label $name metal3 [expr {$x - 0.5}] [expr {$top - 0.5}] [expr {$x + 0.5}] $top $index
+    incr index
+}
+for {set k 1} {$k <= 5} {incr k} {
+    set x [column $k]
+    net_label G$k metal3 [expr {$x - 0.5}] [expr {$top - 0.5}] [expr {$x + 0.5}] $top $index
+    incr index
+}
+
+gds write ../auxpump.gds
+quit -noprompt
