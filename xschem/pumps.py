@@ -127,8 +127,8 @@ def auxpump():
     lines = {1: "KBN", 2: "KAN", 3: "KBN", 4: "KAN", 5: "KBN"}
     for gate, line in lines.items():
         label = "CA" if line == "KAN" else "CB"
-        sheet.mim(f"{label}{gate}", gate * 300, 300, 18, f"G{gate}", line,
-                  "18 um: 0.65 pF, 94 % of the kick on the gate" if gate == 1 else None)
+        sheet.mim(f"{label}{gate}", gate * 300, 300, 22, f"G{gate}", line,
+                  "22 um: 0.97 pF, 9.7 % of CK in all; the clamp's drain and its coupling to the chain nodes cost 8 % of the kick" if gate == 1 else None)
 
     # GATE CLAMPS
     # Each clamp holds its gate at the downstream node while the device blocks and
