@@ -8,10 +8,10 @@ LAYOUTS := build/layout/mainpump.gds build/layout/auxpump.gds
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CONFIG := signoff/hueboostpump.toml
-TOOLS := ngspice xschem yosys iverilog magic signoff
+TOOLS := ngspice xschem yosys iverilog magic netgen klayout signoff
 
 .DELETE_ON_ERROR:
-.PHONY: all setup netlists layout run check test signoff stage crossings clean
+.PHONY: all setup netlists layout layout-plots run check test signoff stage crossings clean
 
 all: netlists layout
 
@@ -48,6 +48,10 @@ build/layout/%.gds: layout/%.tcl
 	@! grep -n -i -E '^error|error while|invalid command|can.t read|no such' build/layout/$*.log || { rm -f $@; exit 1; }
 	@test -s $@ || { echo "Magic wrote no $@"; exit 1; }
 
+# LAYOUT PLOTS, committed in doc/plots and drawn outside CI
+layout-plots: setup $(LAYOUTS)
+	for cell in mainpump auxpump; do $(VENV)/bin/python scripts/plot_layout.py build/layout/$$cell.gds doc/plots/$${cell}_layout.png || exit 1; done
+
 # MAIN JOB: the whole circuit at typical
 run: setup netlists
 	signoff sim $(CONFIG) regulation --corner tt
@@ -81,7 +85,7 @@ $(CROSSING_RUNS): | setup netlists
 # TESTS AND SIGN-OFF
 check: test signoff
 
-test: setup netlists layout
+test: setup netlists
 	$(VENV)/bin/python -m pytest -q tests
 
 signoff: setup netlists layout
