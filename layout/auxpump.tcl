@@ -63,20 +63,21 @@ proc strip_vias {x0 pitch count parity y0 y1} {
 }
 
 # FLOORPLAN
-set pitch 21.0
-set top 45.0
-set y_mim 15.2
-set y_clamp 30.5
-set y_well 40.0
+set pitch 25.0
+set reach [expr {$pitch / 2.0}]
+set top 49.0
+set y_mim 17.2
+set y_clamp 34.5
+set y_well 44.0
 set x_inverter 5.5
-set y_nmos 30.0
-set y_pmos 39.8
+set y_nmos 34.0
+set y_pmos 43.8
 set x_kb 9.0
 set x_kbn 1.7
-set right [expr {22.0 + 4 * $pitch + 11.0}]
+set right [expr {24.0 + 4 * $pitch + $reach + 0.5}]
 
 proc column {k} {
-    return [expr {22.0 + ($k - 1) * $::pitch}]
+    return [expr {24.0 + ($k - 1) * $::pitch}]
 }
 
 # DRIVE LINES
@@ -94,37 +95,39 @@ for {set k 1} {$k <= 5} {incr k} {
     } else {
         set cap CA$k
     }
-    device sky130_fd_pr__cap_mim_m3_1 X$cap $x $y_mim w 18 l 18
+    device sky130_fd_pr__cap_mim_m3_1 X$cap $x $y_mim w 22 l 22
     if {$k % 2} {
-        rect metal3 [expr {$x - 9.93}] 4.8 [expr {$x + 9.93}] 6.0
+        rect metal3 [expr {$x - 11.93}] 4.8 [expr {$x + 11.93}] 6.0
     } else {
         # KBN lies between the plate and KAN, so the bottom plate reaches KAN on metal4
         # from the generator's plate contact at the right edge.
-        rect metal4 [expr {$x + 8.8}] 0.3 [expr {$x + 9.91}] 6.2
-        via via3 [expr {$x + 9.35}] 1.0 0.7 1.0
+        rect metal4 [expr {$x + 10.8}] 0.3 [expr {$x + 11.91}] 6.2
+        via via3 [expr {$x + 11.35}] 1.0 0.7 1.0
     }
-    # The top-plate contact drops to metal3 1.34 um clear of capm (capm.11), which also
-    # sets the gap between the plates and KBN.
-    rect metal4 [expr {$x - 0.6}] 23.4 [expr {$x + 0.6}] 26.5
-    via via3 $x 26.0 0.7 0.6
-    rect metal3 [expr {$x - 0.5}] 25.6 [expr {$x + 0.5}] $top
+    # The gate node stays on metal4 from the top plate to its port, which keeps it well
+    # above the chain node's bus and the well pair's straps that it crosses.
+    rect metal4 [expr {$x - 0.6}] 27.4 [expr {$x + 0.6}] $top
 
     # Gate clamp
     # The gate node takes the eight inner strips and the chain node the nine outer ones,
     # which keeps junction capacitance off the gate node.
+    # Metal1 covers only the top fifth of the gate node's strips and the bottom fifth of the
+    # chain node's, each under its own bus. Full-length metal1 strips side by side put 12 fF
+    # between Gk and its chain node, against 3 fF for the local interconnect alone.
     set y $y_clamp
-    device sky130_fd_pr__pfet_g5v0d10v5 XMS$k $x $y w 5 l 0.5 nf 16
+    device sky130_fd_pr__pfet_g5v0d10v5 XMS$k $x $y w 5 l 0.5 nf 16 viadrn +20 viasrc -20
     set x0 [expr {$x - 8 * 0.79}]
-    rect metal2 [expr {$x - 6.45}] [expr {$y - 2.2}] [expr {$x + 11.0}] [expr {$y - 0.4}]
-    strip_vias $x0 0.79 17 0 [expr {$y - 2.2}] [expr {$y - 0.4}]
-    rect metal2 [expr {$x - 5.66}] [expr {$y + 0.4}] [expr {$x + 5.66}] [expr {$y + 2.2}]
-    strip_vias $x0 0.79 17 1 [expr {$y + 0.4}] [expr {$y + 2.2}]
-    via via2 [expr {$x + 10.5}] [expr {$y - 1.3}] 0.6 1.4
-    via via2 $x [expr {$y + 1.3}] 0.6 1.4
+    rect metal2 [expr {$x - 6.45}] [expr {$y - 2.2}] [expr {$x + $reach + 0.5}] [expr {$y - 1.6}]
+    strip_vias $x0 0.79 17 0 [expr {$y - 2.2}] [expr {$y - 1.6}]
+    rect metal2 [expr {$x - 5.66}] [expr {$y + 1.6}] [expr {$x + 5.66}] [expr {$y + 2.2}]
+    strip_vias $x0 0.79 17 1 [expr {$y + 1.6}] [expr {$y + 2.2}]
+    via via2 [expr {$x + $reach}] [expr {$y - 1.9}] 0.6 0.3
+    via via2 $x [expr {$y + 1.9}] 0.6 0.3
+    via via3 $x [expr {$y + 1.9}] 0.6 0.6
     if {$k == 1} {
         set x_gate $x_kb
     } else {
-        set x_gate [expr {$x - 10.5}]
+        set x_gate [expr {$x - $reach}]
     }
     rect metal1 [expr {$x_gate - 0.25}] [expr {$y + 2.705}] [expr {$x + 6.155}] [expr {$y + 2.935}]
     m1_to_m3 $x_gate [expr {$y + 2.82}]
@@ -137,12 +140,12 @@ for {set k 1} {$k <= 5} {incr k} {
     set xb [expr {$x + 3.725}]
     device sky130_fd_pr__pfet_g5v0d10v5 XMXA$k $xa $y w 4 l 0.5 nf 4
     device sky130_fd_pr__pfet_g5v0d10v5 XMXB$k $xb $y w 4 l 0.5 nf 4
-    rect metal2 [expr {$x - 11.0}] [expr {$y + 0.3}] [expr {$xa + 1.71}] [expr {$y + 1.7}]
+    rect metal2 [expr {$x - $reach - 0.5}] [expr {$y + 0.3}] [expr {$xa + 1.71}] [expr {$y + 1.7}]
     strip_vias [expr {$xa - 1.58}] 0.79 5 0 [expr {$y + 0.3}] [expr {$y + 1.7}]
-    rect metal2 [expr {$xb - 1.71}] [expr {$y + 0.3}] [expr {$x + 11.0}] [expr {$y + 1.7}]
+    rect metal2 [expr {$xb - 1.71}] [expr {$y + 0.3}] [expr {$x + $reach + 0.5}] [expr {$y + 1.7}]
     strip_vias [expr {$xb - 1.58}] 0.79 5 0 [expr {$y + 0.3}] [expr {$y + 1.7}]
-    via via2 [expr {$x - 10.5}] [expr {$y + 1.0}] 0.6 1.0
-    via via2 [expr {$x + 10.5}] [expr {$y + 1.0}] 0.6 1.0
+    via via2 [expr {$x - $reach}] [expr {$y + 1.0}] 0.6 1.0
+    via via2 [expr {$x + $reach}] [expr {$y + 1.0}] 0.6 1.0
     rect metal2 [expr {$xa - 2.45}] [expr {$y - 1.7}] [expr {$xb + 2.45}] [expr {$y - 0.3}]
     strip_vias [expr {$xa - 1.58}] 0.79 5 1 [expr {$y - 1.7}] [expr {$y - 0.3}]
     strip_vias [expr {$xb - 1.58}] 0.79 5 1 [expr {$y - 1.7}] [expr {$y - 0.3}]
@@ -153,26 +156,26 @@ for {set k 1} {$k <= 5} {incr k} {
     }
     rect metal1 [expr {$xa - 1.415}] [expr {$y + 2.205}] [expr {$x + 0.25}] [expr {$y + 2.435}]
     via via1 $x [expr {$y + 2.32}]
-    rect metal2 [expr {$x - 0.25}] [expr {$y + 2.1}] [expr {$x + 11.0}] [expr {$y + 2.55}]
-    via via2 [expr {$x + 10.5}] [expr {$y + 2.32}] 0.6 0.3
+    rect metal2 [expr {$x - 0.25}] [expr {$y + 2.1}] [expr {$x + $reach + 0.5}] [expr {$y + 2.55}]
+    via via2 [expr {$x + $reach}] [expr {$y + 2.32}] 0.6 0.3
     rect metal1 [expr {$x - 0.25}] [expr {$y - 2.435}] [expr {$xb + 1.415}] [expr {$y - 2.205}]
     via via1 $x [expr {$y - 2.32}]
-    rect metal2 [expr {$x - 11.0}] [expr {$y - 2.55}] [expr {$x + 0.25}] [expr {$y - 2.1}]
-    via via2 [expr {$x - 10.5}] [expr {$y - 2.32}] 0.6 0.3
+    rect metal2 [expr {$x - $reach - 0.5}] [expr {$y - 2.55}] [expr {$x + 0.25}] [expr {$y - 2.1}]
+    via via2 [expr {$x - $reach}] [expr {$y - 2.32}] 0.6 0.3
 
     # Clamp well tie
     rect metal1 [expr {$xa - 2.365}] [expr {$y_clamp + 3.4}] [expr {$xa - 2.135}] [expr {$y - 2.2}]
-    net_label X$k metal1 [expr {$xa - 2.365}] 35.0 [expr {$xa - 2.135}] 35.4
+    net_label X$k metal1 [expr {$xa - 2.365}] 39.0 [expr {$xa - 2.135}] 39.4
 
     # Chain node trunk
-    set x_trunk [expr {$x + 10.5}]
+    set x_trunk [expr {$x + $reach}]
     rect metal3 [expr {$x_trunk - 0.5}] [expr {$y_clamp - 2.2}] [expr {$x_trunk + 0.5}] $top
 }
 
 # SUBSTRATE TIE
 # A p-tap row between the capacitors and the clamps keeps substrate returns short
 # for the clamp wells, which are kicked by the gate nodes every cycle.
-set y_tap 25.0
+set y_tap 29.0
 rect psubdiff 3.38 [expr {$y_tap - 0.205}] [expr {$right - 1.12}] [expr {$y_tap + 0.205}]
 rect psubdiffcont 3.5 [expr {$y_tap - 0.085}] [expr {$right - 1.24}] [expr {$y_tap + 0.085}]
 rect locali 3.42 [expr {$y_tap - 0.085}] [expr {$right - 1.16}] [expr {$y_tap + 0.085}]
@@ -211,18 +214,18 @@ rect metal1 [expr {$x - 2.5}] [expr {$y - 2.435}] [expr {$x + 0.385}] [expr {$y 
 
 # Inverter input
 rect metal1 [expr {$x - 2.5}] [expr {$y_nmos - 2.39}] [expr {$x - 2.2}] [expr {$y_pmos + 2.435}]
-rect metal1 [expr {$x_kbn - 0.25}] 34.85 [expr {$x - 2.2}] 35.15
-m1_to_m3 $x_kbn 35.0
-rect metal3 [expr {$x_kbn - 0.5}] 2.8 [expr {$x_kbn + 0.5}] 35.4
+rect metal1 [expr {$x_kbn - 0.25}] 38.85 [expr {$x - 2.2}] 39.15
+m1_to_m3 $x_kbn 39.0
+rect metal3 [expr {$x_kbn - 0.5}] 2.8 [expr {$x_kbn + 0.5}] 39.4
 
 # Inverter output
 rect metal3 [expr {$x_kb - 0.5}] [expr {$y_nmos - 1.7}] [expr {$x_kb + 0.5}] [expr {$y_pmos - 0.3}]
-net_label KB metal3 [expr {$x_kb - 0.5}] 35.0 [expr {$x_kb + 0.5}] 35.4
+net_label KB metal3 [expr {$x_kb - 0.5}] 39.0 [expr {$x_kb + 0.5}] 39.4
 
 # VDD trunk
-set x_vdd [expr {[column 1] - 10.5}]
+set x_vdd [expr {[column 1] - $reach}]
 via via2 $x_vdd [expr {$y_pmos + 1.0}] 0.6 1.0
-rect metal3 [expr {$x_vdd - 0.5}] 37.0 [expr {$x_vdd + 0.5}] $top
+rect metal3 [expr {$x_vdd - 0.5}] 41.0 [expr {$x_vdd + 0.5}] $top
 
 # PORTS
 net_label VDD metal3 [expr {$x_vdd - 0.5}] [expr {$top - 0.5}] [expr {$x_vdd + 0.5}] $top 1
@@ -231,13 +234,13 @@ net_label KAN metal3 0 0 0.5 2.0 3
 net_label KBN metal3 0 2.8 0.5 4.8 4
 set index 5
 foreach name $downstream {
-    set x [expr {[column [expr {$index - 4}]] + 10.5}]
+    set x [expr {[column [expr {$index - 4}]] + $reach}]
     net_label $name metal3 [expr {$x - 0.5}] [expr {$top - 0.5}] [expr {$x + 0.5}] $top $index
     incr index
 }
 for {set k 1} {$k <= 5} {incr k} {
     set x [column $k]
-    net_label G$k metal3 [expr {$x - 0.5}] [expr {$top - 0.5}] [expr {$x + 0.5}] $top $index
+    net_label G$k metal4 [expr {$x - 0.5}] [expr {$top - 0.5}] [expr {$x + 0.5}] $top $index
     incr index
 }
 
