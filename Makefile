@@ -53,11 +53,11 @@ layout-plots: setup $(LAYOUTS)
 	for cell in mainpump auxpump; do $(VENV)/bin/python scripts/plot_layout.py build/layout/$$cell.gds doc/plots/$${cell}_layout.png || exit 1; done
 
 # MAIN JOB: the whole circuit at typical
-run: setup netlists
+run: setup netlists layout
 	signoff sim $(CONFIG) regulation --corner tt
 
 # STAGE BENCHES: pumps driven by clkgen, every corner
-stage: setup netlists
+stage: setup netlists layout
 	for bench in stage stage_skip stage_startup; do for corner in tt ss_cold ff_hot; do signoff sim $(CONFIG) $$bench --corner $$corner --out build/$$bench/$$corner || exit 1; done; done
 
 # CORNER CROSSINGS: each block's shortest bench, outside CI
@@ -74,10 +74,10 @@ CROSSING_trip := --samples 30
 crossing_bench = $(word 3,$(subst /, ,$@))
 .PHONY: $(CROSSING_RUNS)
 
-crossings: | setup netlists
+crossings: | setup netlists layout
 	@$(MAKE) --no-print-directory -k -j2 $(CROSSING_RUNS)
 
-$(CROSSING_RUNS): | setup netlists
+$(CROSSING_RUNS): | setup netlists layout
 	@mkdir -p $(@D)
 	@signoff sim $(CROSSING_CONFIG) $(crossing_bench) $(CROSSING_$(notdir $@)) $(CROSSING_$(crossing_bench)) --out $@ >$@.log 2>&1; \
 	status=$$?; echo "== $(crossing_bench) $(notdir $@): exit $$status"; cat $@.log; exit $$status

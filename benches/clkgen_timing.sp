@@ -18,20 +18,22 @@ xflop ckreg dec en 0 0 vdd vdd pump sky130_fd_sc_hd__dfrtp_1
 
 * DEVICE UNDER TEST AND LOADS
 xdut vdd 0 clk en pump strb ckreg k1 k2 k3 k4 kan kbn wan wbn pan pbn clkgen
+* Loads from the extracted pumps: each kick line carries 12.7 pF of CK, 0.57 pF between the
+* plates and 0.11 pF of bottom plate, each gate line its 0.97 pF capacitors and its wiring.
 ck1 k1 0 12.7p
 ck2 k2 0 12.7p
 ck3 k3 0 12.7p
 ck4 k4 0 12.7p
-cw1 k1 0 0.25p
-cw2 k2 0 0.25p
-cw3 k3 0 0.25p
-cw4 k4 0 0.25p
-ckan kan 0 2p
-ckbn kbn 0 3p
-cwan wan 0 0.4p
-cwbn wbn 0 0.6p
-cpan pan 0 0.15p
-cpbn pbn 0 0.23p
+cw1 k1 0 0.68p
+cw2 k2 0 0.68p
+cw3 k3 0 0.68p
+cw4 k4 0 0.68p
+ckan kan 0 2.1p
+ckbn kbn 0 3.1p
+cwan wan 0 0.5p
+cwbn wbn 0 0.7p
+cpan pan 0 0.21p
+cpbn pbn 0 0.29p
 cstrb strb 0 30f
 cckreg ckreg 0 20f
 

@@ -79,7 +79,9 @@ base   M1 to Mr 40/0.5, clamps 10/0.5, Ca and Cb 18 um  27.07         1.26
 
 Wider transfer devices load the gate kick and lower the overdrive more than they lower the
 on-resistance. A larger Ca or Cb also lowered the capacity, which we have not traced. The
-stronger clamp gains 1.2 %, short of the 5 % the row needs. The remaining routes are the
+stronger clamp gains 1.2 %, short of the 5 % the row needs. On the extracted pumps the same change
+of Ca and Cb to 22 um gained 10 %, because there it restores gate swing that the drawn clamps
+take (see Design failures, Gate swing lost to the drawn gate clamps). The remaining routes are the
 doubled kick (a 2 VDD gate swing), which restores the overdrive that a single VDD kick cannot
 give at 1.62 V, and a shorter handshake chain in clkgen, which lengthens both transfer windows.
 

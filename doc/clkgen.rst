@@ -97,7 +97,7 @@ turns off before the other turns on. The supply charge of a pumped cycle is with
 C V on the kick and gate line loads, so shoot-through is small.
 
 KAN is driven by 10/0.15 um PMOS and 4/0.15 um NMOS, and KBN by 14/0.15 um and 6/0.15 um,
-giving 1.8 to 4 ns edges into 2 pF and 3 pF. While a line is high, the gates on it follow their
+giving 1.8 to 4 ns edges into 2.1 pF and 3.1 pF. While a line is high, the gates on it follow their
 chain nodes up through the clamps, and Ca or Cb pushes about 2.3 pC into the line at ff_hot. A
 hold PMOS on each line (MHKAN, MHKBN), on from the line's rise until its phase enable rises,
 returns that charge to VDD. At 60/0.15 um it held KAN at 2.14 V instead of 2.53 V while
@@ -115,8 +115,9 @@ Timing bench
 ------------
 
 benches/clkgen_timing.sp drives CLK through 200 Ohm with 1 ns edges and EN through 1 kOhm, and
-loads each kick with 12.7 pF plus 0.25 pF, KAN with 2 pF, KBN with 3 pF, WAN with 0.4 pF, WBN
-with 0.6 pF, PAN with 0.15 pF, PBN with 0.23 pF, STRB with 30 fF and CKREG with 20 fF. PUMP comes from a dfrtp_1 clocked by CKREG, whose D input follows a pattern of
+loads each kick with 12.7 pF plus 0.68 pF, KAN with 2.1 pF, KBN with 3.1 pF, WAN with 0.5 pF,
+WBN with 0.7 pF, PAN with 0.21 pF, PBN with 0.29 pF, STRB with 30 fF and CKREG with 20 fF. The
+pump loads are those of the extracted pumps with 22 um Ca and Cb (see Pump layouts). PUMP comes from a dfrtp_1 clocked by CKREG, whose D input follows a pattern of
 pumped, pumped, skipped, pumped, pumped and skipped cycles. The edge order figures are measured
 in cycle 4 (pumped after pumped), and the falling-edge chain also in cycle 3 (pumped after
 skipped). dead_min_ns is the smallest of all order margins in both cycles, and each window is the
@@ -128,24 +129,24 @@ on the schematic netlist. A run takes about 6 s of CPU time.
 =========================  ======  =======  ======  ==============
 Figure                     tt      ss_cold  ff_hot  Target
 =========================  ======  =======  ======  ==============
-kbn_to_k24_ns              3.53    5.09     2.78    above 0
-k24_to_strb_ns             1.78    4.04     1.09    above 0
-strb_to_ckreg_ns           4.93    6.95     4.25    decision time
-dead_rise_ns               10.05   15.79    8.02    above 0
-k13_to_kan_ns              0.44    1.32     0.34    above 0
-window1_ns                 74.5    63.0     78.9    50 at ss_cold
-kan_to_k13_ns              3.27    4.83     2.61    above 0
-dead_fall_ns               2.96    5.93     2.17    above 0
-k24_to_kbn_ns              0.42    1.44     0.45    above 0
-window2_ns                 81.4    72.5     84.3    50 at ss_cold
-dead_min_ns                0.42    1.32     0.34    above 0
+kbn_to_k24_ns              3.43    5.15     2.78    above 0
+k24_to_strb_ns             1.57    4.11     1.08    above 0
+strb_to_ckreg_ns           4.94    6.94     4.25    decision time
+dead_rise_ns               9.80    15.88    7.96    above 0
+k13_to_kan_ns              0.31    1.29     0.33    above 0
+window1_ns                 74.5    62.4     78.6    50 at ss_cold
+kan_to_k13_ns              3.33    4.72     2.66    above 0
+dead_fall_ns               2.91    6.06     2.00    above 0
+k24_to_kbn_ns              0.38    1.46     0.34    above 0
+window2_ns                 81.2    72.1     84.3    50 at ss_cold
+dead_min_ns                0.31    1.27     0.33    above 0
 skip_kick_max_v            0.0     0.0      0.0001  about 0
-edge_k_ns                  5.39    7.89     4.36
+edge_k_ns                  5.57    8.16     4.51
 =========================  ======  =======  ======  ==============
 
 The slower kick edges of the seven CK units cut the margin between a kick finishing its rise
 and its gate line opening (k13_to_kan_ns, k24_to_kbn_ns) from about 1.45 ns to 0.42 ns at tt
-and 0.34 ns at ff_hot.
+and 0.34 ns at ff_hot, and the loads of the drawn pumps to 0.31 ns at tt and 0.33 ns at ff_hot.
 
 Simulation notes
 ----------------

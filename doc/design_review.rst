@@ -59,7 +59,7 @@ from the schematic; the note each row points to names the run that made them.
      - Dummy ring around CK doubles the pump area
      - minor
      - No dummy ring on CK
-     - not built: the pump layout comes later
+     - signoff/mainpump.toml (drc, lvs, mainpump.area_um2: 48,060 um2 for the main pump with its 28 CK units; see Pump layouts)
    * - 10
      - Efficiency at ff_hot not budgeted
      - minor
@@ -73,7 +73,7 @@ from the schematic; the note each row points to names the run that made them.
    * - W1
      - At start-up a falling kick pulls a chain node below ground; a well tied to that node forward biases the substrate, and the PMOS model has no well diode to show it
      - major
-     - Every pump n-well carries a well-to-substrate junction in the netlist. No well sits on a chain node: each clamp well follows the higher of its two chain nodes, as the main wells do
+     - No well sits on a chain node: each clamp well follows the higher of its two chain nodes, as the main wells do. The schematic carried a well-to-substrate diode on every pump n-well until the pumps were drawn; Magic extracts only the n-well's capacitance, so the benches print each well's lowest voltage against VSS instead
      - startup at ss_cold and regulation at every corner (well_substrate_peak_v and one figure a well); stage run from 0 V at ss_cold and ff_hot (see Design failures)
    * - W2
      - A well switch timed from the kicks has no correct instant at 1.98 V, so a junction is forward biased through skips
@@ -240,3 +240,63 @@ The reviewer found no fault in the doubler's start from 0 V, the gate stress of 
 (at most 4.81 V) or the long skip. It did not work EN falling or light load at ss_cold, tt,
 other trim codes, mismatch or extracted parasitics.
 
+
+Layout
+------
+
+Cases found once mainpump and auxpump were drawn and the stage bench ran on their extracted
+netlists (signoff sim and copies of its deck run through ngspice, see Pump layouts and Design
+failures).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - L1
+     - The drawn gate clamps couple each gate to its chain nodes (12 fF downstream, 4.4 fF
+       upstream); the capacity at ss_cold falls from 30.8 to 25.5 uA against 26.1 uA
+     - major
+     - Ca and Cb from 18 to 22 um, and the clamps drawn with met1 over one fifth of each strip
+       (4.0 and 3.4 fF); 29.1 uA at ss_cold
+     - stage on the extracted pumps at every corner (row pump_capacity); auxpump row gate_coupling
+   * - L2
+     - The stage bench started the held wells 1.6 V above their nodes; on the extracted pump
+       they had not settled when the deck read them, and CP4 read 5.09 V against 5.0 V
+     - minor
+     - Wells start near their full-duty peaks; CP4 reads 4.45 V at ss_cold
+     - stage at every corner (row mim_voltage)
+   * - L3
+     - The main pump's extracted capacitance raises the transfer-well forward bias at tt from
+       0.11 to 0.20 V. Deleting the capacitors on the pulse lines WAN, WBN, PAN and PBN (60 to
+       104 fF each, 19 fF between WAN and WBN) gives 0.145 V, and those on the hold gates and
+       restore nodes 0.168 V. Stronger pulse drivers in clkgen gave back only 0.01 V
+     - minor
+     - None yet: the row stage_junctions was already unmet and stays listed with the extracted
+       figures
+     - stage at every corner (row stage_junctions, listed)
+   * - L4
+     - A top-plate spine that misses the chain strap leaves a CK column on the port but off the
+       transfer devices
+     - major
+     - Planted as tests/faults/ck3_spine_short.patch
+     - signoff/mainpump.toml, fault caught by lvs
+   * - L5
+     - Magic extracts no n-well to substrate diode, so no simulation shows current through that
+       junction
+     - minor
+     - None needed while no well goes below VSS: every bench prints each well's lowest voltage
+     - regulation, startup and enlow (well_substrate_peak_v, well_substrate_after_en_v)
+   * - L6
+     - In a long skip at ff_hot no hold pulse comes, P4 and P5 drift up to their wells through
+       MRP4 and MRP5, and PAN and PBN idle low, so CP4 and CP5 carry their wells' 5.3 to 5.55 V
+       against the MIM's 5.0 V range (enlow at ff_hot, code 0, no load)
+     - major
+     - None yet: the restore circuit is not changed. A restore line that idles high, or a
+       restore node held below its well through skips, would be needed
+     - enlow prints mim_max_v after EN falls (no row); listed in signoff/pending as
+       restore_capacitor_rating

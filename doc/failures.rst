@@ -132,3 +132,32 @@ Dead-time clamp of M4 on during the transfer
 - Fix: MD4 is taken out. The row transfer_on_low_supply holds the case. MD2 then showed the same
   fault at light load at ff_hot, on KA at 1.98 V against N2 at 3.0 V, so every dead-time clamp
   is out (see Attempts on the gate overdrive).
+
+Gate swing lost to the drawn gate clamps
+----------------------------------------
+
+- Seen in the stage bench at ss_cold once auxpump was drawn: the capacity at 5.0 V fell from
+  30.8 uA with both pumps on the schematic to 26.0 uA with auxpump extracted, and to 25.5 uA with
+  both pumps extracted, against the 26.1 uA that the load_headroom row needs (signoff sim and
+  copies of its deck run to 8 us, windows 4 to 6 us and 6 to 8 us).
+- Cause: each 80 um clamp MSk interleaves its drain fingers, on the gate Gk, with its source
+  fingers on the chain node, so extraction adds about 12 fF from Gk to its downstream node and
+  4.4 fF to the upstream node. Deleting only those nine capacitors from the extracted netlist
+  gave back 2.6 uA. The gate sat about 70 mV higher through each transfer, and at ss_cold the
+  transfer devices run with about 0.1 to 0.2 V of overdrive.
+- Fix: Ca and Cb grow from 18 to 22 um (0.97 pF each, 9.7 % of CK in all, inside its 10 %
+  budget). In the same deck copies 22 um gave 28.0 uA. Halving the clamps gave 28.3 uA but
+  raised the reverse drive on the kick edge from 0.41 to 0.59 V, so they keep their width.
+
+Stage bench read before its wells settled
+-----------------------------------------
+
+- Seen in the stage bench at ss_cold on the extracted main pump: CP4 reached 5.09 V against
+  the MIM's 5.0 V range, and the capacity read 26.6 uA.
+- Cause: the deck started every held well 1.6 V above its node (6.6 V on W4 and W5), where
+  N4 peaks at 5.4 V at ss_cold. On the extracted netlist the wells came down through the hold
+  switches at about 0.5 V/us, so they were still high in the window from 4 to 6 us that the
+  deck reads. CP4 carried W4's excess, and the capacity read 4 % high.
+- Fix: stage and stage_skip start each well near its node's peak at full duty (2 VDD less
+  0.16 V on W1, 5.4 V on W4 and W5, and between them on W2 and W3). The wells then settle by
+  4 us, and CP4 reads 4.45 V at ss_cold.

@@ -2,7 +2,7 @@ Gate drive of the main pump
 ===========================
 
 Each transfer device Mk (M1 to M4 and Mr, pfet_g5v0d10v5, 40/0.5 um in four fingers) connects
-the node upstream of it to the node downstream of it. Its gate Gk is kicked by a 0.65 pF
+the node upstream of it to the node downstream of it. Its gate Gk is kicked by a 0.97 pF
 cap_mim_m3_1 from KAN (G2, G4) or KBN (G1, G3, G5), and a gate clamp MSk (pfet_g5v0d10v5,
 80/0.5 um in sixteen fingers) connects Gk to the downstream node. Each chain node carries seven
 30 um CK units (12.7 pF), and each well is held at its downstream node's peak (see Well bias of
@@ -93,7 +93,7 @@ Reverse drive on the kick edge
 
 The downstream kick makes most of its swing in about 1 ns (K1 from 0 to 1.58 V on the stage
 bench at tt), and the clamp must bring the gate and its Ca or Cb up behind the node. KAN and KBN are
-held at VDD through that edge (see Clock generator), so the whole 0.65 pF is charged through the
+held at VDD through that edge (see Clock generator), so the whole of Ca or Cb is charged through the
 clamp, and the gate lags by about the clamp's on-resistance times that charge. The lag is the
 reverse drive, 0.84 V at tt with 20/0.5 um clamps. We widened the clamps to 80/0.5 um, which
 cuts it to 0.35 V at tt (attempt 2 in Attempts on the gate reverse drive). The larger clamp
@@ -120,3 +120,13 @@ on-resistance. Widening the clamps from 10/0.5 to 20/0.5 cut the voltage left ac
 0.50 V to 0.41 V at five CK units (stage at ss_cold), and from 20/0.5 to 80/0.5 from 0.38 V to
 0.34 V at seven (stage bench at ss_cold, signoff sim, schematic). The dead-time clamps above
 left 2 mV across M3 but were taken out again.
+
+Ca and Cb on the drawn pumps
+----------------------------
+
+Ca and Cb were 18 um (0.65 pF) until the pumps were drawn. On the extracted auxpump each clamp's
+interleaved fingers coupled its gate to the chain nodes, the gate sat about 70 mV higher through
+each transfer and the capacity at ss_cold fell below the 26.1 uA that the load_headroom row
+needs. Ca and Cb are now 22 um (0.97 pF, 9.7 % of CK in all), and the clamps are drawn with
+less metal along their strips (see Pump layouts). The figures above that name 0.65 pF come from
+the schematic before that change.

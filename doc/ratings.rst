@@ -59,28 +59,34 @@ cap_mim_m3_1 instances gave the same three worst values and devices.
 Figures
 -------
 
-The stage and stage_startup figures come from `signoff run` in .ci/run on a clean clone, on the
-schematic, and the enlow figures from the enlow run at ff_hot of the same CI run. The
-worst device follows each figure.
+The stage and stage_startup figures come from `signoff run` in .ci/run on a clean clone, with
+mainpump and auxpump extracted from their layouts, and the enlow figures from the enlow run at
+ff_hot of the same CI run. The worst device follows each figure, by its schematic name (enlow
+names extracted devices, which are mapped back here by their terminals).
 
 ==============================  ===================  ===================  ===================  =====
 Figure (V)                      tt                   ss_cold              ff_hot               Limit
 ==============================  ===================  ===================  ===================  =====
-Gate, stage                     3.79 M1 to well      3.19 M1 to well      4.35 M1 to well      5.5
-Gate, stage_startup             4.01 MS4 to source   3.64 MS4 to source   4.34 M1 to well      5.5
-Drain, stage                    3.35 MXA4            2.82 MXA4            3.67 MXA4            10.5
-Drain, stage_startup            4.01 M4              3.64 M4              4.34 M4              10.5
-MIM, stage                      4.19 CK4             3.97 CK4             4.45 CW2             5.0
-MIM, stage_startup              4.04 CW2             3.67 CW2             4.26 CW2             5.0
-Gate, enlow after EN falls                                                2.69 MH5 to drain       5.5
-Drain, enlow after EN falls                                               2.69 MH5             10.5
-MIM, enlow after EN falls                                                 4.74 CP5             5.0
+Gate, stage                     3.76 M1 to well      3.16 M1 to well      4.29 M1 to well      5.5
+Gate, stage_startup             3.98 MS4 to source   4.71 MRH5 to drain   4.22 MS4 to source   5.5
+Drain, stage                    3.29 MXA4            2.78 MXA4            3.60 M4              10.5
+Drain, stage_startup            3.98 M4              4.70 MRH4            4.22 M4              10.5
+MIM, stage                      4.65 CP4             4.46 CP4             4.67 CP4             5.0
+MIM, stage_startup              4.21 CP4             4.95 CP4             4.24 CW2             5.0
+Gate, enlow after EN falls                                                2.31 MS1 to well     5.5
+Drain, enlow after EN falls                                               2.37 MH5             10.5
+MIM, enlow after EN falls                                                 **5.33** CP5         5.0
 ==============================  ===================  ===================  ===================  =====
 
 No row holds the enlow lines. The worst gate stress in regulation is M1's gate against its held
-well W1, and in start-up M1 against W1 or the gate clamp MS4, whose gate is N3 and
-whose source is N4, while N4 runs ahead of N3. The worst capacitor is the reservoir of W2, which
-is held at N2's peak against VSS.
+well W1, and in start-up the gate clamp MS4, whose gate is N3 and whose source is N4 while N4
+runs ahead of N3, or at ss_cold the restore device MRH5. The worst capacitor is now the restore
+capacitor CP4 or CP5, whose bottom plate sits on PAN or PBN. While the pump runs every cycle the
+restore node sits a line swing below its well, but in a long skip no hold pulse comes, the
+restore node drifts up to its well through MRP and the line idles low, so CP carries the whole
+well voltage. In the enlow run at ff_hot with no load that is 5.55 V before EN falls and 5.33 V
+after it, against 5.0 V. This is listed in signoff/pending as restore_capacitor_rating (design
+review L6). The schematic gave 4.74 V on CP5 after EN falls in the same bench.
 
 Well reservoirs
 ---------------

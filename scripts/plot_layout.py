@@ -37,9 +37,10 @@ def main(gds, output):
     layout.read(gds)
     top = layout.top_cell()
     box = top.dbbox()
-    width = 6.0
-    height = max(2.0, min(8.0, width * box.height() / box.width()))
-    figure, axes = plt.subplots(figsize=(width, height))
+    aspect = box.height() / box.width()
+    plot_height = min(6.5, 5.5 * aspect)
+    plot_width = plot_height / aspect
+    figure, axes = plt.subplots(figsize=(max(plot_width + 1.2, 4.8), plot_height + 1.4))
     handles = []
     for name, layer, colour, alpha in LAYERS:
         shapes = polygons(layout, top, layer)
@@ -53,9 +54,9 @@ def main(gds, output):
     axes.set_xlabel("um")
     axes.set_title(f"{top.name}: {box.width():.1f} x {box.height():.1f} um, drawn by its Magic script",
                    fontsize=9)
-    axes.legend(handles=handles, fontsize=6, loc="upper left", bbox_to_anchor=(1.0, 1.0))
+    axes.legend(handles=handles, fontsize=6, ncol=4, loc="upper center", bbox_to_anchor=(0.5, -0.18))
     figure.tight_layout()
-    figure.savefig(output, dpi=90)
+    figure.savefig(output, dpi=90, metadata={"Software": "scripts/plot_layout.py"})
     print(f"wrote {output}")
 
 

@@ -25,7 +25,7 @@ def main(run_folder, output, corner):
                          label="LOW + 2.2 V")
     axes[0].set_ylabel("VLCD (V)")
     axes[0].legend(loc="upper right", fontsize=8)
-    axes[0].set_title(f"Whole circuit at {corner}, held trim code, schematic", fontsize=9)
+    axes[0].set_title(f"Whole circuit at {corner}, held trim code, extracted pumps", fontsize=9)
     axes[1].set_ylabel("V")
     axes[1].set_xlabel("time (us)")
     axes[1].legend(loc="upper right", fontsize=8)

@@ -21,74 +21,94 @@ whole 5 MHz clock cycle.
 
 ## Results
 
-Every figure below comes from ngspice on the schematic netlists (kit transistors, junction
-areas and estimated wire loads, no layout yet), with the whole circuit simulated as one
-netlist: clkgen, auxpump, mainpump, divider, comparator and the synthesised skip_ctrl as
-sky130_fd_sc_hd cells. Every figure in the table comes from `signoff run
-signoff/hueboostpump.toml` in .ci/run on a clean clone, the untrimmed sigma included, which
-CI samples with 30 fixed seeds at all three corners. Each corner's trim was chosen at 1.8 V
-and 27 C at code 8 with 10 uA and held (code 7 at tt and ff_hot, 8 at ss_cold).
+mainpump and auxpump are drawn in Magic (layout/, doc/layout.rst) and every figure below that
+names "extracted" simulates their extracted layouts (capacitance only) with the other blocks as
+schematic netlists: clkgen, the divider, the comparator and the synthesised skip_ctrl as
+sky130_fd_sc_hd cells, all in one netlist. Every figure in the table comes from `signoff run` on
+signoff/hueboostpump.toml, signoff/mainpump.toml and signoff/auxpump.toml in .ci/run on a clean
+clone, the untrimmed sigma included, which CI samples with 30 fixed seeds at all three corners.
+Each corner's trim was chosen at 1.8 V and 27 C at code 8 with 10 uA and held (code 8 at tt and
+ss_cold, 7 at ff_hot).
 
 | Figure | Limit | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|---|
-| Mean VLCD after trim, 20 uA / 0 uA (V) | 4.925 to 5.075 (tt 4.95 to 5.05) | 4.969 / 5.001 | 4.997 / 5.020 | 4.982 / 5.019 | regulation, schematic |
-| Ripple at 20 uA into 200 pF (mV) | 100 (50 stretch) | 72.8 | 40.6 | 93.2 | regulation, schematic |
-| Efficiency at 20 uA (%) | 32 (45 stretch at tt) | 46.2 | 45.9 | 40.9 | regulation, schematic |
-| Cycles pumped at 20 uA (%) | 80 | 35.7 | 71.9 | 25.9 | regulation, schematic |
-| No-load supply current (uA) | 30 at tt | 6.2 | 6.9 | 11.6 | regulation, schematic |
-| Start-up, EN to 4.5 V at 20 uA (us) | 50 at ss_cold | | 24.9 | | startup, schematic |
-| Untrimmed VLCD error sigma (%) | 2 | 0.22 | 0.24 | 0.23 | trip, schematic, 30 samples |
-| Pump capacity at 5.0 V, full duty (uA) | 26.1 | 58.4 | 28.2 | 81.2 | stage, schematic |
-| Vsg at the end of transfer (V) | 1.67 at ss_cold | 1.38 | **1.25** | 1.58 | stage, schematic |
-| Reverse drive on the kick edge (V) | 0 | **0.35** | **0.32** | **0.44** | stage, schematic |
-| Transfer well forward bias, full duty (V) | 0 | **0.108** | **0.087** | **0.129** | stage, schematic |
-| Transfer well forward bias, start-up (V) | 0 | **1.68** | **1.53** | **1.83** | stage_startup, schematic |
-| Gate clamp well forward bias, full duty (V) | 0 | **0.34** | **0.24** | **0.34** | stage, schematic |
-| Any well junction, regulating at 20 uA (V) | no row | 0.33 | 0.28 | 0.47 | regulation, schematic |
-| Highest 1.8 V node while regulating / after EN falls (V) | 1.98 | | | **2.12 / 2.08** | enlow, schematic |
-| Highest g5v0d10v5 gate voltage, full duty / start-up (V) | 5.5 | 3.79 / 4.01 | 3.19 / 3.64 | 4.35 / 4.34 | stage, stage_startup, schematic |
-| Highest g5v0d10v5 drain-source voltage, full duty / start-up (V) | 10.5 | 3.35 / 4.01 | 2.82 / 3.64 | 3.67 / 4.34 | stage, stage_startup, schematic |
-| Highest MIM voltage, full duty / start-up (V) | 5.0 | 4.19 / 4.04 | 3.97 / 3.67 | 4.45 / 4.26 | stage, stage_startup, schematic |
+| Mean VLCD after trim, 20 uA / 0 uA (V) | 4.925 to 5.075 (tt 4.95 to 5.05) | 5.009 / 5.036 | 4.996 / 5.021 | 4.985 / 5.021 | regulation, extracted |
+| Ripple at 20 uA into 200 pF (mV) | 100 (50 stretch) | 71.4 | 43.2 | 97.5 | regulation, extracted |
+| Efficiency at 20 uA (%) | 32 (45 stretch at tt) | 45.2 | 45.6 | 40.7 | regulation, extracted |
+| Cycles pumped at 20 uA (%) | 80 | 36.2 | 67.8 | 25.5 | regulation, extracted |
+| No-load supply current (uA) | 30 at tt | 7.1 | 7.0 | 11.7 | regulation, extracted |
+| Start-up, EN to 4.5 V at 20 uA (us) | 50 at ss_cold | | 23.5 | | startup, extracted |
+| Untrimmed VLCD error sigma (%) | 2 | 0.22 | 0.24 | 0.23 | trip, schematic (no pump in it), 30 samples |
+| Pump capacity at 5.0 V, full duty (uA) | 26.1 | 59.3 | 29.1 | 82.4 | stage, extracted |
+| Vsg at the end of transfer (V) | 1.67 at ss_cold | 1.40 | **1.27** | 1.64 | stage, extracted |
+| Reverse drive on the kick edge (V) | 0 | **0.42** | **0.40** | **0.52** | stage, extracted |
+| Transfer well forward bias, full duty (V) | 0 | **0.196** | **0.152** | **0.227** | stage, extracted |
+| Transfer well forward bias, start-up (V) | 0 | **1.51** | **1.41** | **1.62** | stage_startup, extracted |
+| Gate clamp well forward bias, full duty (V) | 0 | **0.36** | **0.29** | **0.42** | stage, extracted |
+| Any well junction, regulating at 20 uA (V) | no row | 0.36 | 0.31 | 0.42 | regulation, extracted |
+| Highest 1.8 V node while regulating / after EN falls (V) | 1.98 | | | **2.15 / 2.08** | enlow, extracted |
+| Highest g5v0d10v5 gate voltage, full duty / start-up (V) | 5.5 | 3.76 / 3.98 | 3.16 / 4.71 | 4.29 / 4.22 | stage, stage_startup, extracted |
+| Highest g5v0d10v5 drain-source voltage, full duty / start-up (V) | 10.5 | 3.29 / 3.98 | 2.78 / 4.70 | 3.60 / 4.22 | stage, stage_startup, extracted |
+| Highest MIM voltage, full duty / start-up (V) | 5.0 | 4.65 / 4.21 | 4.46 / 4.95 | 4.67 / 4.24 | stage, stage_startup, extracted |
+| Highest MIM voltage, no load before / after EN falls (V) | 5.0, no row | | | **5.55 / 5.33** | enlow, extracted |
+| Kick step reaching its chain node, every device off | 0.97 | KICK_TT | KICK_SS | KICK_FF | kick, mainpump extracted alone |
+| Gate-line step reaching its gate, every clamp off | 0.90 | GATE_TT | GATE_SS | GATE_FF | gate, auxpump extracted alone |
+
+| Block | Area (um2) | Size (um) | DRC | LVS | Run |
+|---|---|---|---|---|---|
+| mainpump | 48,060 | 180 x 267 | 0 errors | match | signoff/mainpump.toml |
+| auxpump | 6,713 | 137 x 49 | 0 errors | match | signoff/auxpump.toml |
+
+The two pumps take 54,773 um2 together, against the plan's estimate of about 55,000 um2 for
+the whole IP. clkgen, the divider, the comparator and skip_ctrl are not drawn.
 
 ![VLCD at tt](doc/plots/regulation_tt.png)
 
-The plot shows the held-code runs of the regulation bench at tt on the schematic, 20 uA and
-no load, with K1 and the comparator's LOW at 20 uA, from the CI run above.
-scripts/plot_regulation.py draws it from the bench's waveform files.
+The plot shows the held-code runs of the regulation bench at tt with the extracted pumps,
+20 uA and no load, with K1 and the comparator's LOW at 20 uA, from the signoff run above.
+scripts/plot_regulation.py draws it from the bench's waveform files. The layouts are drawn in
+doc/plots/mainpump_layout.png and doc/plots/auxpump_layout.png by scripts/plot_layout.py
+(`make layout-plots`).
 
 Bold figures miss their limit and stand in signoff/pending with their reasons and recorded
-attempts, along with the parts not built yet (layout, model, logic bench, OpenROAD flow,
-datasheet). In short:
+attempts, along with the parts not built yet (model, logic bench, OpenROAD flow, datasheet). In
+short:
 
 - Each transfer device's n-well is held at its downstream node's peak, which cut the forward
-  bias at full duty from 0.78 to 0.87 V to about 0.1 V on the stage bench, but the held wells
-  have no start-up mode and are forward biased by 1.5 to 1.8 V from VLCD = 0 V.
-- The gate clamp wells follow their chain nodes through cross-coupled pairs and stay 0.24 to
-  0.34 V forward biased. Wider gate clamps cut the reverse drive to 0.32 to 0.44 V.
-- A single VDD gate kick leaves 1.25 V of overdrive at ss_cold against 1.67 V. Dead-time gate
+  bias at full duty from 0.78 to 0.87 V to 0.15 to 0.23 V on the stage bench with the extracted
+  pumps (0.09 to 0.13 V on the schematic), but the held wells have no start-up mode and are
+  forward biased by 1.4 to 1.6 V from VLCD = 0 V.
+- The gate clamp wells follow their chain nodes through cross-coupled pairs and stay 0.29 to
+  0.42 V forward biased. Wide gate clamps hold the reverse drive to 0.40 to 0.52 V.
+- A single VDD gate kick leaves 1.27 V of overdrive at ss_cold against 1.67 V. Dead-time gate
   clamps raised M2 to M4 but conducted through the transfer at light load and at 1.62 V, and
   were taken out. The larger gate swing is not built.
-- Kit-cell outputs and the gate lines overshoot VDD by up to 0.14 V at ff_hot.
-- Every thick-oxide device and every MIM capacitor stays within its rating at 1.98 V, through
-  start-up and after EN falls (doc/ratings.rst).
+- Kit-cell outputs and the gate lines overshoot VDD by up to 0.17 V at ff_hot.
+- Every thick-oxide device stays within its rating at 1.98 V, and every MIM capacitor while the
+  pump runs every cycle. In a long skip at ff_hot the restore capacitors CP4 and CP5 carry their
+  wells' 5.3 to 5.55 V against the MIM's 5.0 V range (doc/ratings.rst, design review L6).
+- Drawing the pumps cost capacity at ss_cold through the gate clamps' finger coupling, which
+  22 um Ca and Cb (from 18 um) and a leaner clamp layout restored, at the price of ripple at
+  ff_hot (97.5 mV against 100 mV). See doc/layout.rst.
 
 The design report (doc/design_report.rst) explains each change from the published ten-stage
 generator and gives the well junctions in every mode and the ratings with their runs. doc/ also
-holds the notes on the well bias, the gate drive, the clock generator and the divider and
-comparator, the attempts on every unmet row, the design review table, a note on the corners
+holds the notes on the well bias, the gate drive, the clock generator, the divider and
+comparator and the pump layouts, the attempts on every unmet row, the design review table, a note on the corners
 and their crossings (doc/corners.rst, `make crossings`, run outside CI) and the failures met on
 the way.
 
 ## Set-up and use
 
-The project needs ngspice, xschem, Yosys, Icarus Verilog, Python 3 with venv, the SKY130 PDK
-under `$PDK_ROOT` (default /opt/pdk) and `signoff`, the project's sign-off command. Only a run of
+The project needs ngspice, xschem, Yosys, Icarus Verilog, Magic, netgen, KLayout, Python 3 with
+venv, the SKY130 PDK under `$PDK_ROOT` (default /opt/pdk) and `signoff`, the project's sign-off
+command. Only a run of
 `signoff run` whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that all that
 failed is on the pending list.
 
 ```
-make run      # set-up, netlists, then the whole circuit at typical: VLCD, ripple, efficiency
-make check    # set-up, netlists, pytest, the pending list, then signoff run on each configuration
+make run      # set-up, netlists, layouts, then the whole circuit at typical: VLCD, ripple, efficiency
+make check    # set-up, netlists, layouts, pytest, the pending list, then signoff run on each configuration
 ```
 
 .ci/run calls `make check` on a clean clone with an empty HOME. On a clean clone on 8 cores it
@@ -100,9 +120,11 @@ the start-up run at ss_cold (15 CPU minutes).
 | Path | Contents |
 |---|---|
 | xschem/ | leaf cells; pumps.py, clkgen.py and divcomp.py generate the schematics beside them |
+| layout/ | Magic Tcl scripts that draw mainpump and auxpump; `make layout` writes build/layout/*.gds |
 | spice/hueboostpump.spice | top level, instances only |
 | rtl/skip_ctrl.sv | skip logic; scripts/ synthesises it and writes its SPICE netlist |
-| benches/ | ngspice decks: stage, stage_skip, stage_startup, clkgen_timing, trip; ratings.inc, the rating loop that stage and stage_startup share; crossings.toml adds the crossing corners |
+| benches/ | ngspice decks: stage, stage_skip, stage_startup, clkgen_timing, trip, and kick_coupling and gate_coupling on the drawn pumps alone; ratings.inc, the rating loop that stage and stage_startup share; crossings.toml adds the crossing corners |
 | hueboostpump/ | whole-circuit benches (regulation, startup, enlow) and the measurement code |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
+| signoff/ | sign-off configurations (the whole IP, and mainpump and auxpump as drawn blocks), the locked limits and the pending list |
+| scripts/ | synthesis of skip_ctrl, its netlist writer and the plot scripts for doc/plots |
 | tests/ | pytest tests, test cases and planted faults |
