@@ -28,6 +28,11 @@ X3    passives against transistors, fast      ff       1.98 V  85 C    high  low
 X4    passives against transistors, slow      ss       1.62 V  -40 C   low   high  ss_cold_fast_passives
 ====  ======================================  =======  ======  ======  ====  ====  =====================
 
+The crossings ran on the schematic pumps, with 18 um Ca and Cb and estimated wire loads,
+before the pumps were drawn. They have not been run again on the extracted pumps; the
+capacity at ss_cold and the ripple at ff_hot, the two figures the layout moved most, are run
+on the extracted pumps at the three corners in CI.
+
 X1 is the ss_cold corner itself. CI runs stage, clkgen_timing and startup there, and the trip
 sigma at ss_cold comes from signoff sim with 30 samples, so X1 has no run of its own.
 

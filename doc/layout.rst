@@ -23,8 +23,8 @@ Main pump
 The four kick capacitors stand as four columns of seven 30 x 30 um cap_mim_m3_1 units, one
 column a chain node, on a 34 um pitch and with no dummy ring. The generator joins the top plates
 of a column on met4 but leaves the met3 bottom plates apart, so the script fills each column's
-met3 into one slab. That slab is the kick line Kk and leaves at the top edge, where the drivers
-of clkgen sit. A 6 um met4 spine over the top plates is the chain node Nk. It leaves at the top
+met3 into one slab. That slab is the kick line Kk and leaves at the top edge, the side meant
+for clkgen's kick drivers, which are not drawn yet. A 6 um met4 spine over the top plates is the chain node Nk. It leaves at the top
 edge too and runs down to a 4 um met4 strap under the columns.
 
 The transfer devices M1 to MR sit in a row along the bottom edge, each under the gap between

@@ -51,8 +51,8 @@ ss_cold, 7 at ff_hot).
 | Highest g5v0d10v5 drain-source voltage, full duty / start-up (V) | 10.5 | 3.29 / 3.98 | 2.78 / 4.70 | 3.60 / 4.22 | stage, stage_startup, extracted |
 | Highest MIM voltage, full duty / start-up (V) | 5.0 | 4.65 / 4.21 | 4.46 / 4.95 | 4.67 / 4.24 | stage, stage_startup, extracted |
 | Highest MIM voltage, no load before / after EN falls (V) | 5.0, no row | | | **5.55 / 5.33** | enlow, extracted |
-| Kick step reaching its chain node, every device off | 0.97 | KICK_TT | KICK_SS | KICK_FF | kick, mainpump extracted alone |
-| Gate-line step reaching its gate, every clamp off | 0.90 | GATE_TT | GATE_SS | GATE_FF | gate, auxpump extracted alone |
+| Kick step reaching its chain node, every device off | 0.97 | 0.995 | 0.994 | 0.995 | kick, mainpump extracted alone |
+| Gate-line step reaching its gate, every clamp off | 0.90 | 0.953 | 0.950 | 0.955 | gate, auxpump extracted alone |
 
 | Block | Area (um2) | Size (um) | DRC | LVS | Run |
 |---|---|---|---|---|---|
@@ -112,8 +112,9 @@ make check    # set-up, netlists, layouts, pytest, the pending list, then signof
 ```
 
 .ci/run calls `make check` on a clean clone with an empty HOME. On a clean clone on 8 cores it
-took 1177 s (20 min) in its last run, most of it the no-load regulation runs (about 12 CPU minutes each) and
-the start-up run at ss_cold (15 CPU minutes).
+took 1530 s (26 min) in its last run, most of it the regulation runs with the extracted pumps
+(6 to 17 CPU minutes each, the no-load ones the longest) and the start-up run at ss_cold
+(20 CPU minutes). Magic, DRC and LVS of both pumps take under a minute.
 
 ## Layout of the tree
 
