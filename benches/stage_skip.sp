@@ -16,12 +16,7 @@ xm vdd 0 k1 k2 k3 k4 g1 g2 g3 g4 g5 n1 n2 n3 n4 vlcd wan wbn pan pbn mainpump
 cstrb strb 0 30f
 cckreg ckreg 0 20f
 vout vlcd 0 5.0
-* Each held well starts near its node's peak at full duty: about 2 VDD on N1 and 5.4 V on N4.
-* Wells started higher come down through the hold switches only over several microseconds.
-.ic v(n1)=2.6 v(n2)=3.4 v(n3)=4.2 v(n4)=5.0 v(g1)=2.6 v(g2)=3.4 v(g3)=4.2 v(g4)=5 v(g5)=5
-+ v(xm.w1)={2*vdd-0.16} v(xm.w2)={(4*vdd+5.08)/3} v(xm.w3)={(2*vdd+10.64)/3} v(xm.w4)=5.4 v(xm.w5)=5.4
-+ v(xm.h1)={2*vdd-0.16} v(xm.h2)={(4*vdd+5.08)/3} v(xm.h3)={(2*vdd+10.64)/3} v(xm.h4)=5.4 v(xm.h5)=5.4
-+ v(xm.p1)={2*vdd-0.16} v(xm.p2)={(4*vdd+5.08)/3} v(xm.p3)={(2*vdd+10.64)/3} v(xm.p4)=5.4 v(xm.p5)=5.4
+.include full_duty_start.inc
 .option method=gear
 
 .control
