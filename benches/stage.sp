@@ -20,6 +20,7 @@ vout vlcd 0 5.0
 .option method=gear
 
 .control
+set num_threads=1
 tran 0.5n 6.1u uic
 
 * capacity and efficiency at full duty

@@ -20,6 +20,7 @@ vout vlcd 0 5.0
 .option method=gear
 
 .control
+set num_threads=1
 tran 0.5n 8u uic
 
 * well junctions: highest p+ terminal in each well over the well, switches included

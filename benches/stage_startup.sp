@@ -20,6 +20,7 @@ bload vlcd 0 i=20u*min(1, max(v(vlcd), 0)/0.5)
 .option method=gear
 
 .control
+set num_threads=1
 stop when v(vlcd) > 4.55
 tran 0.5n 80u uic
 meas tran t45 when v(vlcd)=4.5 rise=1
