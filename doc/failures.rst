@@ -161,3 +161,15 @@ Stage bench read before its wells settled
 - Fix: stage and stage_skip start each well near its node's peak at full duty (2 VDD less
   0.16 V on W1, 5.4 V on W4 and W5, and between them on W2 and W3). The wells then settle by
   4 us, and CP4 reads 4.45 V at ss_cold.
+
+Circuit fault that no longer reached the simulation
+---------------------------------------------------
+
+- Seen in the first signoff run with both pumps drawn: the planted fault ca2_on_kbn was not
+  caught, and pump_capacity read 29.1 uA at ss_cold with the fault in place, the same as
+  without it.
+- Cause: the patch moved Ca2 to KBN in xschem/pumps.py only. With a layout key, signoff
+  simulates the extracted layout, which the patch did not touch.
+- Fix: the patch moves Ca2 in layout/auxpump.tcl too, and the fault's build remakes the layout.
+  pump_capacity then reads 1.24 uA at tt and the fault is caught (faults check of the
+  clean-clone CI run).

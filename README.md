@@ -112,7 +112,7 @@ make check    # set-up, netlists, layouts, pytest, the pending list, then signof
 ```
 
 .ci/run calls `make check` on a clean clone with an empty HOME. On a clean clone on 8 cores it
-took 1530 s (26 min) in its last run, most of it the regulation runs with the extracted pumps
+took 1516 s (25 min) in its last run, most of it the regulation runs with the extracted pumps
 (6 to 17 CPU minutes each, the no-load ones the longest) and the start-up run at ss_cold
 (20 CPU minutes). Magic, DRC and LVS of both pumps take under a minute.
 
