@@ -11,7 +11,7 @@ CONFIG := signoff/hueboostpump.toml
 TOOLS := ngspice xschem yosys iverilog magic netgen klayout signoff
 
 .DELETE_ON_ERROR:
-.PHONY: all setup netlists layout layout-plots run check test signoff stage crossings clean
+.PHONY: all setup netlists layout layout-plots run check test signoff stage startup-regulation reachable crossings clean
 
 all: netlists layout
 
@@ -59,6 +59,36 @@ run: setup netlists layout
 # STAGE BENCHES: pumps driven by clkgen, every corner
 stage: setup netlists layout
 	for bench in stage stage_skip stage_startup; do for corner in tt ss_cold ff_hot; do signoff sim $(CONFIG) $$bench --corner $$corner --out build/$$bench/$$corner || exit 1; done; done
+
+# START-UP INTO REGULATION AT TT AND FF_HOT, outside CI, which runs ss_cold
+STARTUP_RUNS := build/startup/tt build/startup/ff_hot
+.PHONY: $(STARTUP_RUNS)
+
+startup-regulation: | setup netlists layout
+	@$(MAKE) --no-print-directory -k -j2 $(STARTUP_RUNS)
+
+$(STARTUP_RUNS): | setup netlists layout
+	@mkdir -p $(@D)
+	@signoff sim $(CONFIG) startup --corner $(notdir $@) --out $@ >$@.log 2>&1; \
+	status=$$?; echo "== startup $(notdir $@): exit $$status"; cat $@.log; exit $$status
+
+# STARTING STATES, outside CI: each steady-state bench at tt from its own start, with
+# every hold gate and restore node 2 V below its well, and from the hand-set state with
+# both on their wells; a start-up at code 7, which the regulation bench's trim picked at tt
+REACHABLE_BENCHES := stage stage_skip regulation enlow
+REACHABLE_STARTS := own:float_drop=-1 low:float_drop=2 onwell:float_drop=0 code7:code=7
+REACHABLE_RUNS := $(foreach bench,$(REACHABLE_BENCHES),$(foreach start,$(wordlist 1,3,$(REACHABLE_STARTS)),build/reachable/$(bench)/$(firstword $(subst :, ,$(start))))) build/reachable/startup/code7
+reachable_bench = $(word 3,$(subst /, ,$@))
+reachable_at = $(lastword $(subst :, ,$(filter $(notdir $@):%,$(REACHABLE_STARTS))))
+.PHONY: $(REACHABLE_RUNS)
+
+reachable: | setup netlists layout
+	@$(MAKE) --no-print-directory -k -j4 $(REACHABLE_RUNS)
+
+$(REACHABLE_RUNS): | setup netlists layout
+	@mkdir -p $(@D)
+	@signoff sim $(CONFIG) $(reachable_bench) --corner tt --at $(reachable_at) --out $@ >$@.log 2>&1; \
+	status=$$?; echo "== $(reachable_bench) $(notdir $@): exit $$status"; cat $@.log; exit $$status
 
 # CORNER CROSSINGS: each block's shortest bench, outside CI
 # Each run is a phony folder so that a failed run keeps its log. The sub-make keeps going past

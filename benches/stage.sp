@@ -16,6 +16,7 @@ xm vdd 0 k1 k2 k3 k4 g1 g2 g3 g4 g5 n1 n2 n3 n4 vlcd wan wbn pan pbn mainpump
 cstrb strb 0 30f
 cckreg ckreg 0 20f
 vout vlcd 0 5.0
+* Starts in the state that a start-up from EN low reaches (see full_duty_start.inc).
 .include full_duty_start.inc
 .option method=gear
 

@@ -1,4 +1,4 @@
-pump start-up bench: clkgen at full duty from every node at 0 V into 200 pF and 20 uA
+pump start-up bench: clkgen at full duty from the disabled operating point into 200 pF and 20 uA
 
 * SUPPLY, CLOCK AND CONTROLS
 vdd vdd 0 {vdd}
@@ -6,7 +6,9 @@ vclk clks 0 pulse(0 {vdd} 10n 1n 1n 99n 200n)
 rclk clks clk 200
 ven ens 0 {vdd}
 ren ens en 1k
-vpump pumps 0 {vdd}
+* PUMP is held low for the operating point and released just after CLK rises, as
+* skip_ctrl releases it at CKREG, so the first pumped cycle starts with phase 1.
+vpump pumps 0 pwl(0 0 1.02u 0 1.021u {vdd})
 rpump pumps pump 1k
 
 * DEVICE UNDER TEST
@@ -22,9 +24,9 @@ bload vlcd 0 i=20u*min(1, max(v(vlcd), 0)/0.5)
 .control
 set num_threads=1
 stop when v(vlcd) > 4.55
-tran 0.5n 80u uic
+tran 0.5n 80u
 meas tran t45 when v(vlcd)=4.5 rise=1
-let t45_us = t45*1e6
+let t45_us = (t45-1.02e-6)*1e6
 echo "t_4v5_us = $&t45_us"
 
 * peak source-gate voltage of each transfer device through start-up

@@ -45,15 +45,17 @@ Changes from the published form
      - pfet_g5v0d10v5, 40/0.5 um (transfer) and 80/0.5 um (gate clamps), each in its own
        n-well
      - The highest node is N4, whose peak, held in W4, reaches about 5.5 V at ff_hot. No
-       drain-source voltage passes 4.8 V and no gate voltage 4.8 V, inside the 10.5 V and
-       5.5 V ratings (below). Their abs(Vt) of about 1.17 V at ss_cold against a 1.62 V kick is
-       the reason for the gate drive and the held wells
+       drain-source voltage passes 6.6 V, inside the 10.5 V rating, but in the state that a
+       start-up reaches a hold gate left at its EN-low level puts up to 6.52 V on the gate
+       of MRH5, beyond the 5.5 V rating (below). Their abs(Vt) of about 1.17 V at ss_cold
+       against a 1.62 V kick is the reason for the gate drive and the held wells
    * - Kick capacitors
      - CK of 3,000 to 9,000 pF, Ca about 35 pF, for loads of several mA
      - CK of seven 30 x 30 um cap_mim_m3_1 units a node (12.7 pF), Ca and Cb 22 x 22 um
        (0.97 pF each, 4.9 pF in all against 50.8 pF of CK)
-     - Capacity scales with CK, and seven units carry 29.1 uA at 5.0 V at ss_cold against
-       the 26.1 uA that 80 % duty at 20 uA needs. Ca and Cb grew from 18 um when the drawn
+     - Capacity scales with CK, and seven units carry 31.5 uA at 5.0 V at ss_cold against
+       the 26.1 uA that 80 % duty at 20 uA needs (29.1 uA from the hand-set state with every
+       hold gate on its well, where no junction conducts). Ca and Cb grew from 18 um when the drawn
        clamps were found to take gate swing (see Pump layouts). The MIM's top plate is on the
        chain node and its bottom plate, which has the larger parasitic to substrate, on the
        kick driver
@@ -71,11 +73,13 @@ Changes from the published form
      - the parasitic bipolar transistors are said to stay reverse biased (section 4, Fig. 12)
      - each transfer device's n-well is held at its downstream node's peak by a pulsed hold
        switch with a restore pair and a 0.45 pF reservoir; the clamp wells follow the higher
-       of their two chain nodes through a cross-coupled pair
+       of their two chain nodes through a cross-coupled pair. The restore pair has two stable
+       states, and a start-up reaches the one in which every hold switch stays on
      - The kit's pfet_g5v0d10v5 passes 10 uA at 0.86 V of forward bias and has no vertical
        PNP, so the substrate current of a forward-biased junction is not simulated at all. The
-       first circuit's cross-coupled wells were forward biased by 0.78 to 0.87 V. See Well bias
-       of the main pump
+       first circuit's cross-coupled wells were forward biased by 0.78 to 0.87 V, and the held
+       wells are by 0.93 to 1.10 V in the state a start-up reaches. See Well bias of the main
+       pump
    * - Clocks and regulation
      - four clock phases of VDD amplitude, free running
      - clkgen makes the four phases from one 5 MHz CLK by handshakes of sky130_fd_sc_hd cells,
@@ -96,7 +100,9 @@ the benches print each well's lowest voltage against VSS instead (well_substrate
 
 The table gives the highest forward bias of any p+ node over its well, transfer-device wells
 W1 to W5 and gate-clamp wells X1 to X5 apart, in each mode of operation. A positive figure is a
-forward-biased junction.
+forward-biased junction. Every steady-state bench starts in the state that a start-up from EN
+low reaches (see Well bias of the main pump, Starting state), and the row from the hand-set
+state with every hold gate on its well is kept for comparison.
 
 .. list-table::
    :header-rows: 1
@@ -106,53 +112,61 @@ forward-biased junction.
      - Run
      - Transfer wells, V (tt / ss_cold / ff_hot)
      - Clamp wells, V (tt / ss_cold / ff_hot)
-   * - Pumping at full duty, VLCD at 5.0 V
-     - stage
-     - 0.196 / 0.152 / 0.227
-     - 0.36 / 0.29 / 0.42
-   * - Regulating at 20 uA, skips included
-     - regulation
-     - 0.213 / 0.138 / 0.266
-     - 0.36 / 0.31 / 0.42
-   * - A skip of 25 cycles
-     - stage_skip (signoff sim, schematic)
-     - 1.7e-5 / 1.2e-5 / 1.5e-5
-     - 0.051 / 0.004 / 0.243
-   * - Start-up from VLCD = 0 V, full duty
-     - stage_startup
-     - 1.51 / 1.41 / 1.62
-     - 1.09 / 0.98 / 1.14
-   * - Start-up of the whole circuit at 20 uA
+   * - Start-up of the whole circuit at 20 uA, EN to 4.5 V
      - startup (ss_cold only)
      - 1.13
      - 0.75
+   * - Start-up from the disabled operating point, full duty
+     - stage_startup
+     - 1.09 / 1.13 / 1.03
+     - 0.69 / 0.75 / 0.68
+   * - Regulating at 20 uA after that start-up, the last 10 us
+     - startup (ss_cold), make startup-regulation (tt, ff_hot)
+     - 1.02 / 1.10 / 0.94
+     - 0.35 / 0.29 / 0.51
+   * - Regulating at 20 uA, skips included
+     - regulation
+     - 1.02 / 1.10 / 0.94
+     - 0.35 / 0.29 / 0.51
+   * - Pumping at full duty, VLCD at 5.0 V
+     - stage
+     - 1.01 / 1.08 / 0.93
+     - 0.35 / 0.30 / 0.42
+   * - The same from the hand-set state
+     - stage, signoff run of the previous landing
+     - 0.196 / 0.152 / 0.227
+     - 0.36 / 0.29 / 0.42
+   * - A skip of 25 cycles
+     - stage_skip (make reachable, tt only)
+     - 0.86
+     - 0.04
    * - EN falling after regulation, code 0, no load
      - enlow (ff_hot only)
-     - 0.017
-     - 0.28
+     - 0.66
+     - 0.18
 
 The specification asks that every well junction stay reverse biased through start-up, pumping,
-skipping and EN falling. The design does not meet that yet, and the rows stage_junctions,
-clamp_junctions and startup_junctions stand unmet in signoff/pending with these figures:
+skipping and EN falling. The design does not meet that, and the rows stage_junctions,
+clamp_junctions, startup_junctions and startup_regulating_junctions stand unmet in
+signoff/pending with these figures:
 
-- While pumping, each transfer well is held at its downstream node's peak and lags the node by
-  0.15 to 0.23 V on the kick edge, against 0.09 to 0.13 V on the schematic. The extracted
-  pulse lines and hold gates account for most of the difference (Design review, L3). The first
-  circuit's cross-coupled wells were forward biased by 0.78 to 0.87 V on the same bench. Three
-  attempts are recorded (Attempts on the well bias).
+- A start-up leaves every hold gate at its EN-low level while its well rises. The restore pair
+  then latches with the restore node on the well and the hold switch on, so from then on each
+  transfer well follows its downstream node down on every kick, and the upstream kick rises
+  about 1 V above it. The part regulates in that state with the transfer junctions conducting
+  on every pumped cycle (Design review, S6). A well bias with one stable state is not built.
+- From the hand-set state the held wells lag their nodes by 0.15 to 0.23 V on the kick edge,
+  which is what the benches reported before they were moved to the state a start-up reaches.
+  Three attempts on that figure are recorded (Attempts on the well bias).
 - The gate-clamp wells follow the higher of their two chain nodes through cross-coupled pairs,
   which act only past a threshold. Widening the pairs and the clamps halved the figure, and
   holding the clamp wells with the transfer wells cost a quarter of the capacity (Attempts on
   the gate clamp wells).
-- Through a skip the held wells keep their peaks, and after EN falls every hold switch opens and
-  the transfer wells stay within 0.02 V of their nodes over the 4 us that enlow runs. The clamp
-  wells reach 0.24 V through a skip at ff_hot (schematic) and 0.28 V after EN falls. A longer bleed-down after EN
-  falls is not simulated, and W1 is not tied to VDD while EN is low (Design review, V6).
 - At start-up the held wells have no start-up mode. While the drive exceeds the kick, the
-  upstream node's kicked level is above a well held at the downstream peak, so every well is
-  forward biased by about 1.1 V for many cycles, and W1 by more because it starts at 0 V with
-  VDD up. A mode in which each well follows its upstream node until READY rises is the fix found
-  in the review of the held wells (Design review, V1). It is not built.
+  upstream node's kicked level is above a well held at the downstream peak. A mode in which
+  each well follows its upstream node until READY rises is the fix found in the review of the
+  held wells (Design review, V1). It is not built.
+- With EN low the wells float and W1 is not tied to VDD (Design review, V6 and S3).
 
 Extrapolated along the slope between the kit model's 3.7 nA at 0.58 V and 10.4 uA at 0.86 V,
 one 40/0.5 um device passes about 1 pA at 0.3 V, against 10 uA at the 0.86 V of the first
@@ -179,53 +193,56 @@ must keep every terminal between -0.3 V and 1.98 V.
      - Run
    * - g5v0d10v5 gate to any terminal, full duty
      - 5.5 V
-     - 3.76 / 3.16 / 4.29 V
+     - 5.40 / 5.23 / 5.49 V
      - stage (row hv_gate)
-   * - g5v0d10v5 gate to any terminal, start-up from 0 V
+   * - g5v0d10v5 gate to any terminal, start-up from the disabled state
      - 5.5 V
-     - 3.98 / 4.71 / 4.22 V
+     - **6.52 / 6.24 / 6.37** V
      - stage_startup (row startup_hv_gate)
    * - g5v0d10v5 drain to source, full duty and start-up
      - 10.5 V
-     - 3.29 / 2.78 / 3.60 V and 3.98 / 4.70 / 4.22 V
+     - 5.39 / 5.22 / 5.45 V and 6.51 / 6.24 / 6.33 V
      - stage, stage_startup (rows hv_drain, startup_hv_drain)
    * - cap_mim_m3_1, full duty
      - 5.0 V
-     - 4.65 / 4.46 / 4.67 V
+     - **5.49 / 5.37 / 5.57** V
      - stage (row mim_voltage)
-   * - cap_mim_m3_1, start-up from 0 V
+   * - cap_mim_m3_1, start-up from the disabled state
      - 5.0 V
-     - 4.21 / 4.95 / 4.24 V
+     - **5.10 / 5.02 / 5.16** V
      - stage_startup (row startup_mim_voltage)
    * - g5v0d10v5 gate, drain and MIM after EN falls
      - 5.5, 10.5, 5.0 V
-     - 2.31, 2.37 and **5.33** V (ff_hot only)
+     - 3.76, 3.76 and 4.13 V (ff_hot only)
      - enlow, no row
    * - 1.8 V devices, highest node while regulating
      - 1.98 V
-     - 2.149 V (ff_hot only)
+     - 2.137 V (ff_hot only)
      - enlow (row thin_oxide_regulating)
    * - 1.8 V devices, lowest node while regulating
      - -0.3 V
-     - -0.118 V (ff_hot only)
+     - -0.141 V (ff_hot only)
      - enlow (row thin_oxide_regulating_min)
    * - 1.8 V devices, highest node after EN falls
      - 1.98 V
-     - 2.076 V (ff_hot only)
+     - 2.073 V (ff_hot only)
      - enlow (row thin_oxide_en_low)
    * - Divider taps, tree and VFB after EN falls
      - 1.98 V
-     - 1.235 V (ff_hot only)
+     - 1.217 V (ff_hot only)
      - enlow (row divider_en_low)
 
-Every thick-oxide device stays within its rating. Every capacitor does too while the pump runs
-every cycle, in full-duty pumping and start-up, but not in a long skip. There no hold pulse
-comes, the restore nodes P4 and P5 drift up to their wells, and PAN and PBN idle low, so CP4
-and CP5 carry 5.55 V at ff_hot before EN falls and 5.33 V after it (enlow, code 0, no load),
-against the MIM's 5.0 V range. No row holds it yet and it stands in signoff/pending as
-restore_capacitor_rating (Design review, L6). At ss_cold CP4 reaches 4.95 V in start-up from
-0 V. The well reservoirs of W3 to W5 first ran to VSS and reached 6.0 V at ff_hot, beyond the
-MIM's range, and now go to VDD.
+In the state that a start-up reaches, neither the hold switches' restore pairs nor their
+capacitors stay within their ratings. Each hold gate stays at its EN-low level while the
+restore node rises with its well, so the gate of MRH5 stands 6.24 to 6.52 V above its drain
+H5 in the start-up from the disabled state, and with the restore node on its well and PBN low
+between pulses CP5 carries 5.37 to 5.57 V at full duty, against 5.5 V and 5.0 V (Design
+review, S4 and S6). From the hand-set state every thick-oxide device and, while the pump runs
+every cycle, every capacitor stayed within its rating, but in a long skip at ff_hot CP4 and
+CP5 drifted to 5.55 V before EN falls and 5.33 V after it (Design review, L6). The rows
+startup_hv_gate, mim_voltage and startup_mim_voltage stand unmet in signoff/pending. The well
+reservoirs of W3 to W5 first ran to VSS and reached 6.0 V at ff_hot, beyond the MIM's range,
+and now go to VDD.
 The 1.8 V devices do not stay within theirs. The gate lines KAN and KBN and kit-cell outputs
 rise up to 0.14 V above VDD at ff_hot, where VDD is 1.98 V, because the gate kicks couple back
 through Ca, Cb and the clamp gates and fast cell inputs bump their outputs.

@@ -300,3 +300,80 @@ failures).
        restore node held below its well through skips, would be needed
      - enlow prints mim_max_v after EN falls (no row); listed in signoff/pending as
        restore_capacitor_rating
+
+
+Design read of the drawn pumps
+------------------------------
+
+One reviewer read the landed circuit with its pumps extracted: the netlists, the extracted
+junction areas, the start-up run's operating point, the notes and the pending list, and then
+the waveforms of a start-up from EN low continued into regulation. The rows give each case with
+its state after the benches were moved to the state that a start-up reaches. The figures are
+from the extracted pumps and name their runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - S1
+     - The whole-circuit start-up at ss_cold runs with 1.13 to 1.16 V of forward bias (N3 over
+       W4). The kit's junction model gives milliamps a junction there, and in silicon the
+       vertical PNP (gain 17 to 19) would send most of it into the substrate, tied only by a
+       ring at the block's edge
+     - critical
+     - None yet: the held wells have no start-up mode (V1). A well bias in which no well sits
+       below either terminal of its device at any kick edge, and substrate taps beside the
+       transfer row and the clamps, are still to be built
+     - startup at ss_cold (junction_peak_v, no row); stage_startup at every corner (row
+       startup_junctions, listed, 1.03 to 1.13 V)
+   * - S2
+     - stage_startup ran `tran ... uic` with every node at 0 V under a full VDD, so W1 started
+       a whole VDD below M1's source, a step that no real start-up takes
+     - major
+     - stage_startup now starts from the operating point with PUMP held low and releases PUMP
+       just after a CLK edge. The junction figure went from 1.41 to 1.62 V to 1.03 to 1.13 V,
+       and the real start-up showed two new misses: MRH5's gate P5 reaches 6.24 to 6.52 V over
+       its drain H5, and CP4 or CP5 5.02 to 5.16 V (both from S6)
+     - stage_startup at every corner (rows startup_junctions, startup_hv_gate and
+       startup_mim_voltage, listed); figures before and after in Well bias of the main pump
+   * - S3
+     - With EN low every well settles 0.15 to 0.28 V below a p+ terminal of its device (VDD over
+       W1 0.173 V and over X1 0.279 V at ss_cold, in the start-up run's operating point)
+     - minor
+     - None yet: W1 and X1 are not tied to VDD while EN is low
+     - pending row pump_junctions
+   * - S4
+     - In a long skip at ff_hot CP4 and CP5 carry 5.55 V before EN falls and 5.33 V after it
+       (enlow from the hand-set state); in the state a start-up reaches, P5 sits on its well, so
+       CP5 carries 5.37 to 5.57 V at full duty
+     - major
+     - None yet: the restore circuit is not changed
+     - stage (row mim_voltage, listed); enlow (mim_max_v, no row); pending row
+       restore_capacitor_rating
+   * - S5
+     - skip_ctrl clears its flip-flops only on EN low and READY is only ever set, so a supply
+       ramp with EN high leaves READY and PUMP undefined
+     - major
+     - None yet: no power-on clear, and no stated rule that EN is held low while VDD ramps
+     - not covered; the Icarus reset test is not built (pending row logic_reset)
+   * - S6
+     - A start-up from EN low leaves every hold gate at its EN-low level as its well rises.
+       MRPk then ties Pk to the well and the restore pair latches with the hold switch on, so
+       each well follows its downstream node down on every kick and the transfer junctions
+       conduct on every pumped cycle. The benches started from a hand-set .ic with every hold
+       gate on its well, the other stable state, which no start-up reaches
+     - critical
+     - The benches now start where a start-up ends: the start-up bench runs on 11.2 us past
+       READY and prints the junctions and each hold gate's and restore node's offset from its
+       well, and the stage decks and held-code runs start with every hold gate at its EN-low
+       level and the restore node on its well. In that state the binding rows ripple (tt
+       105.9 mV, ff_hot 148.2 mV) and efficiency (ff_hot 31.2 %) miss. The circuit fix, a well
+       bias with one stable state, is not built
+     - startup at ss_cold (rows startup_regulating_junctions and startup_hold_gates, listed),
+       make startup-regulation at tt and ff_hot, make reachable at tt; regulation at every
+       corner (rows ripple and efficiency, listed)

@@ -173,3 +173,19 @@ Circuit fault that no longer reached the simulation
 - Fix: the patch moves Ca2 in layout/auxpump.tcl too, and the fault's build remakes the layout.
   pump_capacity then reads 1.24 uA at tt and the fault is caught (faults check of the
   clean-clone CI run).
+
+Benches that started in a state the circuit never reaches
+---------------------------------------------------------
+
+- Seen in a start-up from EN low continued into regulation (startup bench at tt, extracted
+  pumps): the part regulated with every hold gate 1.2 to 4.9 V below its well and the transfer
+  junctions forward biased by about 1 V on every pumped cycle, while the stage and regulation
+  benches reported 0.15 to 0.27 V.
+- Cause: those benches started from an .ic with every hold gate Hk and restore node Pk on its
+  well. The restore pair is cross-coupled and has two stable states. As the wells rise at
+  start-up, each Hk stays at its EN-low level, MRPk ties Pk to the rising well and MRHk stays
+  off, so the pair latches with the hold switch on. The hand-set .ic picked the other state.
+- Fix: the held-code runs and the stage decks start with each Hk at its EN-low level and Pk on
+  its well, the state a start-up reaches, and the start-up bench runs on into 10 us of
+  regulation and prints the junctions and each floating gate's offset from its well. The
+  restore pair itself is not changed yet (see Well bias of the main pump).

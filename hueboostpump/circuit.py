@@ -17,7 +17,8 @@ WELLS = [f"xdut.xmainpump.w{stage}" for stage in range(1, 6)]
 HOLD_GATES = [f"xdut.xmainpump.{kind}{stage}" for kind in "hp" for stage in range(1, 6)]
 CLAMP_WELLS = [f"xdut.xauxpump.x{stage}" for stage in range(1, 6)]
 GATES = [f"xdut.g{stage}" for stage in range(1, 6)]
-SAVED = ["vlcd", "vdd", "clk_pin", "en_pin", "xdut.k1", "xdut.vfb", "xdut.low", "xdut.pump", "ready"] + CHAIN + WELLS + HOLD_GATES + CLAMP_WELLS + GATES
+SAVED = ["vlcd", "vdd", "clk_pin", "en_pin", "xdut.k1", "xdut.vfb", "xdut.low", "xdut.pump", "ready",
+         "xdut.wan", "xdut.wbn"] + CHAIN + WELLS + HOLD_GATES + CLAMP_WELLS + GATES
 
 TESTBENCH = """\
 * SUPPLY, REFERENCE AND CLOCK
@@ -50,17 +51,25 @@ CONTROL = """\
 .control
 set num_threads=1
 save {saved} i(vsupply)
-{stop_when}
 * Large steps before a strobe mis-resolve the comparator's latch: Gear, a tighter
 * relative tolerance and a 2 ns step limit decide as a 0.1 ns step limit does.
 option method=gear reltol=1e-4
-tran {step}n {stop}n {start}n {tmax}n
-rusage totiter traniter trantime tranpoints
+{analysis}rusage totiter traniter trantime tranpoints
 set wr_singlescale
 set wr_vecnames
 set numdgt=15
 wrdata {wavefile} {vectors} i(vsupply)
 .endc
+"""
+
+
+# The run pauses when READY first rises and goes on for a set time from there.
+RUN_ON = """\
+stop when v(ready) > {ready}
+{tran}let run_on_end = time[length(time)-1] + {run_on}e-9
+delete all
+stop when time > $&run_on_end
+resume
 """
 
 
@@ -87,8 +96,26 @@ def trim_sources(code, vdd):
     return "\n".join(lines) + "\n"
 
 
-def initial_conditions(vlcd, vdd):
-    """Node voltages near regulation with every kick low, so held-code runs settle in a few cycles."""
+def float_drop():
+    """The bench parameter float_drop, or None where it is not set or negative."""
+    text = os.environ.get("SIGNOFF_FLOAT_DROP")
+    if text is None:
+        return None
+    try:
+        value = float(text)
+    except ValueError:
+        raise SystemExit(f"float_drop must be a number, got {text!r}") from None
+    return value if value >= 0 else None
+
+
+def initial_conditions(vlcd, vdd, drop=None):
+    """Node voltages near regulation with every kick low, so held-code runs settle in a few cycles.
+
+    A start-up from EN low leaves each hold gate Hk at its EN-low level, about VDD (6 - k)/5,
+    while its well rises, and latches the restore pair with Pk on the well (startup bench,
+    regulating stretch), so the runs start there. A drop starts every Hk and Pk that far below
+    its well instead (make reachable).
+    """
     step = (vlcd - vdd) / 4.4
     levels = {"vlcd": vlcd}
     for stage in range(1, 5):
@@ -99,15 +126,19 @@ def initial_conditions(vlcd, vdd):
     levels["xdut.g5"] = vlcd
     levels["xdut.xmainpump.w5"] = levels["xdut.xmainpump.w4"]
     for stage in range(1, 6):
-        for kind in "hp":
-            levels[f"xdut.xmainpump.{kind}{stage}"] = levels[f"xdut.xmainpump.w{stage}"]
+        well = levels[f"xdut.xmainpump.w{stage}"]
+        levels[f"xdut.xmainpump.h{stage}"] = vdd * (6 - stage) / 5 if drop is None else well - drop
+        levels[f"xdut.xmainpump.p{stage}"] = well - (drop or 0.0)
     return ".ic " + " ".join(f"v({node})={value:.3f}" for node, value in levels.items()) + "\n"
 
 
 def write_deck(path, header, netlist, *, code, load_ua, stop_ns, start_ns=0.0, step_ns=1.0,
-               vdd_value, vlcd_start=None, t_enable_ns=20.0, overrides="", stop_above=None,
+               vdd_value, vlcd_start=None, t_enable_ns=20.0, overrides="", run_on_ns=None,
                load="current", t_disable_ns=None, extra_nodes=()):
-    """One transient of the whole circuit; vlcd_start gives a held-code start near regulation."""
+    """One transient of the whole circuit; vlcd_start gives a held-code start near regulation.
+
+    With run_on_ns the run stops that long after READY first rises, or at stop_ns.
+    """
     vdd = vdd_value
     disable = ""
     if t_disable_ns is not None:
@@ -122,11 +153,12 @@ def write_deck(path, header, netlist, *, code, load_ua, stop_ns, start_ns=0.0, s
     # The operating point holds the .ic nodes and solves the rest, so the divider, the
     # clamp wells and the logic start settled. uic would start them at 0 V instead.
     if vlcd_start is not None:
-        text.append(initial_conditions(vlcd_start, vdd))
+        text.append(initial_conditions(vlcd_start, vdd, float_drop()))
     vectors = " ".join(f"v({node})" for node in saved)
-    stop_when = f"stop when v(vlcd) > {stop_above}" if stop_above is not None else ""
-    text.append(CONTROL.format(saved=vectors, stop_when=stop_when, step=step_ns, stop=stop_ns,
-                               start=start_ns, tmax=TMAX_NS,
+    analysis = f"tran {step_ns}n {stop_ns}n {start_ns}n {TMAX_NS}n\n"
+    if run_on_ns is not None:
+        analysis = RUN_ON.format(ready=vdd / 2, tran=analysis, run_on=run_on_ns)
+    text.append(CONTROL.format(saved=vectors, analysis=analysis,
                                wavefile=Path(path).with_suffix(".txt"), vectors=vectors))
     text.append(".end\n")
     Path(path).write_text("".join(text))

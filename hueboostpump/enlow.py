@@ -5,7 +5,6 @@ from pathlib import Path
 import numpy as np
 
 from hueboostpump import circuit, measure
-from hueboostpump.regulation import junction_peaks, well_substrate_peaks
 
 CODE = 0                 # lowest code: the highest tap ratio
 VLCD_START = 4.7         # regulation level at code 0
@@ -158,10 +157,10 @@ def main():
           f"in the divider: {worst_tree}; lowest before: {lowest_before}")
     (gate, gate_v), (drain, drain_v), (mim, mim_v) = rating_stress(waves, rated, after)
     print(f"after EN falls, worst g5v0d10v5 gate: {gate}; drain to source: {drain}; MIM: {mim}")
-    peaks = junction_peaks(waves, DISABLE_NS * 1e-9)
+    peaks = measure.junction_peaks(waves, DISABLE_NS * 1e-9)
     junction, junction_v = measure.worst(peaks)
     main_well = measure.worst({name: value for name, value in peaks.items() if "_clamp_" not in name})
-    substrate_v = measure.worst(well_substrate_peaks(waves, DISABLE_NS * 1e-9))[1]
+    substrate_v = measure.worst(measure.well_substrate_peaks(waves, DISABLE_NS * 1e-9))[1]
     print(f"after EN falls, worst junction: {junction}; in the transfer wells: "
           f"{main_well[0]} at {main_well[1]:.3f} V")
     for name, value in [("thin_oxide_max_v", highest[worst]),
@@ -170,6 +169,8 @@ def main():
                         ("divider_max_v", highest[worst_tree]),
                         ("hv_gate_max_v", gate_v), ("hv_drain_max_v", drain_v), ("mim_max_v", mim_v),
                         ("junction_after_en_v", junction_v), ("well_substrate_after_en_v", substrate_v),
+                        *zip(("transfer_junction_after_en_v", "clamp_junction_after_en_v"),
+                             measure.split_peaks(peaks)),
                         ("vlcd_at_disable_v", float(waves["v(vlcd)"][after][0])),
                         ("vlcd_end_v", float(waves["v(vlcd)"][-1])),
                         ("kick_max_after_v", float(max(waves["v(xdut.k1)"][t >= (DISABLE_NS + 400) * 1e-9]))),

@@ -211,3 +211,96 @@ def worst(named_values):
     values = {name: _number(value, name) for name, value in named_values.items()}
     name = max(values, key=values.get)
     return name, values[name]
+
+
+def quiet_samples(t, line, level, guard):
+    """Samples where an active-low pulse line is high, at least guard seconds from its edges.
+
+    A line high at the first sample counts from there, since what came before the
+    data is not known; one high at the last sample counts to the end.
+    """
+    t = _time(t)
+    line = _signal(t, line, "pulse line")
+    guard = _number(guard, "guard")
+    if guard < 0:
+        raise ValueError(f"guard must not be negative, got {guard:g}")
+    high = line >= _number(level, "level")
+    rises = np.concatenate(([t[0]], _crossings(t, line, level, upward=True)))
+    falls = np.concatenate((_crossings(t, line, level, upward=False), [np.inf]))
+    last_rise = rises[np.searchsorted(rises, t, side="right") - 1]
+    next_fall = falls[np.searchsorted(falls, t, side="left")]
+    return high & (t - last_rise >= guard) & ((next_fall - t >= guard) | np.isinf(next_fall))
+
+
+def offset_between_pulses(t, node, well, line, level, guard, t0):
+    """Lowest and largest-magnitude node-to-well voltage after t0 where the pulse line is quiet."""
+    t = _time(t)
+    node = _signal(t, node, "node")
+    well = _signal(t, well, "well")
+    keep = quiet_samples(t, line, level, guard) & (t >= _number(t0, "t0"))
+    if not keep.any():
+        raise ValueError(f"no sample after t0 = {t0:.9g} s with the pulse line quiet for {guard:.3g} s")
+    offset = node[keep] - well[keep]
+    return float(offset.min()), float(np.abs(offset).max())
+
+
+# PUMP WELLS
+# Bench names of the pump nets, as the whole-circuit decks save them.
+
+CHAIN = ["vdd", "xdut.n1", "xdut.n2", "xdut.n3", "xdut.n4", "vlcd"]
+DEVICES = ["m1", "m2", "m3", "m4", "mr"]
+PULSE_LINES = ["xdut.wan", "xdut.wbn", "xdut.wan", "xdut.wbn", "xdut.wbn"]  # hold pulse of each well
+
+
+def junction_peaks(waves, t0):
+    """Largest forward bias of every p+ node over its n-well: transfer devices, well
+    hold switches and their restore pairs, and the gate clamps with their well switches."""
+    t = waves["time"]
+    keep = t >= t0
+    peaks = {}
+    for stage, name in enumerate(DEVICES):
+        well = waves[f"v(xdut.xmainpump.w{stage + 1})"][keep]
+        for terminal in CHAIN[stage:stage + 2] + [f"xdut.xmainpump.h{stage + 1}",
+                                                  f"xdut.xmainpump.p{stage + 1}"]:
+            anode = waves[f"v({terminal})"][keep]
+            peaks[f"{name}_{terminal.split('.')[-1]}"] = peak_forward_bias(t[keep], anode, well)
+        clamp = waves[f"v(xdut.xauxpump.x{stage + 1})"][keep]
+        for terminal in CHAIN[stage:stage + 2] + [f"xdut.g{stage + 1}"]:
+            anode = waves[f"v({terminal})"][keep]
+            peaks[f"{name}_clamp_{terminal.split('.')[-1]}"] = peak_forward_bias(t[keep], anode, clamp)
+    return peaks
+
+
+def split_peaks(peaks):
+    """Worst transfer-well and worst clamp-well figure of a junction_peaks result."""
+    transfer = {name: value for name, value in peaks.items() if "_clamp_" not in name}
+    clamp = {name: value for name, value in peaks.items() if "_clamp_" in name}
+    return worst(transfer)[1], worst(clamp)[1]
+
+
+def well_substrate_peaks(waves, t0):
+    """Largest forward bias of the substrate over each pump n-well, transfer devices and clamps."""
+    t = waves["time"]
+    keep = t >= t0
+    peaks = {}
+    for stage, name in enumerate(DEVICES):
+        for kind, well in (("well", f"v(xdut.xmainpump.w{stage + 1})"),
+                           ("clamp", f"v(xdut.xauxpump.x{stage + 1})")):
+            level = waves[well][keep]
+            peaks[f"{name}_{kind}"] = peak_forward_bias(t[keep], 0 * level, level)
+    return peaks
+
+
+def floating_gate_offsets(waves, t0, vdd, guard):
+    """Each hold gate's and restore node's offset from its well where its hold pulse is quiet.
+
+    Returns {"h1": (lowest, largest magnitude), ..., "p5": (...)} in volts.
+    """
+    t = waves["time"]
+    offsets = {}
+    for kind in "hp":
+        for stage in range(1, 6):
+            offsets[f"{kind}{stage}"] = offset_between_pulses(
+                t, waves[f"v(xdut.xmainpump.{kind}{stage})"], waves[f"v(xdut.xmainpump.w{stage})"],
+                waves[f"v({PULSE_LINES[stage - 1]})"], vdd / 2, guard, t0)
+    return offsets

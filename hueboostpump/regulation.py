@@ -39,40 +39,6 @@ def figures(waves, load_ua, settle_ns, cycles, vdd):
     return result
 
 
-def junction_peaks(waves, t0):
-    """Largest forward bias of every p+ node over its n-well: transfer devices, well
-    hold switches and their restore pairs, and the gate clamps with their well switches."""
-    chain = ["vdd"] + [f"xdut.n{stage}" for stage in range(1, 5)] + ["vlcd"]
-    t = waves["time"]
-    keep = t >= t0
-    peaks = {}
-    for stage, name in enumerate(["m1", "m2", "m3", "m4", "mr"]):
-        well = waves[f"v(xdut.xmainpump.w{stage + 1})"][keep]
-        for terminal in chain[stage:stage + 2] + [f"xdut.xmainpump.h{stage + 1}",
-                                                  f"xdut.xmainpump.p{stage + 1}"]:
-            anode = waves[f"v({terminal})"][keep]
-            peaks[f"{name}_{terminal.split('.')[-1]}"] = measure.peak_forward_bias(t[keep], anode, well)
-        clamp = waves[f"v(xdut.xauxpump.x{stage + 1})"][keep]
-        for terminal in chain[stage:stage + 2] + [f"xdut.g{stage + 1}"]:
-            anode = waves[f"v({terminal})"][keep]
-            peaks[f"{name}_clamp_{terminal.split('.')[-1]}"] = measure.peak_forward_bias(
-                t[keep], anode, clamp)
-    return peaks
-
-
-def well_substrate_peaks(waves, t0):
-    """Largest forward bias of the substrate over each pump n-well, transfer devices and clamps."""
-    t = waves["time"]
-    keep = t >= t0
-    peaks = {}
-    for stage, name in enumerate(["m1", "m2", "m3", "m4", "mr"]):
-        for kind, well in (("well", f"v(xdut.xmainpump.w{stage + 1})"),
-                           ("clamp", f"v(xdut.xauxpump.x{stage + 1})")):
-            level = waves[well][keep]
-            peaks[f"{name}_{kind}"] = measure.peak_forward_bias(t[keep], 0 * level, level)
-    return peaks
-
-
 def run(folder, header, netlist, vdd):
     printed = []
 
@@ -99,13 +65,14 @@ def run(folder, header, netlist, vdd):
 
     waves, stats = results["load"]
     loaded = figures(waves, 20.0, RUNS["load"]["settle_ns"], RUNS["load"]["cycles"], vdd)
-    peaks = junction_peaks(waves, RUNS["load"]["settle_ns"] * 1e-9)
+    peaks = measure.junction_peaks(waves, RUNS["load"]["settle_ns"] * 1e-9)
     worst_name, worst_value = measure.worst(peaks)
-    substrate = well_substrate_peaks(waves, RUNS["load"]["settle_ns"] * 1e-9)
+    substrate = measure.well_substrate_peaks(waves, RUNS["load"]["settle_ns"] * 1e-9)
     printed += [("vlcd_mean_v", loaded["vlcd_mean_v"]), ("ripple_mv", loaded["ripple_mv"]),
                 ("efficiency_pct", loaded["efficiency_pct"]), ("pump_duty_pct", loaded["duty_pct"]),
                 ("idd_load_ua", loaded["idd_ua"]), ("window_load_us", loaded["window_us"]),
                 ("junction_peak_v", worst_value),
+                *zip(("transfer_junction_peak_v", "clamp_junction_peak_v"), measure.split_peaks(peaks)),
                 ("well_substrate_peak_v", measure.worst(substrate)[1]),
                 ("cpu_load_s", stats["cpu_s"]), ("points_load", stats["points"])]
     printed += [(f"junction_{name}_v", value) for name, value in sorted(peaks.items())]

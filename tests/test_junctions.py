@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from hueboostpump import measure
-from hueboostpump.regulation import junction_peaks
+from hueboostpump.measure import junction_peaks
 
 
 def _junction_waves(bump_node, bump):
@@ -49,3 +49,32 @@ def test_junction_peaks_need_every_well():
     del waves["v(xdut.xmainpump.w4)"]
     with pytest.raises(KeyError):
         junction_peaks(waves, 0.0)
+
+
+def test_floating_gate_offsets_use_each_wells_own_pulse_line():
+    waves = _junction_waves("xdut.n3", lambda t: 0 * t)
+    t = waves["time"]
+    high = np.full_like(t, 1.8)
+    waves["v(xdut.wan)"] = high.copy()
+    waves["v(xdut.wbn)"] = np.where((t > 1e-6) & (t < 1.01e-6), 0.0, 1.8)
+    waves["v(xdut.xmainpump.h2)"] = waves["v(xdut.xmainpump.w2)"].copy()
+    waves["v(xdut.xmainpump.h2)"][(t > 1e-6) & (t < 1.01e-6)] -= 3.0   # inside W2's pulse
+    offsets = measure.floating_gate_offsets(waves, 0.0, 1.8, 20e-9)
+    assert offsets["h1"] == pytest.approx((-1.0, 1.0))
+    assert offsets["h2"] == pytest.approx((0.0, 0.0))
+    assert offsets["p5"] == pytest.approx((-2.0, 2.0))
+    del waves["v(xdut.wbn)"]
+    with pytest.raises(KeyError):
+        measure.floating_gate_offsets(waves, 0.0, 1.8, 20e-9)
+
+
+@pytest.mark.parametrize("clamp_worse", [True, False])
+def test_split_peaks_keeps_transfer_and_clamp_apart(clamp_worse):
+    bump_node = "xdut.g2" if clamp_worse else "xdut.n3"
+    bump = lambda t: 4.0 * np.exp(-((t - 3e-6) / 1e-7) ** 2)
+    transfer, clamp = measure.split_peaks(junction_peaks(_junction_waves(bump_node, bump), 0.0))
+    if clamp_worse:
+        assert (transfer, clamp) == pytest.approx((-1.0, 0.5), abs=1e-3)
+    else:
+        assert transfer == pytest.approx(3.0, abs=1e-3)
+        assert clamp == pytest.approx(2.5, abs=1e-3)

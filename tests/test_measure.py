@@ -209,3 +209,49 @@ def test_load_keeps_the_last_row_of_a_repeated_time(tmp_path):
     waves = load_wrdata(path)
     assert list(waves["time"]) == [0, 1e-9, 2e-9]
     assert list(waves["v(vlcd)"]) == [1, 3, 4]
+
+
+# FLOATING GATES BETWEEN PULSES
+
+
+def hold_pulses(t_end=2e-6):
+    """Active-low hold pulses, 4 ns long, one a cycle at 100 ns into each cycle."""
+    t, pulse = pulses([n * PERIOD + 100e-9 for n in range(int(t_end / PERIOD))], 4e-9, t_end,
+                      step=0.5e-9)
+    return t, 1.8 - pulse
+
+
+def test_quiet_samples_wait_for_the_guard():
+    t, line = hold_pulses()
+    quiet = measure.quiet_samples(t, line, 0.9, 20e-9)
+    assert quiet[np.searchsorted(t, 50e-9)]            # high from the start
+    assert not quiet[np.searchsorted(t, 90e-9)]        # 10 ns before the pulse
+    assert not quiet[np.searchsorted(t, 102e-9)]       # inside the pulse
+    assert not quiet[np.searchsorted(t, 115e-9)]       # 10 ns after it ends
+    assert quiet[np.searchsorted(t, 130e-9)]           # 25 ns after it ends
+    assert quiet[-1]                                    # high to the end
+    with pytest.raises(ValueError, match="guard must not be negative"):
+        measure.quiet_samples(t, line, 0.9, -1e-9)
+
+
+@pytest.mark.parametrize("first, second", [(-0.3, 0.05), (0.05, -0.3)])
+def test_offset_between_pulses_ignores_the_pulse(first, second):
+    t, line = hold_pulses()
+    well = np.full(t.shape, 4.0)
+    gate = well.copy()
+    gate[(t > 100e-9) & (t < 110e-9)] -= 1.6           # the pulse pulls the gate down
+    gate[(t > 500e-9) & (t < 540e-9)] += first
+    gate[(t > 1300e-9) & (t < 1340e-9)] += second
+    lowest, largest = measure.offset_between_pulses(t, gate, well, line, 0.9, 20e-9, 0.0)
+    assert lowest == pytest.approx(-0.3)
+    assert largest == pytest.approx(0.3)
+    lowest, largest = measure.offset_between_pulses(t, gate, well, line, 0.9, 20e-9, 1e-6)
+    assert (lowest, largest) == pytest.approx((min(second, 0.0), abs(second)))
+
+
+def test_offset_between_pulses_needs_a_quiet_sample():
+    t, line = hold_pulses()
+    with pytest.raises(ValueError, match="no sample after"):
+        measure.offset_between_pulses(t, line, line, 0 * line, 0.9, 20e-9, 0.0)
+    with pytest.raises(ValueError, match="well has 3 samples"):
+        measure.offset_between_pulses(t, line, line[:3], line, 0.9, 20e-9, 0.0)
