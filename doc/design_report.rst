@@ -54,9 +54,9 @@ Changes from the published form
      - CK of seven 30 x 30 um cap_mim_m3_1 units a node (12.7 pF), Ca and Cb 22 x 22 um
        (0.97 pF each, 4.9 pF in all against 50.8 pF of CK)
      - Capacity scales with CK, and seven units carry 31.5 uA at 5.0 V at ss_cold against
-       the 26.1 uA that 80 % duty at 20 uA needs (29.1 uA from the hand-set state with every
-       hold gate on its well, where no junction conducts). Ca and Cb grew from 18 um when the drawn
-       clamps were found to take gate swing (see Pump layouts). The MIM's top plate is on the
+       the 26.1 uA that 80 % duty at 20 uA needs, partly through conducting well junctions
+       (29.1 uA from the hand-set state with every hold gate on its well). Ca and Cb grew
+       from 18 um when the drawn clamps were found to take gate swing (see Pump layouts). The MIM's top plate is on the
        chain node and its bottom plate, which has the larger parasitic to substrate, on the
        kick driver
    * - Gate drive

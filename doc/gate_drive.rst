@@ -56,9 +56,13 @@ voltage left across it then, its largest reverse drive (downstream terminal to g
 terminal is the higher one), its peak source-gate voltage, and the largest forward bias of a p+
 node over its n-well, for the main wells and for the gate clamp wells. benches/stage_skip.sp
 takes PUMP low after ten cycles and holds it low for twenty-five. benches/stage_startup.sp starts
-every node at 0 V into 200 pF and 20 uA and stops once VLCD passes 4.55 V. The figures below come
-from the stage and stage_startup runs of `signoff run` in .ci/run on a clean clone, on the
-schematic.
+from the operating point with PUMP held low, into 200 pF and 20 uA, and stops once VLCD passes
+4.55 V. The figures below come from the stage and stage_startup runs of `signoff run` in .ci/run
+on a clean clone, on the schematic, when the stage decks started with every hold gate on its
+well and stage_startup with every node at 0 V. The benches now start where a start-up leaves
+the pump (see Well bias of the main pump, Starting state), which moves the junction figures
+most and the gate figures little: on the extracted pumps Vsg at the end of transfer is 1.42,
+1.22 and 1.62 V and the reverse drive 0.42, 0.40 and 0.52 V at tt, ss_cold and ff_hot.
 
 =====================================  ======  =======  ======  ====================
 Figure                                 tt      ss_cold  ff_hot  Target

@@ -139,8 +139,10 @@ circuit pumps 67.8 % of cycles there at 20 uA. The larger gate kick costs ripple
 97.5 mV against the 100 mV row, and raises the gate lines' overshoot to 2.15 V (row
 thin_oxide_regulating, listed). The main pump's extracted capacitance raises the transfer-well
 forward bias at full duty from about 0.1 to 0.15 to 0.23 V (Design review, L3). Every figure
-here comes from the signoff run of signoff/hueboostpump.toml with both pumps extracted, unless
-it says otherwise.
+here comes from the signoff run of signoff/hueboostpump.toml with both pumps extracted, from the
+hand-set state with every hold gate on its well, which was what the benches used when the
+pumps were drawn. In the state that a start-up reaches the same runs give 31.5 uA, 65.5 % of
+cycles and 148.2 mV (see Well bias of the main pump, Starting state).
 
 Areas
 -----

@@ -37,7 +37,7 @@ V_BS range (well up to 5.5 V above the source) is not measured by these rows.
 Measurement
 -----------
 
-The stage bench (full duty, VLCD held at 5.0 V) and the stage_startup bench (every node from
+The stage bench (full duty, VLCD held at 5.0 V) and the stage_startup bench (from the disabled
 0 V into 200 pF and 20 uA) end with a loop, kept once in benches/ratings.inc, over every pfet_g5v0d10v5 and
 cap_mim_m3_1 instance in auxpump and mainpump, listed by its terminal nodes. For each device it takes the largest
 magnitude of gate to source, gate to drain and gate to well, and of drain to source, and for
@@ -61,32 +61,39 @@ Figures
 
 The stage and stage_startup figures come from `signoff run` in .ci/run on a clean clone, with
 mainpump and auxpump extracted from their layouts, and the enlow figures from the enlow run at
-ff_hot of the same CI run. The worst device follows each figure, by its schematic name (enlow
-names extracted devices, which are mapped back here by their terminals).
+ff_hot of the same CI run. Every bench starts in the state that a start-up from EN low reaches
+(see Well bias of the main pump, Starting state), and stage_startup starts from the disabled
+operating point. The worst device follows each figure, by its schematic name (enlow names
+extracted devices, which are mapped back here by their terminals).
 
 ==============================  ===================  ===================  ===================  =====
 Figure (V)                      tt                   ss_cold              ff_hot               Limit
 ==============================  ===================  ===================  ===================  =====
-Gate, stage                     3.76 M1 to well      3.16 M1 to well      4.29 M1 to well      5.5
-Gate, stage_startup             3.98 MS4 to source   4.71 MRH5 to drain   4.22 MS4 to source   5.5
-Drain, stage                    3.29 MXA4            2.78 MXA4            3.60 M4              10.5
-Drain, stage_startup            3.98 M4              4.70 MRH4            4.22 M4              10.5
-MIM, stage                      4.65 CP4             4.46 CP4             4.67 CP4             5.0
-MIM, stage_startup              4.21 CP4             4.95 CP4             4.24 CW2             5.0
-Gate, enlow after EN falls                                                2.31 MS1 to well     5.5
-Drain, enlow after EN falls                                               2.37 MH5             10.5
-MIM, enlow after EN falls                                                 **5.33** CP5         5.0
+Gate, stage                     5.40 MH5 to drain    5.23 MRH5 to drain   5.49 MH5 to drain    5.5
+Gate, stage_startup             **6.52** MRH5 drain  **6.24** MRH5 drain  **6.37** MH5 drain   5.5
+Drain, stage                    5.39 MRH5            5.22 MRH5            5.45 MRH5            10.5
+Drain, stage_startup            6.51 MRH5            6.24 MRH5            6.33 MRH5            10.5
+MIM, stage                      **5.49** CP5         **5.37** CP5         **5.57** CP5         5.0
+MIM, stage_startup              **5.10** CP4         **5.02** CP4         **5.16** CP5         5.0
+Gate, enlow after EN falls                                                3.76 MRP5 to drain   5.5
+Drain, enlow after EN falls                                               3.76 MRH5            10.5
+MIM, enlow after EN falls                                                 4.13 CP5             5.0
 ==============================  ===================  ===================  ===================  =====
 
-No row holds the enlow lines. The worst gate stress in regulation is M1's gate against its held
-well W1, and in start-up the gate clamp MS4, whose gate is N3 and whose source is N4 while N4
-runs ahead of N3, or at ss_cold the restore device MRH5. The worst capacitor is now the restore
-capacitor CP4 or CP5, whose bottom plate sits on PAN or PBN. While the pump runs every cycle the
-restore node sits a line swing below its well, but in a long skip no hold pulse comes, the
-restore node drifts up to its well through MRP and the line idles low, so CP carries the whole
-well voltage. In the enlow run at ff_hot with no load that is 5.55 V before EN falls and 5.33 V
-after it, against 5.0 V. This is listed in signoff/pending as restore_capacitor_rating (design
-review L6). The schematic gave 4.74 V on CP5 after EN falls in the same bench.
+No row holds the enlow lines. Every worst case is now in the well hold circuit of W4 or W5. A
+start-up leaves each hold gate Hk at its EN-low level (about 0.4 to 0.5 V for H5) while its well
+rises to about 5.4 V, and the restore pair latches with Pk on the well. The hold switch MH5 then
+has N4's peak on its drain against H5 on its gate, MRH5 has P5 on its gate against H5 on its
+drain, and the restore capacitor CP5, with P5 on the well and PBN low between pulses, carries
+the whole well voltage. The rows hv_gate at ff_hot (5.49 V) and hv_drain pass with little
+margin, and startup_hv_gate, mim_voltage and startup_mim_voltage stand unmet in signoff/pending
+(design review S4 and S6).
+
+From the hand-set state with every hold gate on its well, which no start-up reaches, the same
+benches gave at most 4.71 V of gate stress (MRH5 at ss_cold in start-up from every node at
+0 V), and the capacitors stayed within 5.0 V while the pump ran every cycle. In a long skip the
+restore node drifted up to its well through MRP and the line idled low, so CP5 carried 5.55 V
+at ff_hot before EN fell and 5.33 V after it (design review L6).
 
 Well reservoirs
 ---------------

@@ -128,10 +128,10 @@ Figure                                                 tt       ss_cold  ff_hot
 =====================================================  =======  =======  =======
 EN to 4.5 V (us)                                       12.87    23.49    9.46
 READY after EN (us)                                    15.96    30.17    11.36
-Mean VLCD, regulating (V)                              4.986    4.985    5.025
+Mean VLCD, regulating (V)                              4.986    4.986    5.025
 Ripple, regulating (mV)                                124.1    74.5     173.8
-Efficiency, regulating (%)                             34.2     40.6     30.2
-Pumped cycles, regulating (%)                          50.0     65.3     37.5
+Efficiency, regulating (%)                             34.2     40.9     30.2
+Pumped cycles, regulating (%)                          50.0     64.7     37.5
 Transfer junctions, regulating (V)                     1.020    1.096    0.936
 Clamp junctions, regulating (V)                        0.349    0.287    0.509
 Lowest hold gate offset from its well (V)              -4.53    -4.57    -4.13
