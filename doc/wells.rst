@@ -111,7 +111,9 @@ We now run every bench from the state a start-up reaches:
   VLCD, ripple, efficiency and pumped duty over whole skip cycles, the junction peaks, and each
   hold gate's and restore node's offset from its well where its hold pulse line has been high
   for at least 20 ns. CI runs it at ss_cold, where the rows startup_regulating_junctions and
-  startup_hold_gates hold its figures; `make startup-regulation` runs tt and ff_hot.
+  startup_hold_gates hold its figures; `make startup-regulation` runs tt and ff_hot. The row
+  on floating gates holds the hold gates only, because each restore node is meant to sit a
+  line swing below its well between pulses; its offset is printed beside them.
 - stage_startup starts from the operating point with PUMP held low and releases PUMP 10 ns
   after a CLK rising edge, as skip_ctrl would, instead of `tran ... uic` with every node at
   0 V under a full VDD.

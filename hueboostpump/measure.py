@@ -213,6 +213,9 @@ def worst(named_values):
     return name, values[name]
 
 
+# FLOATING GATES
+
+
 def quiet_samples(t, line, level, guard):
     """Samples where an active-low pulse line is high, at least guard seconds from its edges.
 
