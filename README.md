@@ -120,7 +120,7 @@ make check    # set-up, netlists, layouts, pytest, the pending list, then signof
 ```
 
 .ci/run calls `make check` on a clean clone with an empty HOME. On a clean clone on 8 cores it
-took 2260 s (38 min) in its last run. The start-up run at ss_cold, which now runs on 11.2 us
+took 2131 s (36 min) in its last run. The start-up run at ss_cold, which now runs on 11.2 us
 past READY, sets that time (34 CPU minutes); the regulation runs with the extracted pumps take
 8 to 24 CPU minutes each, the no-load ones the longest. Magic, DRC and LVS of both pumps take
 under a minute.
