@@ -346,7 +346,8 @@ from the extracted pumps and name their runs.
        W1 0.173 V and over X1 0.279 V at ss_cold, in the start-up run's operating point)
      - minor
      - None yet: W1 and X1 are not tied to VDD while EN is low
-     - pending row pump_junctions
+     - Not covered by a printed figure: the operating point of the startup bench shows it,
+       but no bench prints the junctions with EN low; listed as pending row pump_junctions
    * - S4
      - In a long skip at ff_hot CP4 and CP5 carry 5.55 V before EN falls and 5.33 V after it
        (enlow from the hand-set state); in the state a start-up reaches, P5 sits on its well, so
