@@ -72,11 +72,11 @@ $(STARTUP_RUNS): | setup netlists layout
 	@signoff sim $(CONFIG) startup --corner $(notdir $@) --out $@ >$@.log 2>&1; \
 	status=$$?; echo "== startup $(notdir $@): exit $$status"; cat $@.log; exit $$status
 
-# STARTING STATES, outside CI: each steady-state bench at tt from its own start, with
-# every hold gate and restore node 2 V below its well, and from the hand-set state with
-# both on their wells; a start-up at code 7, which the regulation bench's trim picked at tt
+# STARTING STATES, outside CI: each steady-state bench at tt from its own start with every
+# hold gate on its well, with every hold gate 2 V below its well, and at its EN-low level;
+# a start-up at code 7, which the regulation bench's trim picked at tt
 REACHABLE_BENCHES := stage stage_skip regulation enlow
-REACHABLE_STARTS := own:float_drop=-1 low:float_drop=2 onwell:float_drop=0 code7:code=7
+REACHABLE_STARTS := own:float_drop=0 low:float_drop=2 enlow:float_drop=-1 code7:code=7
 REACHABLE_RUNS := $(foreach bench,$(REACHABLE_BENCHES),$(foreach start,$(wordlist 1,3,$(REACHABLE_STARTS)),build/reachable/$(bench)/$(firstword $(subst :, ,$(start))))) build/reachable/startup/code7
 reachable_bench = $(word 3,$(subst /, ,$@))
 reachable_at = $(lastword $(subst :, ,$(filter $(notdir $@):%,$(REACHABLE_STARTS))))

@@ -17,7 +17,7 @@ rdec decs dec 1k
 xflop ckreg dec en 0 0 vdd vdd pump sky130_fd_sc_hd__dfrtp_1
 
 * DEVICE UNDER TEST AND LOADS
-xdut vdd 0 clk en pump strb ckreg k1 k2 k3 k4 kan kbn wan wbn pan pbn clkgen
+xdut vdd 0 clk en pump strb ckreg k1 k2 k3 k4 kan kbn wan wbn clkgen
 * Loads from the extracted pumps: each kick line carries 12.7 pF of CK, 0.57 pF between the
 * plates and 0.11 pF of bottom plate, each gate line its 0.97 pF capacitors and its wiring.
 ck1 k1 0 12.7p
@@ -32,8 +32,6 @@ ckan kan 0 2.1p
 ckbn kbn 0 3.1p
 cwan wan 0 0.5p
 cwbn wbn 0 0.7p
-cpan pan 0 0.21p
-cpbn pbn 0 0.29p
 cstrb strb 0 30f
 cckreg ckreg 0 20f
 

@@ -5,8 +5,6 @@ vdd vdd 0 {vdd}
 vout vlcd 0 5.0
 vwan wan 0 {vdd}
 vwbn wbn 0 {vdd}
-vpan pan 0 {vdd}
-vpbn pbn 0 {vdd}
 
 * KICKS, ONE NODE AT A TIME
 vk1 k1 0 pwl(0 0 20n 0 21n {vdd})
@@ -33,14 +31,13 @@ bg4 g4 0 v=max(v(n3), v(n4))
 bg5 g5 0 v=max(v(n4), v(vlcd))
 
 * DEVICE UNDER TEST
-xm vdd 0 k1 k2 k3 k4 g1 g2 g3 g4 g5 n1 n2 n3 n4 vlcd wan wbn pan pbn mainpump
+xm vdd 0 k1 k2 k3 k4 g1 g2 g3 g4 g5 n1 n2 n3 n4 vlcd wan wbn mainpump
 
 * WELLS HELD ABOVE THE KICKED PEAKS
 * A well at its DC level sits below its node and would clamp the kick through the drain junction.
 * The well switches' gates start on their wells, so every switch is open.
 .ic v(xm.w1)={2.5+vdd} v(xm.w2)={3.3+vdd} v(xm.w3)={4.1+vdd} v(xm.w4)={4.9+vdd} v(xm.w5)={4.9+vdd}
 + v(xm.h1)={2.5+vdd} v(xm.h2)={3.3+vdd} v(xm.h3)={4.1+vdd} v(xm.h4)={4.9+vdd} v(xm.h5)={4.9+vdd}
-+ v(xm.p1)={2.5+vdd} v(xm.p2)={3.3+vdd} v(xm.p3)={4.1+vdd} v(xm.p4)={4.9+vdd} v(xm.p5)={4.9+vdd}
 
 .control
 set num_threads=1

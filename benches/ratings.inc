@@ -10,19 +10,18 @@ set hv = ( $hv xa.xms3 g3 n2 n3 xa.x3 xa.xmxa3 n2 n3 xa.x3 xa.x3 xa.xmxb3 n3 n2 
 set hv = ( $hv xa.xms4 g4 n3 n4 xa.x4 xa.xmxa4 n3 n4 xa.x4 xa.x4 xa.xmxb4 n4 n3 xa.x4 xa.x4 )
 set hv = ( $hv xa.xms5 g5 n4 vlcd xa.x5 xa.xmxa5 n4 vlcd xa.x5 xa.x5 xa.xmxb5 vlcd n4 xa.x5 xa.x5 )
 set hv = ( $hv xm.xm1 n1 g1 vdd xm.w1 xm.xmh1 n1 xm.h1 xm.w1 xm.w1 )
-set hv = ( $hv xm.xmrh1 xm.h1 xm.p1 xm.w1 xm.w1 xm.xmrp1 xm.p1 xm.h1 xm.w1 xm.w1 )
+set hv = ( $hv xm.xmrh1 xm.h1 g2 xm.w1 xm.w1 )
 set hv = ( $hv xm.xm2 n2 g2 n1 xm.w2 xm.xmh2 n2 xm.h2 xm.w2 xm.w2 )
-set hv = ( $hv xm.xmrh2 xm.h2 xm.p2 xm.w2 xm.w2 xm.xmrp2 xm.p2 xm.h2 xm.w2 xm.w2 )
+set hv = ( $hv xm.xmrh2 xm.h2 g3 xm.w2 xm.w2 )
 set hv = ( $hv xm.xm3 n3 g3 n2 xm.w3 xm.xmh3 n3 xm.h3 xm.w3 xm.w3 )
-set hv = ( $hv xm.xmrh3 xm.h3 xm.p3 xm.w3 xm.w3 xm.xmrp3 xm.p3 xm.h3 xm.w3 xm.w3 )
+set hv = ( $hv xm.xmrh3 xm.h3 g4 xm.w3 xm.w3 )
 set hv = ( $hv xm.xm4 n4 g4 n3 xm.w4 xm.xmh4 n4 xm.h4 xm.w4 xm.w4 )
-set hv = ( $hv xm.xmrh4 xm.h4 xm.p4 xm.w4 xm.w4 xm.xmrp4 xm.p4 xm.h4 xm.w4 xm.w4 )
+set hv = ( $hv xm.xmrh4 xm.h4 g5 xm.w4 xm.w4 )
 set hv = ( $hv xm.xmr vlcd g5 n4 xm.w5 xm.xmh5 n4 xm.h5 xm.w5 xm.w5 )
-set hv = ( $hv xm.xmrh5 xm.h5 xm.p5 xm.w5 xm.w5 xm.xmrp5 xm.p5 xm.h5 xm.w5 xm.w5 )
+set hv = ( $hv xm.xmrh5 xm.h5 g5 xm.w5 xm.w5 )
 set mim = ( xa.xcb1 g1 kbn xa.xca2 g2 kan xa.xcb3 g3 kbn xa.xca4 g4 kan xa.xcb5 g5 kbn )
 set mim = ( $mim xm.xck1a-g n1 k1 xm.xck2a-g n2 k2 xm.xck3a-g n3 k3 xm.xck4a-g n4 k4 )
 set mim = ( $mim xm.xch1 xm.h1 wan xm.xch2 xm.h2 wbn xm.xch3 xm.h3 wan xm.xch4 xm.h4 wbn xm.xch5 xm.h5 wbn )
-set mim = ( $mim xm.xcp1 xm.p1 pan xm.xcp2 xm.p2 pbn xm.xcp3 xm.p3 pan xm.xcp4 xm.p4 pbn xm.xcp5 xm.p5 pbn )
 set mim = ( $mim xm.xcw1 xm.w1 ground xm.xcw2 xm.w2 ground xm.xcw3 xm.w3 vdd xm.xcw4 xm.w4 vdd xm.xcw5 xm.w5 vdd )
 
 let gate_worst = 0

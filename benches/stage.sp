@@ -10,9 +10,9 @@ vpump pumps 0 {vdd}
 rpump pumps pump 1k
 
 * DEVICE UNDER TEST
-xclk vdd 0 clk en pump strb ckreg k1 k2 k3 k4 kan kbn wan wbn pan pbn clkgen
+xclk vdd 0 clk en pump strb ckreg k1 k2 k3 k4 kan kbn wan wbn clkgen
 xa vdd 0 kan kbn n1 n2 n3 n4 vlcd g1 g2 g3 g4 g5 auxpump
-xm vdd 0 k1 k2 k3 k4 g1 g2 g3 g4 g5 n1 n2 n3 n4 vlcd wan wbn pan pbn mainpump
+xm vdd 0 k1 k2 k3 k4 g1 g2 g3 g4 g5 n1 n2 n3 n4 vlcd wan wbn mainpump
 cstrb strb 0 30f
 cckreg ckreg 0 20f
 vout vlcd 0 5.0
@@ -117,19 +117,19 @@ echo "vsg_peak_max_v = $&worst_peak"
 
 * well junctions: highest p+ terminal in each well over the well, switches included
 let u1 = (v(vdd)+v(n1)+abs(v(vdd)-v(n1)))/2
-let q1 = (v(xm.h1)+v(xm.p1)+abs(v(xm.h1)-v(xm.p1)))/2
+let q1 = v(xm.h1)
 let f1 = (u1+q1+abs(u1-q1))/2-v(xm.w1)
 let u2 = (v(n1)+v(n2)+abs(v(n1)-v(n2)))/2
-let q2 = (v(xm.h2)+v(xm.p2)+abs(v(xm.h2)-v(xm.p2)))/2
+let q2 = v(xm.h2)
 let f2 = (u2+q2+abs(u2-q2))/2-v(xm.w2)
 let u3 = (v(n2)+v(n3)+abs(v(n2)-v(n3)))/2
-let q3 = (v(xm.h3)+v(xm.p3)+abs(v(xm.h3)-v(xm.p3)))/2
+let q3 = v(xm.h3)
 let f3 = (u3+q3+abs(u3-q3))/2-v(xm.w3)
 let u4 = (v(n3)+v(n4)+abs(v(n3)-v(n4)))/2
-let q4 = (v(xm.h4)+v(xm.p4)+abs(v(xm.h4)-v(xm.p4)))/2
+let q4 = v(xm.h4)
 let f4 = (u4+q4+abs(u4-q4))/2-v(xm.w4)
 let u5 = (v(n4)+v(vlcd)+abs(v(n4)-v(vlcd)))/2
-let q5 = (v(xm.h5)+v(xm.p5)+abs(v(xm.h5)-v(xm.p5)))/2
+let q5 = v(xm.h5)
 let f5 = (u5+q5+abs(u5-q5))/2-v(xm.w5)
 meas tran tj1 max f1 from=4.01u to=6u
 meas tran tj2 max f2 from=4.01u to=6u

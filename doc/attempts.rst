@@ -46,6 +46,131 @@ base   first circuit's cross-coupled well pairs                     0.865 tt (M3
 Attempt 3 is kept. It is the best of the three, and the rows stage_junctions and pump_junctions
 stay in signoff/pending with its figures.
 
+Attempts on a well bias with one stable state
+=============================================
+
+The held wells of attempt 3 above restored each hold gate through a cross-coupled pair, which
+latched with every hold switch on after a real start-up (design review S6). The scheme below
+replaces the pair by a restore device whose gate is driven. Its rows are stage_junctions,
+startup_junctions, startup_regulating_junctions and startup_hold_gates, and it was judged by
+the figures of the benches that start where a start-up leaves the pump: stage and
+stage_startup through `signoff sim`, and the startup and regulation benches on the whole
+circuit. "Schematic" figures simulate mainpump as its schematic and "extracted" ones its
+drawn layout, always with auxpump extracted. The stage decks start every hold gate on its well,
+except the schematic stage runs of attempt 1, which started every hold gate at its EN-low
+level.
+
+=====  ==============================================  ===================  ==========
+Try    Change                                          Figure               tt / ss_cold / ff_hot
+=====  ==============================================  ===================  ==========
+1      MRHk's gate on the next transfer gate line;     stage, schematic     0.110 / 0.126 / 0.122
+       restore pair, restore nodes, CPk, PAN and PBN   stage, extracted     0.188 / 0.177 / 0.176
+       removed                                         stage_startup        1.090 / 1.129 / 1.027
+2      attempt 1 with MHk 8/0.5 instead of 4/0.5       stage, schematic     0.115 (tt only)
+                                                       stage_startup, sch.  1.133 (tt only)
+3      attempt 1 with each hold pulse started when     stage, schematic     0.068 / 0.084 / 0.095
+       both kicks of its phase are sensed high         stage, extracted     0.141 / 0.138 / 0.153
+       (nand3 of the phase enable, HIGH13 or HIGH24    stage_startup        1.093 / 1.136 / 1.033
+       and the gate line) instead of with the enable
+=====  ==============================================  ===================  ==========
+
+The figure is junction_max_v, the highest p+ node of any transfer well over its well, in volts;
+stage_startup is extracted. The whole-circuit figures of attempts 1 and 3 at 20 uA:
+
+=======================================================  ==============  ==========================
+Figure                                                   Attempt 1, tt   Attempt 3, tt / ss_cold /
+                                                                         ff_hot
+=======================================================  ==============  ==========================
+Start-up: EN to 4.5 V (us)                               13.66 (sch.)    13.08 / 38.30 / 9.26
+Regulating after start-up: transfer junctions (V)        0.113 (sch.)    0.140 / 0.137 / 0.205
+Regulating after start-up: clamp junctions (V)           0.368 (sch.)    0.358 / 0.309 / 0.421
+Regulating after start-up: largest hold gate offset (V)  0.067 (sch.)    0.140 / 0.137 / 0.119
+Regulating after start-up: ripple (mV)                   68.0 (sch.)     72.9 / 41.5 / 91.2
+Regulating after start-up: efficiency (%)                46.6 (sch.)     46.4 / 45.3 / 39.7
+regulation: ripple (mV)                                  72.7            72.7 / 42.5 / 97.2
+regulation: efficiency (%)                               45.2            45.1 / 44.5 / 40.8
+regulation: transfer junctions (V)                       0.188           0.140 / 0.137 / 0.263
+=======================================================  ==============  ==========================
+
+The start-up runs are the startup bench (extracted, except where marked "sch."), and the
+regulation runs the held-code regulation bench, both through `signoff sim`.
+
+- Attempt 1 took the second stable state away. From every hold gate at its EN-low level, the
+  stage bench settles to the figures that the hand-set state gave before (0.110 V at tt on the
+  schematic against 0.095 V), and in the start-up run every hold gate sits within 0.07 V of its
+  well. Ripple and efficiency are back to their hand-set figures. The restore capacitors and
+  their 5.0 to 5.6 V went with the pair.
+- Attempt 2 widened the hold switch to cut the lead of each node over its well on the kick
+  edge. The figure did not move, so that lead is not set by the switch's resistance, and the
+  attempt was not carried further.
+- Attempt 3 starts each pulse halfway up the kick. A pulse that starts with the phase enable
+  connects the held well to its node while the node is still a whole kick below it, and the
+  well drains into the node before the kick lifts both. Starting later cut the full-duty figure
+  by about a third and the regulating chain junctions to about 0.013 V at tt. What is left in
+  regulation is the hold gate, which rises up to 0.14 V (tt) and 0.26 V (ff_hot) above its
+  well. Design review D2 gives one way this happens; which edge sets the figure was not traced.
+  Its largest offset between pulses after a start-up is 0.137 V at ss_cold, over the 0.1 V of
+  startup_hold_gates, where attempt 1 gave 0.067 V at tt on the schematic. With MHk 8/0.5 the
+  full-duty figure was 0.073 V at tt on the schematic, no better.
+
+Attempt 3 is kept. None of the three touches the start-up figure (1.03 to 1.14 V, worst on
+W4): while the drive exceeds the kick, the upstream node rises above a well held at its
+downstream node's peak, and that needs the start-up mode of design review D1, which is not
+built. The rows stage_junctions, startup_junctions and startup_regulating_junctions stay in
+signoff/pending with the figures of attempt 3.
+
+Attempts on the start-up junctions
+==================================
+
+The startup_junctions row asks that no p+ node of a transfer well rise above the well from the
+disabled state to 4.5 V (stage_startup). With the well bias of attempt 3 above, it gives 1.09
+to 1.14 V, worst on W4 at every corner. The waveforms at tt show two causes:
+
+- The first pumped cycle sets the figure. With EN low every well sits at its node's level
+  (1.70, 1.50, 1.11, 0.72 and 0.35 V for W1 to W5 at tt), and the first kick lifts N1 from
+  1.65 to 3.0 V in about 0.9 ns. A 4/0.5 um hold switch cannot pull 0.5 to 0.6 pF of well up at
+  1.5 V/ns; 16/0.5 um still leaves 0.58 to 1.04 V.
+- Until the peaks of each device's two nodes cross, the upstream node's kicked level is above
+  a well held at the downstream node's peak. They cross at VLCD of about 1.6 V for M4, 2.0 V for
+  M3 and 2.5 V for M2, at 20 uA into 200 pF. N4's peak leads VLCD throughout, so W5 needs no
+  change.
+
+Each attempt below ran on a copy on the schematic, at tt only, through `signoff sim` of
+stage_startup from the disabled state (junction_max_v with M1, M2, M3, M4 and Mr in order).
+None was kept.
+
+=====  ===========================================================  ======================
+Try    Change                                                       junction_max_v (V)
+=====  ===========================================================  ======================
+base   attempt 3 of the well bias                                   1.155: 1.02 / 1.05 /
+                                                                    1.06 / 1.16 / 0.88
+1      an upstream hold switch (4/0.5 um from N(k-1) to Wk, k = 2   1.126: 1.02 / 1.03 /
+       to 4) on the opposite pulse line, with its own gate          1.04 / 1.13 / 0.88
+       capacitor and a restore device gated by Gk, always on
+2      the same on two new lines that fire only while READY is low, 1.105: 0.83 / 0.96 /
+       and the first two pumped cycles' pulses started before the   0.99 / 1.10 / 0.87
+       kick by two flip-flops cleared by EN
+3      attempt 2 with the hold and upstream switches at 16/0.5 um   1.039: 0.58 / 0.73 /
+                                                                    0.78 / 1.04 / 0.81
+=====  ===========================================================  ======================
+
+- Attempt 1 holds each well at the higher of its two peaks only in part: each pulse drags the
+  well down to the lower of the two, and the line's return leaves that switch's gate above the
+  dragged well, by 0.2 to 0.75 V (the same effect as design review D2). Always on, the upstream
+  pulses keep 0.3 to 0.44 V of forward bias into regulation.
+- Attempt 2 cost nothing measurable in regulation once READY was high (stage at tt: 0.068 V,
+  57.0 uA and 49.6 % against 0.068 V, 57.1 uA and 49.7 %). A copy with only the upstream
+  switches pulsing held the figure at or below 0.31 V from the second pumped cycle until M4's
+  peaks crossed, and then grew to 0.63 V by VLCD = 4.3 V, so READY is too late a hand-over for
+  two of the three stages.
+- Attempt 3 shows that a wider switch only partly follows the first kick.
+
+What is left to try is a slower first kick, with the slew of the kick drivers limited for the
+first few pumped cycles and the pulses of those cycles started before the kick (an estimate,
+not a run, gives about 0.25 V of lag with 4/0.5 um switches at a 20 ns edge), and an upstream
+hold that hands over at each stage's own crossing. The row stays in signoff/pending with the
+figures of attempt 3 of the well bias.
+
 Attempts on the pump's capacity at ss_cold
 ==========================================
 

@@ -22,12 +22,10 @@ KAN      out    gate line of M2, M4, active low, idles high
 KBN      out    gate line of M1, M3, Mr, active low, idles high
 WAN      out    well hold pulse for W1, W3, active low, from ENA until KAN falls
 WBN      out    well hold pulse for W2, W4, W5, active low, from ENB until KBN falls
-PAN      out    restore line for W1, W3, high only inside the WAN pulse
-PBN      out    restore line for W2, W4, W5, high only inside the WBN pulse
 =======  =====  ==================================================================
 
-The four well lines are described in Well bias of the main pump. They are made by nand2 and
-nor2 cells outside the handshake chain and load none of its sensing nodes.
+The two well lines are described in Well bias of the main pump. They are made by nand2 cells
+outside the handshake chain and load none of its sensing nodes.
 
 Handshake structure
 -------------------
@@ -109,14 +107,14 @@ riding up with the gates, which adds about 0.02 V to the reverse drive (see Gate
 main pump). With it, clkgen_timing gives dead_min_ns of 0.37, 1.37 and 0.35 ns at tt, ss_cold
 and ff_hot (signoff sim, schematic).
 
-The block has 226 transistors: 156 in 32 sky130_fd_sc_hd cells and 70 drawn devices.
+The block has 218 transistors: 148 in 30 sky130_fd_sc_hd cells and 70 drawn devices.
 
 Timing bench
 ------------
 
 benches/clkgen_timing.sp drives CLK through 200 Ohm with 1 ns edges and EN through 1 kOhm, and
 loads each kick with 12.7 pF plus 0.68 pF, KAN with 2.1 pF, KBN with 3.1 pF, WAN with 0.5 pF,
-WBN with 0.7 pF, PAN with 0.21 pF, PBN with 0.29 pF, STRB with 30 fF and CKREG with 20 fF. The
+WBN with 0.7 pF, STRB with 30 fF and CKREG with 20 fF. The
 pump loads are those of the extracted pumps with 22 um Ca and Cb (see Pump layouts). PUMP comes from a dfrtp_1 clocked by CKREG, whose D input follows a pattern of
 pumped, pumped, skipped, pumped, pumped and skipped cycles. The edge order figures are measured
 in cycle 4 (pumped after pumped), and the falling-edge chain also in cycle 3 (pumped after

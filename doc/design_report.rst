@@ -72,14 +72,14 @@ Changes from the published form
    * - Well bias
      - the parasitic bipolar transistors are said to stay reverse biased (section 4, Fig. 12)
      - each transfer device's n-well is held at its downstream node's peak by a pulsed hold
-       switch with a restore pair and a 0.45 pF reservoir; the clamp wells follow the higher
-       of their two chain nodes through a cross-coupled pair. The restore pair has two stable
-       states, and a start-up reaches the one in which every hold switch stays on
+       switch and a 0.45 pF reservoir, and its gate is returned to the well after every pulse
+       by a device driven from the next transfer gate line; the clamp wells follow the higher
+       of their two chain nodes through a cross-coupled pair
      - The kit's pfet_g5v0d10v5 passes 10 uA at 0.86 V of forward bias and has no vertical
        PNP, so the substrate current of a forward-biased junction is not simulated at all. The
        first circuit's cross-coupled wells were forward biased by 0.78 to 0.87 V, and the held
-       wells are by 0.93 to 1.10 V in the state a start-up reaches. See Well bias of the main
-       pump
+       wells are by 0.14 to 0.15 V at full duty and by 1.03 to 1.14 V from the disabled state.
+       See Well bias of the main pump
    * - Clocks and regulation
      - four clock phases of VDD amplitude, free running
      - clkgen makes the four phases from one 5 MHz CLK by handshakes of sky130_fd_sc_hd cells,
@@ -101,8 +101,9 @@ the benches print each well's lowest voltage against VSS instead (well_substrate
 The table gives the highest forward bias of any p+ node over its well, transfer-device wells
 W1 to W5 and gate-clamp wells X1 to X5 apart, in each mode of operation. A positive figure is a
 forward-biased junction. Every steady-state bench starts in the state that a start-up from EN
-low reaches (see Well bias of the main pump, Starting state), and the row from the hand-set
-state with every hold gate on its well is kept for comparison.
+low reaches (see Well bias of the main pump, Starting state), and the row with the latched
+restore pair of the previous landing is kept for comparison. The figures are from `signoff sim`
+of each bench with the extracted pumps.
 
 .. list-table::
    :header-rows: 1
@@ -113,60 +114,63 @@ state with every hold gate on its well is kept for comparison.
      - Transfer wells, V (tt / ss_cold / ff_hot)
      - Clamp wells, V (tt / ss_cold / ff_hot)
    * - Start-up of the whole circuit at 20 uA, EN to 4.5 V
-     - startup (ss_cold only)
-     - 1.13
-     - 0.75
+     - startup (signoff sim, each corner)
+     - 1.09 / 1.13 / 1.03
+     - 0.71 / 0.77 / 0.68
    * - Start-up from the disabled operating point, full duty
      - stage_startup
-     - 1.09 / 1.13 / 1.03
-     - 0.69 / 0.75 / 0.68
+     - 1.09 / 1.14 / 1.03
+     - 0.71 / 0.77 / 0.68
    * - Regulating at 20 uA after that start-up, the last 10 us
-     - startup (ss_cold), make startup-regulation (tt, ff_hot)
-     - 1.02 / 1.10 / 0.94
-     - 0.35 / 0.29 / 0.51
+     - startup (signoff sim, each corner)
+     - 0.140 / 0.137 / 0.205
+     - 0.36 / 0.31 / 0.42
    * - Regulating at 20 uA, skips included
      - regulation
-     - 1.02 / 1.10 / 0.94
-     - 0.35 / 0.29 / 0.51
+     - 0.140 / 0.137 / 0.263
+     - 0.36 / 0.31 / 0.42
    * - Pumping at full duty, VLCD at 5.0 V
      - stage
-     - 1.01 / 1.08 / 0.93
-     - 0.35 / 0.30 / 0.42
-   * - The same from the hand-set state
-     - stage, signoff run of the previous landing
-     - 0.196 / 0.152 / 0.227
+     - 0.141 / 0.138 / 0.153
      - 0.36 / 0.29 / 0.42
-   * - A skip of 25 cycles
+   * - The same with the latched restore pair
+     - stage, signoff run of the previous landing
+     - 1.007 / 1.081 / 0.934
+     - 0.35 / 0.30 / 0.42
+   * - A skip of 30 cycles
      - stage_skip (make reachable, tt only)
-     - 0.86
-     - 0.04
+     - 0.019
+     - 0.06
    * - EN falling after regulation, code 0, no load
      - enlow (ff_hot only)
-     - 0.66
-     - 0.18
+     - 0.032
+     - 0.28
+   * - EN low, and EN rising again after it fell
+     - not run
+     - 
+     - 
 
 The specification asks that every well junction stay reverse biased through start-up, pumping,
 skipping and EN falling. The design does not meet that, and the rows stage_junctions,
 clamp_junctions, startup_junctions and startup_regulating_junctions stand unmet in
 signoff/pending with these figures:
 
-- A start-up leaves every hold gate at its EN-low level while its well rises. The restore pair
-  then latches with the restore node on the well and the hold switch on, so from then on each
-  transfer well follows its downstream node down on every kick, and the upstream kick rises
-  about 1 V above it. The part regulates in that state with the transfer junctions conducting
-  on every pumped cycle (Design review, S6). A well bias with one stable state is not built.
-- From the hand-set state the held wells lag their nodes by 0.15 to 0.23 V on the kick edge,
-  which is what the benches reported before they were moved to the state a start-up reaches.
-  Three attempts on that figure are recorded (Attempts on the well bias).
+- The held wells lag their nodes by 0.14 to 0.15 V on the kick edge at full duty. In
+  regulation the chain nodes stay within about 0.02 V of their wells, but the hold gates rise
+  up to 0.14 V at tt and 0.26 V at ff_hot above theirs (Design review, D2). Three attempts on a well bias with one stable state are
+  recorded (Attempts on a well bias with one stable state), and three on the held wells before
+  it (Attempts on the well bias).
 - The gate-clamp wells follow the higher of their two chain nodes through cross-coupled pairs,
   which act only past a threshold. Widening the pairs and the clamps halved the figure, and
   holding the clamp wells with the transfer wells cost a quarter of the capacity (Attempts on
   the gate clamp wells).
-- At start-up the held wells have no start-up mode. While the drive exceeds the kick, the
-  upstream node's kicked level is above a well held at the downstream peak. A mode in which
-  each well follows its upstream node until READY rises is the fix found in the review of the
-  held wells (Design review, V1). It is not built.
-- With EN low the wells float and W1 is not tied to VDD (Design review, V6 and S3).
+- At start-up the held wells have no start-up mode. The first kick lifts each node faster than
+  its hold switch lifts the well, and while the drive exceeds the kick, the upstream node's
+  kicked level is above a well held at the downstream peak. Three recorded attempts (Attempts
+  on the start-up junctions) reached 1.04 V at tt at best; a slower first kick is next (Design
+  review, D1).
+- With EN low the wells float and W1 and X1 are not tied to VDD (Design review, V6, S3 and D3),
+  and no bench prints the junctions with EN low or after EN rises again.
 
 Extrapolated along the slope between the kit model's 3.7 nA at 0.58 V and 10.4 uA at 0.86 V,
 one 40/0.5 um device passes about 1 pA at 0.3 V, against 10 uA at the 0.86 V of the first
@@ -193,58 +197,59 @@ must keep every terminal between -0.3 V and 1.98 V.
      - Run
    * - g5v0d10v5 gate to any terminal, full duty
      - 5.5 V
-     - 5.40 / 5.23 / 5.49 V
+     - 3.79 / 3.18 / 4.34 V
      - stage (row hv_gate)
    * - g5v0d10v5 gate to any terminal, start-up from the disabled state
      - 5.5 V
-     - **6.52 / 6.24 / 6.37** V
+     - 4.60 / 4.15 / 4.93 V
      - stage_startup (row startup_hv_gate)
    * - g5v0d10v5 drain to source, full duty and start-up
      - 10.5 V
-     - 5.39 / 5.22 / 5.45 V and 6.51 / 6.24 / 6.33 V
+     - 3.28 / 2.76 / 3.60 V and 4.60 / 4.15 / 4.93 V
      - stage, stage_startup (rows hv_drain, startup_hv_drain)
    * - cap_mim_m3_1, full duty
      - 5.0 V
-     - **5.49 / 5.37 / 5.57** V
+     - 4.18 / 3.98 / 4.43 V
      - stage (row mim_voltage)
    * - cap_mim_m3_1, start-up from the disabled state
      - 5.0 V
-     - **5.10 / 5.02 / 5.16** V
+     - 4.01 / 3.69 / 4.24 V
      - stage_startup (row startup_mim_voltage)
+   * - cap_mim_m3_1 through a skip of about 5.9 us
+     - 5.0 V
+     - 4.41 V (ff_hot only)
+     - stage_skip (row skip_mim_voltage)
    * - g5v0d10v5 gate, drain and MIM after EN falls
      - 5.5, 10.5, 5.0 V
-     - 3.76, 3.76 and 4.13 V (ff_hot only)
+     - 2.70, 2.70 and 4.40 V (ff_hot only)
      - enlow, no row
    * - 1.8 V devices, highest node while regulating
      - 1.98 V
-     - 2.137 V (ff_hot only)
+     - **2.156** V (ff_hot only)
      - enlow (row thin_oxide_regulating)
    * - 1.8 V devices, lowest node while regulating
      - -0.3 V
-     - -0.141 V (ff_hot only)
+     - -0.118 V (ff_hot only)
      - enlow (row thin_oxide_regulating_min)
    * - 1.8 V devices, highest node after EN falls
      - 1.98 V
-     - 2.073 V (ff_hot only)
+     - **2.074** V (ff_hot only)
      - enlow (row thin_oxide_en_low)
    * - Divider taps, tree and VFB after EN falls
      - 1.98 V
-     - 1.217 V (ff_hot only)
+     - 1.235 V (ff_hot only)
      - enlow (row divider_en_low)
 
-In the state that a start-up reaches, neither the hold switches' restore pairs nor their
-capacitors stay within their ratings. Each hold gate stays at its EN-low level while the
-restore node rises with its well, so the gate of MRH5 stands 6.24 to 6.52 V above its drain
-H5 in the start-up from the disabled state, and with the restore node on its well and PBN low
-between pulses CP5 carries 5.37 to 5.57 V at full duty, against 5.5 V and 5.0 V (Design
-review, S4 and S6). From the hand-set state every thick-oxide device and, while the pump runs
-every cycle, every capacitor stayed within its rating, but in a long skip at ff_hot CP4 and
-CP5 drifted to 5.55 V before EN falls and 5.33 V after it (Design review, L6). The rows
-startup_hv_gate, mim_voltage and startup_mim_voltage stand unmet in signoff/pending. The well
-reservoirs of W3 to W5 first ran to VSS and reached 6.0 V at ff_hot, beyond the MIM's range,
-and now go to VDD.
+Every thick-oxide device and every capacitor stays within its rating in every run. The
+restore pairs of the hold switches set the worst figures before: a start-up left each hold gate
+at its EN-low level while its well rose, which put 6.24 to 6.52 V on MRH5's gate over its
+drain, and the restore capacitor CP5 carried 5.37 to 5.57 V at full duty and CP4 and CP5 5.55 V
+in a long skip at ff_hot (Design review, S4, S6 and L6). The pairs are gone, and the hold gates
+are restored onto their wells in every pumped cycle. The well reservoirs of W3 to W5 first ran
+to VSS and reached 6.0 V at ff_hot, beyond the MIM's range, and now go to VDD.
+
 The 1.8 V devices do not stay within theirs. The gate lines KAN and KBN and kit-cell outputs
-rise up to 0.14 V above VDD at ff_hot, where VDD is 1.98 V, because the gate kicks couple back
+rise up to 0.18 V above VDD at ff_hot, where VDD is 1.98 V, because the gate kicks couple back
 through Ca, Cb and the clamp gates and fast cell inputs bump their outputs.
 The rows thin_oxide_regulating and thin_oxide_en_low stand unmet in signoff/pending after three
 recorded attempts (Attempts on the 1.8 V nodes while regulating).

@@ -326,9 +326,10 @@ from the extracted pumps and name their runs.
        vertical PNP (gain 17 to 19) would send most of it into the substrate, tied only by a
        ring at the block's edge
      - critical
-     - None yet: the held wells have no start-up mode (V1). A well bias in which no well sits
-       below either terminal of its device at any kick edge, and substrate taps beside the
-       transfer row and the clamps, are still to be built
+     - In part: p-tap strips now run along both sides of the transfer row and between the gate
+       clamps, tied to VSS, to collect the injected current. The held wells still have no
+       start-up mode, and a well bias in which no well sits below either terminal of its
+       device at any kick edge is not built (D1)
      - startup at ss_cold (junction_peak_v, no row); stage_startup at every corner (row
        startup_junctions, listed, 1.03 to 1.13 V)
    * - S2
@@ -337,8 +338,8 @@ from the extracted pumps and name their runs.
      - major
      - stage_startup now starts from the operating point with PUMP held low and releases PUMP
        just after a CLK edge. The junction figure went from 1.41 to 1.62 V to 1.03 to 1.13 V,
-       and the real start-up showed two new misses: MRH5's gate P5 reaches 6.24 to 6.52 V over
-       its drain H5, and CP4 or CP5 5.02 to 5.16 V (both from S6)
+       and the real start-up showed two new misses, MRH5's gate P5 at 6.24 to 6.52 V over its
+       drain H5 and CP4 or CP5 at 5.02 to 5.16 V, which went with the restore pair (S6)
      - stage_startup at every corner (rows startup_junctions, startup_hv_gate and
        startup_mim_voltage, listed); figures before and after in Well bias of the main pump
    * - S3
@@ -353,9 +354,11 @@ from the extracted pumps and name their runs.
        (enlow from the hand-set state); in the state a start-up reaches, P5 sits on its well, so
        CP5 carries 5.37 to 5.57 V at full duty
      - major
-     - None yet: the restore circuit is not changed
-     - stage (row mim_voltage, listed); enlow (mim_max_v, no row); pending row
-       restore_capacitor_rating
+     - The restore pair and its capacitors are gone (see S6): each hold gate is returned to its
+       well by a device whose gate is the next transfer gate line. The highest MIM is now CK4
+       or CW at 3.98 to 4.43 V at full duty and 4.41 V through a 5.9 us skip at ff_hot
+     - stage at every corner (row mim_voltage); stage_skip at ff_hot through a skip of about
+       5.9 us (row skip_mim_voltage); enlow (mim_max_v, no row)
    * - S5
      - skip_ctrl clears its flip-flops only on EN low and READY is only ever set, so a supply
        ramp with EN high leaves READY and PUMP undefined
@@ -369,12 +372,83 @@ from the extracted pumps and name their runs.
        conduct on every pumped cycle. The benches started from a hand-set .ic with every hold
        gate on its well, the other stable state, which no start-up reaches
      - critical
-     - The benches now start where a start-up ends: the start-up bench runs on 11.2 us past
-       READY and prints the junctions and each hold gate's and restore node's offset from its
-       well, and the stage decks and held-code runs start with every hold gate at its EN-low
-       level and the restore node on its well. In that state the binding rows ripple (tt
-       105.9 mV, ff_hot 148.2 mV) and efficiency (ff_hot 31.2 %) miss. The circuit fix, a well
-       bias with one stable state, is not built
-     - startup at ss_cold (rows startup_regulating_junctions and startup_hold_gates, listed),
-       make startup-regulation at tt and ff_hot, make reachable at tt; regulation at every
-       corner (rows ripple and efficiency, listed)
+     - The benches start where a start-up ends (the start-up bench runs on 11.2 us past
+       READY and prints the junctions and each hold gate's offset from its well), and the
+       restore pair is replaced by MRHk with its gate on the next transfer gate line, which
+       returns each hold gate to its well in every pumped cycle whatever state it was left in.
+       The stage bench now gives the same figures from every hold gate on its well, 2 V below
+       it and at its EN-low level, and ripple and efficiency are met at every corner
+     - startup at ss_cold (rows startup_regulating_junctions and startup_hold_gates), make
+       startup-regulation at tt and ff_hot, make reachable at tt; regulation at every corner
+       (rows ripple and efficiency)
+
+Review of the driven restore
+----------------------------
+
+Before the restore pair was replaced, one reviewer who had not worked on the circuit was given
+the specification, the scheme (each hold gate returned to its well by MRHk with its gate on the
+next transfer gate line, no restore node) and the clock order, and worked the cases of
+disabled state, start-up, regulation, a long skip, EN falling and EN rising again 1 us later by
+hand at ss_cold and ff_hot. No simulation was run for the review. The reviewer found no second
+stable state: MRHk's source is the well, at or above the next device's source, so it conducts
+whenever the next device transfers, and Hk does not feed back into its own restore. The rows
+give the faults that were found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - D1
+     - Start-up: while the drive exceeds the kick, the upstream node's kicked level rises above
+       a well held at its downstream node's peak (N1 from 1.31 to 2.82 V against W2 at about
+       1.17 V on the first edge at ss_cold, then 0.2 to 0.5 V on every cycle for about 40
+       cycles at ss_cold and 20 at ff_hot), and in the first pulses MHk must lift its well by a
+       whole kick, so the node leads its well by about 0.6 V
+     - critical
+     - None yet. Three attempts on a copy (upstream hold switches, always on or until READY,
+       and wider switches) reached 1.04 V at tt at best against 1.155 V: the first kick sets
+       the figure, and the peaks of M4, M3 and M2 cross at VLCD of 1.6, 2.0 and 2.5 V, so READY
+       is too late a hand-over. A slower first kick and a hand-over at each stage's own
+       crossing are next (Attempts on the start-up junctions)
+     - stage_startup at every corner (row startup_junctions, listed); startup at ss_cold
+   * - D2
+     - A well that falls during its own pulse leaves Hk above it when the line returns: after
+       EN falls between ENA and the end of the cycle, skip_ctrl clears PUMP at once, phase 2
+       never runs and the next phase-1 peaks come back 0.7 to 1.1 V below the held W1 and W3;
+       a restart from a partly bled VLCD does the same on W4 and W5. Hk then stands 0.2 V
+       (ss_cold) to 0.7 V (ff_hot) above its well for 1 to 3 ns, under 1 fC an event
+     - major
+     - Hold pulses now start when the kicks are sensed high (HIGH13, HIGH24) instead of with
+       the phase enable, which halves the drop within a pulse (see Attempts on a well bias with
+       one stable state). PUMP is still cleared at once when EN falls; clearing it only at
+       CKREG goes with the logic's power-up behaviour (S5)
+     - enlow at ff_hot (junction_after_en_v, no row); regulation (junction_peak_v, pending row
+       pump_junctions)
+   * - D3
+     - With EN low, VDD stands 0.173 V over W1 and 0.279 V over X1 at ss_cold, and a tie of W1
+       and X1 to VDD alone would leave W2 to W5 0.15 to 0.18 V under their upstream nodes,
+       because M1 with its gate on N1 acts as a diode from VDD and feeds the chain into the
+       divider
+     - minor
+     - None yet: tie W1 and X1 to VDD through a PMOS switched by EN, and hold KB high so that
+       G1 sits at VDD and M1 blocks while EN is low, so that the chain bleeds to 0 V with VLCD
+     - not covered by a printed figure (S3); pending row pump_junctions
+   * - D4
+     - In the first phase 2 at ff_hot N4 kicks to about 3.6 V while G5 falls to -1.2 to
+       -1.7 V, so MRH4 and MRH5 see 4.2 to 5.3 V from well to gate, as Mr does
+     - minor
+     - None needed while it stays under 5.5 V; stage_startup prints it
+     - stage_startup at every corner (row startup_hv_gate)
+   * - D5
+     - The benches started every hold gate at its EN-low level, far below its well; with the
+       driven restore no start-up leaves it there, and before the first restore the open hold
+       switches drain every well into its node in the first cycle
+     - minor
+     - The stage decks and held-code runs start every hold gate on its well, and make reachable
+       keeps the far-below and EN-low starts as checks
+     - make reachable at tt (stage, stage_skip, regulation, enlow from three starts)

@@ -187,5 +187,18 @@ Benches that started in a state the circuit never reaches
   off, so the pair latches with the hold switch on. The hand-set .ic picked the other state.
 - Fix: the held-code runs and the stage decks start with each Hk at its EN-low level and Pk on
   its well, the state a start-up reaches, and the start-up bench runs on into 10 us of
-  regulation and prints the junctions and each floating gate's offset from its well. The
-  restore pair itself is not changed yet (see Well bias of the main pump).
+  regulation and prints the junctions and each floating gate's offset from its well. Once the
+  restore pair was replaced (next note), a start-up returns every Hk to its well, and the decks
+  start there again; make reachable runs them from the other starts too.
+
+Restore pair that latched with the hold switch on
+-------------------------------------------------
+
+- Seen in the same start-up run: every hold gate stayed at its EN-low level while its well
+  rose, and the pair of restore devices around it never brought it back.
+- Cause: MRPk, the partner that set the restore node Pk, had the hold gate itself as its gate.
+  With Hk far below the well, MRPk tied Pk to the well on every restore pulse before MRHk could
+  lift Hk, so the pair held itself in that state.
+- Fix: the pair and its restore node are gone. MRHk's gate is now the next transfer gate line,
+  which the gate pump drives low for the rest of every pumped phase, so Hk returns to its well
+  in every pumped cycle from any level (see Well bias of the main pump, Gate restore).

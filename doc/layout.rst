@@ -30,9 +30,16 @@ edge too and runs down to a 4 um met4 strap under the columns.
 The transfer devices M1 to MR sit in a row along the bottom edge, each under the gap between
 the columns of its two nodes, so both nodes come straight down onto it. Two 4 um met2 bands
 strap the source and drain fingers. Beside each transfer device sit its well hold switch MHk and
-the restore pair MRHk and MRPk, each PMOS in its own n-well with its own guard ring tied to Wk.
-The well capacitors CWk, CHk and CPk sit below the devices, over met2 buses for VSS, VDD, WAN,
-WBN, PAN and PBN. A p-tap ring on VSS around the block is the only substrate tie.
+its restore device MRHk, each PMOS in its own n-well with its own guard ring tied to Wk. The
+well capacitors CWk and CHk sit below the devices, over met2 buses for VSS, VDD, WAN and WBN.
+Each MRHk gate reaches the next transfer gate line on a met3 run at y = 20 um, under the device
+row, and MRH4 and MRH5 share one run on G5.
+
+A p-tap ring on VSS runs around the block, and two p-tap strips run along the device row, at
+y = 22.1 and 37.9 um, 1.2 to 1.6 um from the transfer wells, to collect the current that a
+forward-biased p+/n-well junction injects into the substrate through the vertical PNP. The
+upper strip is met1 from ring to ring; the lower one runs on local interconnect under the gate
+lines and drops to the VSS bus between stages.
 
 Auxiliary pump
 --------------
@@ -49,8 +56,9 @@ edge. The chain nodes N1 to N4 and VLCD run on 1 um met3 trunks between the colu
 feeding the clamp and well pair on both sides of it.
 
 Every PMOS sits in its own n-well with its own guard ring: MSk, MXAk and MXBk each tie their
-ring to Xk, and MIP to VDD. MIN's guard ring and the p-tap row are on VSS and are the block's
-only substrate taps. No n+ diffusion sits on a gate node.
+ring to Xk, and MIP to VDD. MIN's guard ring, the p-tap row and six vertical p-tap strips
+between and beside the clamps, which rise from the row to y = 38.5 um, are on VSS. No n+
+diffusion sits on a gate node.
 
 The clamp takes the gate node on its eight inner drain strips and the chain node on the nine
 outer source strips. Interleaved strips couple the gate to the chain node, which costs gate

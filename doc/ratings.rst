@@ -52,48 +52,43 @@ of a node share their plates, so each node's group is measured once.
   the IP (the divider's and comparator's MIMs included) after EN falls from regulation at
   code 0. Its netlist is read for the devices, so no list is kept by hand.
 
-For the stage bench at each corner we checked the loop against the waveforms written out from
-the same deck, with every device taken from the netlist. All 35 pfet_g5v0d10v5 and 48
-cap_mim_m3_1 instances gave the same three worst values and devices.
+For the stage bench at each corner of the earlier circuit, with its restore pairs, we checked
+the loop against the waveforms written out from the same deck, with every device taken from the
+netlist. All 35 pfet_g5v0d10v5 and 48 cap_mim_m3_1 instances gave the same three worst values
+and devices. That check was not repeated on the present circuit, which has 30 and 43.
 
 Figures
 -------
 
-The stage and stage_startup figures come from `signoff run` in .ci/run on a clean clone, with
+The stage, stage_startup and stage_skip figures come from `signoff sim` of each bench with
 mainpump and auxpump extracted from their layouts, and the enlow figures from the enlow run at
-ff_hot of the same CI run. Every bench starts in the state that a start-up from EN low reaches
-(see Well bias of the main pump, Starting state), and stage_startup starts from the disabled
-operating point. The worst device follows each figure, by its schematic name (enlow names
-extracted devices, which are mapped back here by their terminals).
+ff_hot of the same kind. The stage decks start every hold gate on its well, where a start-up
+leaves it (see Well bias of the main pump, Starting state), and stage_startup starts from the
+disabled operating point. The worst device follows each figure, by its schematic name (enlow
+names extracted devices, which are mapped back here by their terminals).
 
 ==============================  ===================  ===================  ===================  =====
 Figure (V)                      tt                   ss_cold              ff_hot               Limit
 ==============================  ===================  ===================  ===================  =====
-Gate, stage                     5.40 MH5 to drain    5.23 MRH5 to drain   5.49 MH5 to drain    5.5
-Gate, stage_startup             **6.52** MRH5 drain  **6.24** MRH5 drain  **6.37** MH5 drain   5.5
-Drain, stage                    5.39 MRH5            5.22 MRH5            5.45 MRH5            10.5
-Drain, stage_startup            6.51 MRH5            6.24 MRH5            6.33 MRH5            10.5
-MIM, stage                      **5.49** CP5         **5.37** CP5         **5.57** CP5         5.0
-MIM, stage_startup              **5.10** CP4         **5.02** CP4         **5.16** CP5         5.0
-Gate, enlow after EN falls                                                3.76 MRP5 to drain   5.5
-Drain, enlow after EN falls                                               3.76 MRH5            10.5
-MIM, enlow after EN falls                                                 4.13 CP5             5.0
+Gate, stage                     3.79 M1 to well      3.18 M1 to well      4.34 M1 to well      5.5
+Gate, stage_startup             4.60 MS4 to source   4.15 MS4 to source   4.93 MS4 to source   5.5
+Drain, stage                    3.28 M4              2.76 MXA4            3.60 MXA4            10.5
+Drain, stage_startup            4.60 M4              4.15 M4              4.93 M4              10.5
+MIM, stage                      4.18 CK4             3.98 CK4             4.43 CW2             5.0
+MIM, stage_startup              4.01 CW2             3.69 CW2             4.24 CW2             5.0
+MIM, stage_skip (5.9 us skip)                                             4.41 CW2             5.0
+Gate, enlow after EN falls                                                2.70 MH5 to source   5.5
+MIM, enlow after EN falls                                                 4.40 CW2             5.0
 ==============================  ===================  ===================  ===================  =====
 
-No row holds the enlow lines. Every worst case is now in the well hold circuit of W4 or W5. A
-start-up leaves each hold gate Hk at its EN-low level (about 0.4 to 0.5 V for H5) while its well
-rises to about 5.4 V, and the restore pair latches with Pk on the well. The hold switch MH5 then
-has N4's peak on its drain against H5 on its gate, MRH5 has P5 on its gate against H5 on its
-drain, and the restore capacitor CP5, with P5 on the well and PBN low between pulses, carries
-the whole well voltage. The rows hv_gate at ff_hot (5.49 V) and hv_drain pass with little
-margin, and startup_hv_gate, mim_voltage and startup_mim_voltage stand unmet in signoff/pending
-(design review S4 and S6).
-
-From the hand-set state with every hold gate on its well, which no start-up reaches, the same
-benches gave at most 4.71 V of gate stress (MRH5 at ss_cold in start-up from every node at
-0 V), and the capacitors stayed within 5.0 V while the pump ran every cycle. In a long skip the
-restore node drifted up to its well through MRP and the line idled low, so CP5 carried 5.55 V
-at ff_hot before EN fell and 5.33 V after it (design review L6).
+The row skip_mim_voltage holds the stage_skip line at ff_hot; no row holds the enlow lines.
+Every device and capacitor is now within its rating in every run. The hold switches' restore
+pairs set the worst figures before: a start-up left each hold gate at its EN-low level while
+its well rose, and the latched pair put 6.24 to 6.52 V on MRH5's gate over its drain and
+5.37 to 5.57 V on the restore capacitor CP5, and in a long skip at ff_hot CP4 and CP5 carried
+5.55 V (design review L6, S4 and S6). The pair and its capacitors are gone, and each hold gate
+is restored onto its well in every pumped cycle, so no node inside a well rests a whole well
+voltage away from a line.
 
 Well reservoirs
 ---------------

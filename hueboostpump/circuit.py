@@ -14,7 +14,7 @@ TMAX_NS = 2.0
 # Internal nodes saved for the figures; the well nodes give the junction peaks.
 CHAIN = ["xdut.n1", "xdut.n2", "xdut.n3", "xdut.n4"]
 WELLS = [f"xdut.xmainpump.w{stage}" for stage in range(1, 6)]
-HOLD_GATES = [f"xdut.xmainpump.{kind}{stage}" for kind in "hp" for stage in range(1, 6)]
+HOLD_GATES = [f"xdut.xmainpump.h{stage}" for stage in range(1, 6)]
 CLAMP_WELLS = [f"xdut.xauxpump.x{stage}" for stage in range(1, 6)]
 GATES = [f"xdut.g{stage}" for stage in range(1, 6)]
 SAVED = ["vlcd", "vdd", "clk_pin", "en_pin", "xdut.k1", "xdut.vfb", "xdut.low", "xdut.pump", "ready",
@@ -97,10 +97,10 @@ def trim_sources(code, vdd):
 
 
 def float_drop():
-    """The bench parameter float_drop, or None where it is not set or negative."""
+    """The bench parameter float_drop: 0 where it is not set, None where it is negative."""
     text = os.environ.get("SIGNOFF_FLOAT_DROP")
     if text is None:
-        return None
+        return 0.0
     try:
         value = float(text)
     except ValueError:
@@ -108,13 +108,12 @@ def float_drop():
     return value if value >= 0 else None
 
 
-def initial_conditions(vlcd, vdd, drop=None):
+def initial_conditions(vlcd, vdd, drop=0.0):
     """Node voltages near regulation with every kick low, so held-code runs settle in a few cycles.
 
-    A start-up from EN low leaves each hold gate Hk at its EN-low level, about VDD (6 - k)/5,
-    while its well rises, and latches the restore pair with Pk on the well (startup bench,
-    regulating stretch), so the runs start there. A drop starts every Hk and Pk that far below
-    its well instead (make reachable).
+    Each hold gate Hk starts on its well, where the restore returns it after every pumped cycle
+    of a start-up. A drop starts every Hk that far below its well instead, and None at its
+    EN-low level, about VDD (6 - k)/5 (make reachable).
     """
     step = (vlcd - vdd) / 4.4
     levels = {"vlcd": vlcd}
@@ -128,7 +127,6 @@ def initial_conditions(vlcd, vdd, drop=None):
     for stage in range(1, 6):
         well = levels[f"xdut.xmainpump.w{stage}"]
         levels[f"xdut.xmainpump.h{stage}"] = vdd * (6 - stage) / 5 if drop is None else well - drop
-        levels[f"xdut.xmainpump.p{stage}"] = well - (drop or 0.0)
     return ".ic " + " ".join(f"v({node})={value:.3f}" for node, value in levels.items()) + "\n"
 
 

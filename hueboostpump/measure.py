@@ -257,14 +257,13 @@ PULSE_LINES = ["xdut.wan", "xdut.wbn", "xdut.wan", "xdut.wbn", "xdut.wbn"]  # ho
 
 def junction_peaks(waves, t0):
     """Largest forward bias of every p+ node over its n-well: transfer devices, well
-    hold switches and their restore pairs, and the gate clamps with their well switches."""
+    hold switches and their restore devices, and the gate clamps with their well switches."""
     t = waves["time"]
     keep = t >= t0
     peaks = {}
     for stage, name in enumerate(DEVICES):
         well = waves[f"v(xdut.xmainpump.w{stage + 1})"][keep]
-        for terminal in CHAIN[stage:stage + 2] + [f"xdut.xmainpump.h{stage + 1}",
-                                                  f"xdut.xmainpump.p{stage + 1}"]:
+        for terminal in CHAIN[stage:stage + 2] + [f"xdut.xmainpump.h{stage + 1}"]:
             anode = waves[f"v({terminal})"][keep]
             peaks[f"{name}_{terminal.split('.')[-1]}"] = peak_forward_bias(t[keep], anode, well)
         clamp = waves[f"v(xdut.xauxpump.x{stage + 1})"][keep]
@@ -295,15 +294,14 @@ def well_substrate_peaks(waves, t0):
 
 
 def floating_gate_offsets(waves, t0, vdd, guard):
-    """Each hold gate's and restore node's offset from its well where its hold pulse is quiet.
+    """Each hold gate's offset from its well where its hold pulse is quiet.
 
-    Returns {"h1": (lowest, largest magnitude), ..., "p5": (...)} in volts.
+    Returns {"h1": (lowest, largest magnitude), ..., "h5": (...)} in volts.
     """
     t = waves["time"]
     offsets = {}
-    for kind in "hp":
-        for stage in range(1, 6):
-            offsets[f"{kind}{stage}"] = offset_between_pulses(
-                t, waves[f"v(xdut.xmainpump.{kind}{stage})"], waves[f"v(xdut.xmainpump.w{stage})"],
-                waves[f"v({PULSE_LINES[stage - 1]})"], vdd / 2, guard, t0)
+    for stage in range(1, 6):
+        offsets[f"h{stage}"] = offset_between_pulses(
+            t, waves[f"v(xdut.xmainpump.h{stage})"], waves[f"v(xdut.xmainpump.w{stage})"],
+            waves[f"v({PULSE_LINES[stage - 1]})"], vdd / 2, guard, t0)
     return offsets

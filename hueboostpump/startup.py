@@ -33,8 +33,6 @@ def regulating_stretch(waves, vdd):
     peaks = measure.junction_peaks(waves, t0)
     transfer, clamp = measure.split_peaks(peaks)
     offsets = measure.floating_gate_offsets(waves, t0, vdd, GUARD_NS * 1e-9)
-    holds = {name: value for name, value in offsets.items() if name.startswith("h")}
-    restores = {name: value for name, value in offsets.items() if name.startswith("p")}
     return {
         "t_ready_us": 1e6 * t_ready,
         "regulating_vlcd_mean_v": loop["vlcd_mean_v"],
@@ -46,9 +44,8 @@ def regulating_stretch(waves, vdd):
         "regulating_transfer_junction_peak_v": transfer,
         "regulating_clamp_junction_peak_v": clamp,
         "regulating_well_substrate_peak_v": measure.worst(measure.well_substrate_peaks(waves, t0))[1],
-        "hold_gate_offset_min_v": min(low for low, _ in holds.values()),
-        "hold_gate_offset_max_v": max(size for _, size in holds.values()),
-        "restore_offset_min_v": min(low for low, _ in restores.values()),
+        "hold_gate_offset_min_v": min(low for low, _ in offsets.values()),
+        "hold_gate_offset_max_v": max(size for _, size in offsets.values()),
     }, peaks, offsets
 
 

@@ -183,6 +183,22 @@ rect mcon 3.5 [expr {$y_tap - 0.085}] [expr {$right - 1.24}] [expr {$y_tap + 0.0
 rect metal1 3.44 [expr {$y_tap - 0.2}] [expr {$right - 1.18}] [expr {$y_tap + 0.2}]
 rect metal1 [expr {$x_inverter + 0.935}] [expr {$y_tap - 0.2}] [expr {$x_inverter + 1.165}] [expr {$y_nmos - 2.3}]
 
+# Clamp side taps
+# Strips rise from the row beside every clamp well. Metal1 stops below the gate
+# wires at y_clamp + 2.82, and the strips go on above on local interconnect only.
+set tap_top [expr {$y_clamp + 4.0}]
+set tap_m1_top [expr {$y_clamp + 2.3}]
+set x_taps [list [expr {[column 1] - $reach + 0.5}]]
+for {set k 1} {$k <= 4} {incr k} { lappend x_taps [expr {[column $k] + $reach}] }
+lappend x_taps [expr {$right - 3.0}]
+foreach x $x_taps {
+    rect psubdiff [expr {$x - 0.205}] $y_tap [expr {$x + 0.205}] $tap_top
+    rect psubdiffcont [expr {$x - 0.085}] $y_tap [expr {$x + 0.085}] [expr {$tap_top - 0.12}]
+    rect locali [expr {$x - 0.085}] $y_tap [expr {$x + 0.085}] [expr {$tap_top - 0.04}]
+    rect mcon [expr {$x - 0.085}] $y_tap [expr {$x + 0.085}] [expr {$tap_m1_top - 0.06}]
+    rect metal1 [expr {$x - 0.2}] $y_tap [expr {$x + 0.2}] $tap_m1_top
+}
+
 # KB INVERTER
 device sky130_fd_pr__nfet_01v8 XMIN $x_inverter $y_nmos w 4 l 0.15 nf 2
 device sky130_fd_pr__pfet_01v8 XMIP $x_inverter $y_pmos w 4 l 0.15 nf 4

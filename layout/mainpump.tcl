@@ -91,12 +91,14 @@ set device_y 30.0
 set strap_y1 39.0
 set strap_y2 43.0
 set stack_y 41.0
-set ports {VDD VSS K1 K2 K3 K4 G1 G2 G3 G4 G5 N1 N2 N3 N4 VLCD WAN WBN PAN PBN}
+set gate_route_y 20.0
+set tap_y [list [expr {$device_y - 7.9}] [expr {$device_y + 7.9}]]
+set ports {VDD VSS K1 K2 K3 K4 G1 G2 G3 G4 G5 N1 N2 N3 N4 VLCD WAN WBN}
 
 # BOTTOM-PLATE BUSES
 # Met2 buses run under the small capacitors. Each plate drops a via2 onto its
 # own bus from a met3 tab beside the capm, because via2 may not sit under capm.
-set bus_y [dict create VSS 3.6 VDD 5.6 WAN 7.6 WBN 9.6 PAN 15.8 PBN 18.0]
+set bus_y [dict create VSS 3.6 VDD 5.6 WAN 7.6 WBN 9.6]
 dict for {net y} $bus_y {
     rect m2 0 [expr {$y - 0.6}] $block_w [expr {$y + 0.6}]
     if {$net ne "VDD"} { pin $net m2 0 [expr {$y - 0.6}] 1.0 [expr {$y + 0.6}] [port_index $net] }
@@ -110,6 +112,37 @@ ring li 0.535 0.33
 ring mcon 0.615 0.17 1.2
 ring m1 0.535 0.33 1.12
 foreach x [list 0.7 [expr {$block_w - 0.7}]] { via via1 $x [dict get $bus_y VSS] 0.26 0.8 }
+
+# ROW TAPS
+# P-tap strips below and above the device row collect the current that the
+# wells' vertical PNPs inject into the substrate when a p+ junction forward
+# biases. The lower strip is cut on met1 at the gate lines, so each piece
+# between stages drops to the VSS bus.
+proc tap_strip {y x1 x2} {
+    rect psd $x1 [expr {$y - 0.3}] $x2 [expr {$y + 0.3}]
+    rect psc [expr {$x1 + 0.215}] [expr {$y - 0.085}] [expr {$x2 - 0.215}] [expr {$y + 0.085}]
+    rect li [expr {$x1 + 0.135}] [expr {$y - 0.165}] [expr {$x2 - 0.135}] [expr {$y + 0.165}]
+}
+
+proc tap_metal {y x1 x2} {
+    rect m1 $x1 [expr {$y - 0.165}] $x2 [expr {$y + 0.165}]
+    rect mcon [expr {max($x1, 1.2) + 0.1}] [expr {$y - 0.085}] \
+        [expr {min($x2, $::block_w - 1.2) - 0.1}] [expr {$y + 0.085}]
+}
+
+lassign $tap_y tap_low tap_high
+foreach ty $tap_y { tap_strip $ty 0.4 [expr {$block_w - 0.4}] }
+tap_metal $tap_high 0.535 [expr {$block_w - 0.535}]
+set cuts [list 0.535]
+foreach x $stage_x { lappend cuts [expr {$x - 1.5}] [expr {$x + 1.5}] }
+lappend cuts [expr {$block_w - 0.535}]
+foreach {x1 x2} $cuts { tap_metal $tap_low $x1 $x2 }
+foreach x [lrange $stage_x 0 end-1] {
+    set drop_x [expr {$x + $pitch / 2}]
+    set vss_y [dict get $bus_y VSS]
+    rect m1 [expr {$drop_x - 0.2}] [expr {$vss_y - 0.46}] [expr {$drop_x + 0.2}] $tap_low
+    via via1 $drop_x $vss_y 0.26 0.8
+}
 
 # KICK CAPACITORS
 # The generator joins the top plates with thin met4 strips only and leaves the
@@ -142,7 +175,6 @@ stack 1.8 [dict get $bus_y VDD] 2 4
 set transfer {M1 M2 M3 M4 MR}
 set cw_bus {VSS VSS VDD VDD VDD}
 set ch_bus {WAN WBN WAN WBN WBN}
-set cp_bus {PAN PBN PAN PBN PBN}
 set y $device_y
 
 for {set k 1} {$k <= 5} {incr k} {
@@ -176,10 +208,8 @@ for {set k 1} {$k <= 5} {incr k} {
     # well switches, each in its own well
     set mh [stage 6.8]
     set mrh [stage 12.1]
-    set mrp [stage 17.4]
     pfet MH$k $mh $y 4 1 bottom
     pfet MRH$k $mrh $y 1 1 top
-    pfet MRP$k $mrp $y 1 1 top
 
     # MH: gate down, drain, source and guard up
     rect m1 [expr {$mh - 0.23}] [expr {$y - 2.45}] [expr {$mh + 0.23}] [expr {$y - 2.025}]
@@ -196,70 +226,70 @@ for {set k 1} {$k <= 5} {incr k} {
     rect m2 [expr {$gx - 0.16}] [expr {$y + 2.5}] [expr {$gx + 0.16}] [expr {$y + 7.2}]
     rect m2 [expr {$mh + 0.235}] [expr {$y + 1.85}] [expr {$mh + 0.555}] [expr {$y + 7.2}]
 
-    # MRH and MRP: gate up, drain, source and guard down
-    foreach dev [list $mrh $mrp] {
-        rect m1 [expr {$dev - 0.23}] [expr {$y + 0.525}] [expr {$dev + 0.23}] [expr {$y + 0.85}]
-        rect via1 [expr {$dev - 0.13}] [expr {$y + 0.56}] [expr {$dev + 0.13}] [expr {$y + 0.82}]
-        foreach s {-0.395 0.395} {
-            set sx [expr {$dev + $s}]
-            rect m1 [expr {$sx - 0.16}] [expr {$y - 0.68}] [expr {$sx + 0.16}] [expr {$y - 0.35}]
-            rect via1 [expr {$sx - 0.13}] [expr {$y - 0.65}] [expr {$sx + 0.13}] [expr {$y - 0.39}]
-        }
-        set gx [expr {$dev + 1.065}]
-        rect m1 [expr {$gx - 0.16}] [expr {$y - 1.31}] [expr {$gx + 0.16}] [expr {$y - 0.97}]
-        rect via1 [expr {$gx - 0.13}] [expr {$y - 1.28}] [expr {$gx + 0.13}] [expr {$y - 1.02}]
-        rect m2 [expr {$gx - 0.16}] [expr {$y - 6.6}] [expr {$gx + 0.16}] [expr {$y - 1.02}]
-        rect m2 [expr {$dev + 0.235}] [expr {$y - 6.6}] [expr {$dev + 0.555}] [expr {$y - 0.39}]
+    # MRH: gate up, drain, source and guard down
+    rect m1 [expr {$mrh - 0.23}] [expr {$y + 0.525}] [expr {$mrh + 0.23}] [expr {$y + 0.85}]
+    rect via1 [expr {$mrh - 0.13}] [expr {$y + 0.56}] [expr {$mrh + 0.13}] [expr {$y + 0.82}]
+    foreach s {-0.395 0.395} {
+        set sx [expr {$mrh + $s}]
+        rect m1 [expr {$sx - 0.16}] [expr {$y - 0.68}] [expr {$sx + 0.16}] [expr {$y - 0.35}]
+        rect via1 [expr {$sx - 0.13}] [expr {$y - 0.65}] [expr {$sx + 0.13}] [expr {$y - 0.39}]
     }
+    set gx [expr {$mrh + 1.065}]
+    rect m1 [expr {$gx - 0.16}] [expr {$y - 1.31}] [expr {$gx + 0.16}] [expr {$y - 0.97}]
+    rect via1 [expr {$gx - 0.13}] [expr {$y - 1.28}] [expr {$gx + 0.13}] [expr {$y - 1.02}]
+    rect m2 [expr {$gx - 0.16}] [expr {$y - 6.6}] [expr {$gx + 0.16}] [expr {$y - 1.02}]
+    rect m2 [expr {$mrh + 0.235}] [expr {$y - 6.6}] [expr {$mrh + 0.555}] [expr {$y - 0.39}]
     rect m2 [expr {$mrh - 0.555}] [expr {$y - 3.4}] [expr {$mrh - 0.235}] [expr {$y - 0.39}]
-    rect m2 [expr {$mrp - 0.555}] [expr {$y - 5.0}] [expr {$mrp - 0.235}] [expr {$y - 0.39}]
     rect m2 [expr {$mrh - 0.16}] [expr {$y + 0.56}] [expr {$mrh + 0.16}] [expr {$y + 5.6}]
-    rect m2 [expr {$mrp - 0.16}] [expr {$y + 0.56}] [expr {$mrp + 0.16}] [expr {$y + 4.0}]
 
     # transfer device guard up to the well rail
     rect m1 [stage 2.09] [expr {$y + 5.45}] [stage 2.41] [expr {$y + 5.81}]
     rect via1 [stage 2.12] [expr {$y + 5.5}] [stage 2.38] [expr {$y + 5.76}]
     rect m2 [stage 2.09] [expr {$y + 5.5}] [stage 2.41] [expr {$y + 7.2}]
 
-    # met3 rails for H, P and W below and above the devices
+    # met3 rails for H and W below and above the devices, MRH gate above
     rect m3 [stage 3.5] [expr {$y - 3.9}] [stage 12.0] [expr {$y - 2.9}]
-    rect m3 [stage 9.0] [expr {$y - 5.5}] [stage 17.35] [expr {$y - 4.5}]
-    rect m3 [stage 12.15] [expr {$y - 7.1}] [stage 18.8] [expr {$y - 6.1}]
-    rect m3 [stage 3.5] [expr {$y + 3.5}] [stage 17.8] [expr {$y + 4.5}]
+    rect m3 [stage 12.15] [expr {$y - 7.1}] [stage 15.0] [expr {$y - 6.1}]
     rect m3 [stage 9.0] [expr {$y + 5.1}] [stage 12.5] [expr {$y + 6.1}]
     rect m3 [stage 1.9] [expr {$y + 6.7}] [stage 15.0] [expr {$y + 7.7}]
-    pin H$k m3 [stage 15.0] [expr {$y + 3.5}] [stage 16.0] [expr {$y + 4.5}]
-    pin P$k m3 [stage 10.5] [expr {$y + 5.1}] [stage 11.5] [expr {$y + 6.1}]
+    pin H$k m3 [stage 6.0] [expr {$y - 3.9}] [stage 7.0] [expr {$y - 2.9}]
     pin W$k m3 [stage 10.0] [expr {$y + 6.7}] [stage 11.0] [expr {$y + 7.7}]
-    foreach {vx vy} [list $mh -3.4 [expr {$mrh - 0.395}] -3.4 [expr {$mrp - 0.395}] -5.0 \
+    foreach {vx vy} [list $mh -3.4 [expr {$mrh - 0.395}] -3.4 \
             [expr {$mrh + 0.395}] -6.6 [expr {$mrh + 1.065}] -6.6 \
-            [expr {$mrp + 0.395}] -6.6 [expr {$mrp + 1.065}] -6.6 \
-            $mrp 4.0 $mrh 5.6 [stage 2.25] 7.2 [expr {$mh + 0.395}] 7.2 [expr {$mh + 1.065}] 7.2] {
+            $mrh 5.6 [stage 2.25] 7.2 [expr {$mh + 0.395}] 7.2 [expr {$mh + 1.065}] 7.2] {
         via via2 $vx [expr {$y + $vy}] 0.28 0.28
     }
 
-    # well capacitors: CH with CP above it, CW beside them
+    # well capacitors: CH and CW side by side
     mim CH$k [stage -8.9] 7.7 10 10
-    mim CP$k [stage -6.9] 17.8 6 6
     mim CW$k [stage 7.66] 10.2 15 15
     rect m3 [stage -16.03] 2.5 [stage -14.83] 12.9
-    rect m3 [stage -12.03] 14.6 [stage -10.83] 21.0
     rect m3 [stage -1.97] 2.5 [stage -0.77] 17.9
     via via2 [stage -15.43] [dict get $bus_y [lindex $ch_bus $i]]
-    via via2 [stage -11.43] [dict get $bus_y [lindex $cp_bus $i]]
     via via2 [stage -1.37] [dict get $bus_y [lindex $cw_bus $i]]
 
     # top plates up to the rails on met4
     rect m4 [stage -14.3] 12.0 [stage -13.3] 24.0
     rect m4 [stage -14.3] 23.0 [stage 4.5] 24.0
-    rect m4 [stage 3.5] 23.0 [stage 4.5] [expr {$y + 4.5}]
-    rect m4 [stage -7.0] 20.0 [stage -6.0] 22.5
-    rect m4 [stage -7.0] 21.5 [stage 10.0] 22.5
-    rect m4 [stage 9.0] 21.5 [stage 10.0] [expr {$y + 6.1}]
+    rect m4 [stage 3.5] 23.0 [stage 4.5] [expr {$y - 2.9}]
     rect m4 [stage 14.0] 17.0 [stage 15.0] [expr {$y + 7.7}]
-    foreach {vx vy} {4.0 -3.4 4.0 4.0 9.5 -5.0 9.5 5.6 14.5 -6.6 14.5 7.2} {
+    foreach {vx vy} {4.0 -3.4 14.5 -6.6 14.5 7.2} {
         via via3 [stage $vx] [expr {$y + $vy}]
     }
+
+    # MRH gate to the next stage's gate line (its own in the last stage)
+    set gate_y $gate_route_y
+    if {$k < 5} {
+        set line_x [lindex $stage_x $k]
+    } else {
+        set line_x [stage 0]
+    }
+    rect m4 [stage 9.0] [expr {$gate_y - 0.4}] [stage 10.0] [expr {$y + 6.1}]
+    via via3 [stage 9.5] [expr {$y + 5.6}]
+    via via3 [stage 9.5] $gate_y
+    rect m3 [expr {min($line_x, [stage 9.5]) - 0.4}] [expr {$gate_y - 0.4}] \
+        [expr {max($line_x, [stage 9.5]) + 0.4}] [expr {$gate_y + 0.4}]
+    stack $line_x $gate_y 1 3
 
     # hold switch drain to the peak node
     set dx [expr {$mh - 0.395}]

@@ -17,7 +17,6 @@ def _junction_waves(bump_node, bump):
         waves[f"v(xdut.xmainpump.w{stage})"] = level
         waves[f"v(xdut.xauxpump.x{stage})"] = level + 0.5
         waves[f"v(xdut.xmainpump.h{stage})"] = level - 1.0
-        waves[f"v(xdut.xmainpump.p{stage})"] = level - 2.0
         waves[f"v(xdut.g{stage})"] = level - 3.0
     waves[f"v({bump_node})"] = waves[f"v({bump_node})"] + bump(t)
     return waves
@@ -62,7 +61,8 @@ def test_floating_gate_offsets_use_each_wells_own_pulse_line():
     offsets = measure.floating_gate_offsets(waves, 0.0, 1.8, 20e-9)
     assert offsets["h1"] == pytest.approx((-1.0, 1.0))
     assert offsets["h2"] == pytest.approx((0.0, 0.0))
-    assert offsets["p5"] == pytest.approx((-2.0, 2.0))
+    assert offsets["h5"] == pytest.approx((-1.0, 1.0))
+    assert sorted(offsets) == ["h1", "h2", "h3", "h4", "h5"]
     del waves["v(xdut.wbn)"]
     with pytest.raises(KeyError):
         measure.floating_gate_offsets(waves, 0.0, 1.8, 20e-9)

@@ -24,7 +24,7 @@ HEADER = "v {xschem version=3.4.5 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {
 PFET = {"D": (20, 30), "G": (-20, 0), "S": (20, -30), "B": (20, 0)}
 NFET = {"D": (20, -30), "G": (-20, 0), "S": (20, 30), "B": (20, 0)}
 PORTS = ["VDD", "VSS", "CLK", "EN", "PUMP", "STRB", "CKREG", "K1", "K2", "K3", "K4", "KAN", "KBN",
-         "WAN", "WBN", "PAN", "PBN"]
+         "WAN", "WBN"]
 DIRS = {"CLK": "ipin", "EN": "ipin", "PUMP": "ipin", "VDD": "iopin", "VSS": "iopin"}
 
 
@@ -190,19 +190,15 @@ def build():
              f"0.42/{num(S['dsl'])}: KBN finishes rising")
 
     # WELL HOLD PULSES
-    # Each pulse starts with its phase enable, as the kicks rise, and ends as the gate
-    # line falls. PAN and PBN are high only inside the pulse: they rise after it starts
-    # and fall on OPENA or OPENB, before it ends. A pulse that starts earlier drains the
-    # held well into the node before its kick.
+    # Each pulse starts once both kicks of its phase are sensed high, about halfway up,
+    # and ends as the gate line falls. The enable keeps the pulse off at the end of the
+    # phase, when KAN or KBN rises again while the kicks are still high. A pulse that
+    # starts earlier drains more of the held well into its node before the kick lifts it.
     c("WELL HOLD PULSES", 1900, 500)
-    sh.cell("nand2_2", "xwan", 1900, 700, {"A": "ENA", "B": "KAN", "Y": "WAN"},
+    sh.cell("nand3_2", "xwan", 1900, 700, {"A": "ENA", "B": "HIGH13", "C": "KAN", "Y": "WAN"},
             "_2: two 0.2 pF switch gates")
-    sh.cell("nand2_4", "xwbn", 1900, 1400, {"A": "ENB", "B": "KBN", "Y": "WBN"},
+    sh.cell("nand3_4", "xwbn", 1900, 1400, {"A": "ENB", "B": "HIGH24", "C": "KBN", "Y": "WBN"},
             "_4: three 0.2 pF switch gates")
-    sh.cell("nor2_1", "xpan", 2100, 700, {"A": "WAN", "B": "OPENA", "Y": "PAN"},
-            "two 75 fF restore gates, clear of the gate kicks")
-    sh.cell("nor2_1", "xpbn", 2100, 1400, {"A": "WBN", "B": "OPENB", "Y": "PBN"},
-            "three 75 fF restore gates")
 
     # KICK DRIVERS
     c("KICK DRIVERS", 0, 1900)

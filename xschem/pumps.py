@@ -52,7 +52,7 @@ class Sheet:
 
 def mainpump():
     ports = ["VDD", "VSS", "K1", "K2", "K3", "K4", "G1", "G2", "G3", "G4", "G5",
-             "N1", "N2", "N3", "N4", "VLCD", "WAN", "WBN", "PAN", "PBN"]
+             "N1", "N2", "N3", "N4", "VLCD", "WAN", "WBN"]
     sheet = Sheet(ports)
     chain = ["VDD", "N1", "N2", "N3", "N4", "VLCD"]
     names = ["M1", "M2", "M3", "M4", "MR"]
@@ -72,11 +72,11 @@ def mainpump():
     # and keeps its peak while the node gives its charge away and through skips.
     peaks = ["N1", "N2", "N3", "N4", "N4"]
     lines = ["WAN", "WBN", "WAN", "WBN", "WBN"]
-    restore_lines = {"WAN": "PAN", "WBN": "PBN"}
+    restores = ["G2", "G3", "G4", "G5", "G5"]
     for stage in range(5):
         x = stage * 600
         node, well = peaks[stage], f"W{stage + 1}"
-        hold, partner = f"H{stage + 1}", f"P{stage + 1}"
+        hold = f"H{stage + 1}"
         first = stage == 0
         sheet.pfet5(f"MH{stage + 1}", x + 200, 0, 4, 1, node, hold, well, well,
                     "4/0.5: well follows the kick within 60 mV at tt" if first else None)
@@ -84,16 +84,12 @@ def mainpump():
                   "10 um: 0.2 pF, 90 % of the line on the switch gate" if first else None)
 
         # HOLD GATE RESTORE
-        # Between pulses P sits a line swing below the well, so MRH ties H to the well
-        # and H follows it as it droops. PAN or PBN lifts P just after the pulse starts,
-        # while MRP holds it on the well, and drops it just before the pulse ends, so H
-        # returns onto the risen well. KAN and KBN are not used here because the gate
-        # kicks push them above VDD.
-        sheet.pfet5(f"MRH{stage + 1}", x + 400, 0, 1, 1, hold, partner, well, well,
-                    "1/0.5: restores H within a phase" if first else None)
-        sheet.pfet5(f"MRP{stage + 1}", x + 400, 150, 1, 1, partner, hold, well, well)
-        sheet.mim(f"CP{stage + 1}", x + 300, 150, 6, partner, restore_lines[lines[stage]],
-                  "6 um: 75 fF, P drives one gate" if first else None)
+        # MRH ties H back to the well once the pulse is over. Its gate is the next device's
+        # gate line, whose fall ends the pulse and which stays low for the rest of the
+        # phase, so H is restored every pumped cycle whatever state it was left in. W5 has
+        # no next device and uses G5, which falls at the end of the same pulse.
+        sheet.pfet5(f"MRH{stage + 1}", x + 400, 0, 1, 1, hold, restores[stage], well, well,
+                    "1/0.5: restores H within a few ns" if first else None)
 
     # WELL RESERVOIRS
     # The wiring, the bottom plates and the n-well to substrate junctions are not drawn

@@ -9,7 +9,7 @@ pulsed switch, and a StrongARM comparator with skip logic in SystemVerilog pumps
 whole 5 MHz clock cycle.
 
 ```
- CLK, EN --> clkgen --K1..K4, WAN, WBN, PAN, PBN-> mainpump --+--> VLCD --> 200 pF, 0 to 20 uA
+ CLK, EN --> clkgen --K1..K4, WAN, WBN-----------> mainpump --+--> VLCD --> 200 pF, 0 to 20 uA
                |  ^   --KAN, KBN--> auxpump --G1..G5-->  ^     |
                |  |                    ^ N1..N4, VLCD ---+     |
                |  | PUMP                                       |
