@@ -147,9 +147,9 @@ base   attempt 3 of the well bias                                   1.155: 1.02 
 1      an upstream hold switch (4/0.5 um from N(k-1) to Wk, k = 2   1.126: 1.02 / 1.03 /
        to 4) on the opposite pulse line, with its own gate          1.04 / 1.13 / 0.88
        capacitor and a restore device gated by Gk, always on
-2      the same on two new lines that fire only while READY is low, 1.105: 0.83 / 0.96 /
-       and the first two pumped cycles' pulses started before the   0.99 / 1.10 / 0.87
-       kick by two flip-flops cleared by EN
+2      the same on two new lines that fire only while READY is      1.105: 0.83 / 0.96 /
+       low, and the first two pumped cycles' pulses started before  0.99 / 1.10 / 0.87
+       the kick by two flip-flops cleared by EN
 3      attempt 2 with the hold and upstream switches at 16/0.5 um   1.039: 0.58 / 0.73 /
                                                                     0.78 / 1.04 / 0.81
 =====  ===========================================================  ======================

@@ -79,7 +79,7 @@ from the schematic; the note each row points to names the run that made them.
      - A well switch timed from the kicks has no correct instant at 1.98 V, so a junction is forward biased through skips
      - major
      - First circuit: no timed switch. The held wells of case R1 use pulsed hold switches, which pulse only in pumped cycles, after the upstream kick has fallen, so a skip leaves every well at its peak
-     - stage_skip at tt, ss_cold and ff_hot with signoff sim, outside CI since no row holds it (skip_junction_max_v, at most 1.7e-5 V through a 25-cycle skip); regulation at ff_hot with no load
+     - stage_skip at tt, ss_cold and ff_hot with signoff sim (skip_junction_max_v, at most 1.7e-5 V through a 25-cycle skip with the first restore pairs, 0.02 V at tt with the driven restore, no row); stage_skip at ff_hot in CI for the row skip_mim_voltage; regulation at ff_hot with no load
 
 Repairs from the design read of the first circuit
 -------------------------------------------------

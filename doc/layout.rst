@@ -149,8 +149,11 @@ thin_oxide_regulating, listed). The main pump's extracted capacitance raises the
 forward bias at full duty from about 0.1 to 0.15 to 0.23 V (Design review, L3). Every figure
 here comes from the signoff run of signoff/hueboostpump.toml with both pumps extracted, from the
 hand-set state with every hold gate on its well, which was what the benches used when the
-pumps were drawn. In the state that a start-up reaches the same runs give 31.5 uA, 65.5 % of
-cycles and 148.2 mV (see Well bias of the main pump, Starting state).
+pumps were drawn. With the latched restore pairs, in the state a start-up then reached, the same
+runs gave 31.5 uA, 65.5 % of cycles and 148.2 mV. With the driven restore, which a start-up
+reaches from the disabled state, they give 28.4 uA, 71.2 % and 97.2 mV and 0.14 to 0.15 V of
+forward bias at full duty (signoff run in .ci/run on a clean clone; see Well bias of the main
+pump, Starting state).
 
 Areas
 -----

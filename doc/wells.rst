@@ -132,15 +132,15 @@ each corner):
 =====================================================  =======  =======  =======
 Figure                                                 tt       ss_cold  ff_hot
 =====================================================  =======  =======  =======
-EN to 4.5 V (us)                                       13.08    38.30   9.26
+EN to 4.5 V (us)                                       13.08    38.30    9.26
 READY after EN (us)                                    15.96    51.37    10.96
 Mean VLCD, regulating (V)                              5.010    4.996    5.021
-Ripple, regulating (mV)                                72.9     41.5   91.2
-Efficiency, regulating (%)                             46.4     45.3   39.7
-Pumped cycles, regulating (%)                          35.4     70.0   26.7
-Transfer junctions, regulating (V)                     0.140    0.137   0.205
-Clamp junctions, regulating (V)                        0.358    0.309   0.421
-Largest hold gate offset from its well (V)             0.140    0.137   0.119
+Ripple, regulating (mV)                                72.9     41.5     91.2
+Efficiency, regulating (%)                             46.4     45.3     39.7
+Pumped cycles, regulating (%)                          35.4     70.0     26.7
+Transfer junctions, regulating (V)                     0.140    0.137    0.205
+Clamp junctions, regulating (V)                        0.358    0.309    0.421
+Largest hold gate offset from its well (V)             0.140    0.137    0.119
 =====================================================  =======  =======  =======
 
 The latched pair gave 1.02, 1.10 and 0.94 V on the transfer junctions, 124, 75 and 174 mV of
@@ -158,10 +158,35 @@ EN-low level (float_drop=-1). It also runs the startup bench at code 7, which th
 bench's trim picks at tt, so that its regulating stretch compares with the held-code run at the
 same code. Extracted pumps, tt:
 
-REACHABLE_TABLE
+=====================================================  =======  ========  ========  ========
+Figure                                                 own      2 V low   EN-low    start-up
+=====================================================  =======  ========  ========  ========
+stage: transfer junctions (V)                          0.1410   0.1411    0.1410
+stage: clamp junctions (V)                             0.358    0.357     0.357
+stage: capacity at 5.0 V (uA)                          59.25    59.26     59.25
+stage: MIM (V)                                         4.184    4.184     4.184
+stage_skip: transfer junctions in the skip (V)         0.019    0.020     0.020
+regulation: transfer junctions at 20 uA (V)            0.1402   0.1403    0.1404    0.1402
+regulation: clamp junctions at 20 uA (V)               0.360    0.360     0.360     0.360
+regulation: ripple at 20 uA (mV)                       72.7     72.6      71.6      72.9
+regulation: efficiency at 20 uA (%)                    45.1     45.1      46.0      45.5
+regulation: mean VLCD at 20 uA (V)                     4.969    4.969     4.970     4.970
+regulation: trim code picked at 1.8 V and 27 C         7        7         7
+enlow: transfer junctions after EN falls (V)           0.056    0.072     0.316
+enlow: MIM after EN falls (V)                          4.14     3.79      3.78
+enlow: highest 1.8 V node while regulating (V)         1.949    2.006     2.022
+=====================================================  =======  ========  ========  ========
 
-The stage bench gives the same figures to within a millivolt from all three starts, and the
-held-code runs agree with each other and with the start-up run's regulating stretch.
+The stage, stage_skip and regulation benches give the same junction figures to within a
+millivolt from all three starts, and the regulation bench agrees with the start-up run's
+regulating stretch at code 7 (0.1402 V, 72.9 mV, 45.5 %). From the EN-low start the ripple is
+1.1 mV lower and the efficiency 0.9 points higher; the reason was not traced. With
+the latched pair the same check gave 0.198 V from 2 V low against 1.007 V from the bench's own
+start on the stage bench. Only enlow depends on its start: it regulates for ten cycles before
+EN falls, so the first restore of hold gates started far below their wells still shows after
+EN falls and in the highest 1.8 V node (the pulse lines take the restoring charge through the
+hold capacitors). A start-up never leaves a hold gate there, so the bench's own start is the
+one that counts.
 
 stage_startup from the disabled state gives 1.09, 1.14 and 1.03 V at tt, ss_cold and ff_hot,
 worst on W4, against 1.09, 1.13 and 1.03 V with the latched pair: a start-up mode is still

@@ -26,35 +26,38 @@ names "extracted" simulates their extracted layouts (capacitance only) with the 
 schematic netlists: clkgen, the divider, the comparator and the synthesised skip_ctrl as
 sky130_fd_sc_hd cells, all in one netlist. Every figure in the table comes from `signoff run` on
 signoff/hueboostpump.toml, signoff/mainpump.toml and signoff/auxpump.toml in .ci/run on a clean
-clone, the untrimmed sigma included, which CI samples with 30 fixed seeds at all three corners.
+clone, the untrimmed sigma included, which CI samples with 30 fixed seeds at all three corners,
+except the start-up figures at tt and ff_hot, which come from `signoff sim` of the startup
+bench on the same commit.
 Each corner's trim was chosen at 1.8 V and 27 C at code 8 with 10 uA and held (code 7 at tt and
-ff_hot, 8 at ss_cold). Every bench starts in the state that a start-up from EN low reaches, in
-which the well-hold restore pairs are latched with every hold switch on (doc/wells.rst,
-Starting state).
+ff_hot, 8 at ss_cold). Every bench starts in the state that a start-up from EN low reaches,
+with every hold gate on its well, and `make reachable` shows the same figures from other starts
+(doc/wells.rst, Starting state).
 
 | Figure | Limit | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|---|
-| Mean VLCD after trim, 20 uA / 0 uA (V) | 4.925 to 5.075 (tt 4.95 to 5.05) | 4.977 / 4.986 | 4.985 / 5.018 | 4.986 / 4.994 | regulation, extracted |
-| Ripple at 20 uA into 200 pF (mV) | 100 (50 stretch) | **105.9** | 74.2 | **148.2** | regulation, extracted |
-| Efficiency at 20 uA (%) | 32 (45 stretch at tt) | 35.9 | 40.5 | **31.2** | regulation, extracted |
-| Cycles pumped at 20 uA (%) | 80 | 47.5 | 65.5 | 35.7 | regulation, extracted |
-| No-load supply current (uA) | 30 at tt | 9.6 | 8.9 | 16.1 | regulation, extracted |
-| Start-up, EN to 4.5 V at 20 uA (us) | 50 at ss_cold | | 23.5 | | startup, extracted |
-| Any junction regulating after that start-up (V) | 0 at ss_cold | 1.02 | **1.10** | 0.94 | startup, extracted (tt, ff_hot: make startup-regulation) |
-| Hold gate below its well after that start-up (V) | 0.1 at ss_cold | 4.53 | **4.57** | 4.13 | startup, extracted (tt, ff_hot: make startup-regulation) |
+| Mean VLCD after trim, 20 uA / 0 uA (V) | 4.925 to 5.075 (tt 4.95 to 5.05) | 4.969 / 5.002 | 4.996 / 5.020 | 4.983 / 5.020 | regulation, extracted |
+| Ripple at 20 uA into 200 pF (mV) | 100 (50 stretch) | 72.7 | 42.5 | 97.2 | regulation, extracted |
+| Efficiency at 20 uA (%) | 32 (45 stretch at tt) | 45.1 | 44.5 | 40.8 | regulation, extracted |
+| Cycles pumped at 20 uA (%) | 80 | 35.7 | 71.2 | 25.5 | regulation, extracted |
+| No-load supply current (uA) | 30 at tt | 6.2 | 7.0 | 11.6 | regulation, extracted |
+| Start-up, EN to 4.5 V at 20 uA (us) | 50 at ss_cold | 13.1 | 38.3 | 9.3 | startup, extracted (tt, ff_hot: signoff sim as in make startup-regulation) |
+| Any junction regulating after that start-up (V) | 0 at ss_cold | 0.36 | **0.31** | 0.42 | startup, extracted (tt, ff_hot as above) |
+| Hold gate off its well after that start-up (V) | 0.1 at ss_cold | 0.140 | **0.137** | 0.119 | startup, extracted (tt, ff_hot as above) |
 | Untrimmed VLCD error sigma (%) | 2 | 0.22 | 0.24 | 0.23 | trip, schematic (no pump in it), 30 samples |
-| Pump capacity at 5.0 V, full duty (uA) | 26.1 | 55.3 | 31.5 | 78.5 | stage, extracted |
-| Vsg at the end of transfer (V) | 1.67 at ss_cold | 1.42 | **1.22** | 1.62 | stage, extracted |
-| Reverse drive on the kick edge (V) | 0 | **0.42** | **0.40** | **0.52** | stage, extracted |
-| Transfer well forward bias, full duty (V) | 0 | **1.007** | **1.081** | **0.934** | stage, extracted |
-| Transfer well forward bias, start-up (V) | 0 | **1.09** | **1.13** | **1.03** | stage_startup, extracted |
-| Gate clamp well forward bias, full duty (V) | 0 | **0.35** | **0.30** | **0.42** | stage, extracted |
-| Any well junction, regulating at 20 uA (V) | no row | 1.02 | 1.10 | 0.94 | regulation, extracted |
-| Highest 1.8 V node while regulating / after EN falls (V) | 1.98 | | | **2.14 / 2.07** | enlow, extracted |
-| Highest g5v0d10v5 gate voltage, full duty / start-up (V) | 5.5 | 5.40 / **6.52** | 5.23 / **6.24** | 5.49 / **6.37** | stage, stage_startup, extracted |
-| Highest g5v0d10v5 drain-source voltage, full duty / start-up (V) | 10.5 | 5.39 / 6.51 | 5.22 / 6.24 | 5.45 / 6.33 | stage, stage_startup, extracted |
-| Highest MIM voltage, full duty / start-up (V) | 5.0 | **5.49 / 5.10** | **5.37 / 5.02** | **5.57 / 5.16** | stage, stage_startup, extracted |
-| Highest MIM voltage after EN falls, no load (V) | 5.0, no row | | | 4.13 | enlow, extracted |
+| Pump capacity at 5.0 V, full duty (uA) | 26.1 | 59.3 | 28.4 | 82.3 | stage, extracted |
+| Vsg at the end of transfer (V) | 1.67 at ss_cold | 1.38 | **1.26** | 1.61 | stage, extracted |
+| Reverse drive on the kick edge (V) | 0 | **0.42** | **0.40** | **0.51** | stage, extracted |
+| Transfer well forward bias, full duty (V) | 0 | **0.141** | **0.138** | **0.153** | stage, extracted |
+| Transfer well forward bias, start-up (V) | 0 | **1.09** | **1.14** | **1.03** | stage_startup, extracted |
+| Gate clamp well forward bias, full duty (V) | 0 | **0.36** | **0.29** | **0.42** | stage, extracted |
+| Any well junction, regulating at 20 uA (V) | no row | 0.36 | 0.31 | 0.42 | regulation, extracted |
+| Highest 1.8 V node while regulating / after EN falls (V) | 1.98 | | | **2.16 / 2.07** | enlow, extracted |
+| Highest g5v0d10v5 gate voltage, full duty / start-up (V) | 5.5 | 3.79 / 4.60 | 3.18 / 4.15 | 4.34 / 4.93 | stage, stage_startup, extracted |
+| Highest g5v0d10v5 drain-source voltage, full duty / start-up (V) | 10.5 | 3.28 / 4.60 | 2.76 / 4.15 | 3.60 / 4.93 | stage, stage_startup, extracted |
+| Highest MIM voltage, full duty / start-up (V) | 5.0 | 4.18 / 4.01 | 3.98 / 3.69 | 4.43 / 4.24 | stage, stage_startup, extracted |
+| Highest MIM voltage through a 5.9 us skip (V) | 5.0 at ff_hot | | | 4.41 | stage_skip, extracted |
+| Highest MIM voltage after EN falls, no load (V) | 5.0, no row | | | 4.40 | enlow, extracted |
 | Kick step reaching its chain node, every device off | 0.97 | 0.995 | 0.994 | 0.995 | kick, mainpump extracted alone |
 | Gate-line step reaching its gate, every clamp off | 0.90 | 0.953 | 0.950 | 0.955 | gate, auxpump extracted alone |
 
@@ -69,8 +72,9 @@ the whole IP. clkgen, the divider, the comparator and skip_ctrl are not drawn.
 ![VLCD at tt](doc/plots/regulation_tt.png)
 
 The plot shows the held-code runs of the regulation bench at tt with the extracted pumps,
-20 uA and no load, with K1 and the comparator's LOW at 20 uA, from the signoff run above, in
-the state that a start-up reaches. Each pumped step at 20 uA is close to 100 mV.
+20 uA and no load, with K1 and the comparator's LOW at 20 uA, from the signoff run above.
+Each pumped step at 20 uA is about 60 mV, and at no load one pumped cycle lifts VLCD by about
+85 mV and the loop then skips for the rest of the plotted 8.6 us.
 scripts/plot_regulation.py draws it from the bench's waveform files. The layouts are drawn in
 doc/plots/mainpump_layout.png and doc/plots/auxpump_layout.png by scripts/plot_layout.py
 (`make layout-plots`).
@@ -79,23 +83,18 @@ Bold figures miss their limit and stand in signoff/pending with their reasons an
 attempts, along with the parts not built yet (model, logic bench, OpenROAD flow, datasheet). In
 short:
 
-- Each transfer device's n-well is meant to be held at its downstream node's peak by a pulsed
-  hold switch whose gate a cross-coupled restore pair returns to the well. That pair has two
-  stable states, and a start-up from EN low reaches the wrong one: every hold gate stays at its
-  EN-low level, the hold switches stay on, each well follows its node down, and the transfer
-  junctions conduct by about 1 V on every pumped cycle. In that state the ripple misses at tt
-  and ff_hot and the efficiency at ff_hot. Started by hand with every hold gate on its well,
-  the same benches gave 0.15 to 0.23 V of forward bias, 71.4 to 97.5 mV of ripple and 40.7 to
-  45.6 % efficiency, but no start-up reaches that state. A well bias with one stable state is
-  not built (design review S6).
-- The same latch puts 6.24 to 6.52 V on a restore device's gate at start-up and 5.37 to 5.57 V
-  on the restore capacitor CP5 at full duty, against 5.5 V and the MIM's 5.0 V.
-- The held wells have no start-up mode and are forward biased by 1.03 to 1.13 V from the
+- Each transfer device's n-well is held at its downstream node's peak by a pulsed hold switch,
+  whose gate is returned to the well after every pulse by a device driven from the next
+  transfer gate line. That restore has no state of its own, so the part regulates in the state
+  its benches start from. The chain nodes stay within about 0.02 V of their wells in
+  regulation, but at full duty each node leads its well by 0.14 to 0.15 V on its kick edge, and
+  the hold gates rise up to 0.14 to 0.26 V above their wells.
+- The held wells have no start-up mode and are forward biased by 1.03 to 1.14 V from the
   disabled state, and the gate clamp wells, which follow their chain nodes through
-  cross-coupled pairs, by 0.30 to 0.42 V at full duty.
-- A single VDD gate kick leaves 1.22 V of overdrive at ss_cold against 1.67 V. Wide gate clamps
-  hold the reverse drive to 0.40 to 0.52 V. The larger gate swing is not built.
-- Kit-cell outputs and the gate lines overshoot VDD by up to 0.16 V at ff_hot.
+  cross-coupled pairs, by 0.29 to 0.42 V at full duty. With EN low the wells float.
+- A single VDD gate kick leaves 1.26 V of overdrive at ss_cold against 1.67 V. Wide gate clamps
+  hold the reverse drive to 0.40 to 0.51 V. The larger gate swing is not built.
+- Kit-cell outputs and the gate lines overshoot VDD by up to 0.18 V at ff_hot.
 
 The design report (doc/design_report.rst) explains each change from the published ten-stage
 generator and gives the well junctions in every mode and the ratings with their runs. doc/ also
@@ -120,10 +119,11 @@ make check    # set-up, netlists, layouts, pytest, the pending list, then signof
 ```
 
 .ci/run calls `make check` on a clean clone with an empty HOME. On a clean clone on 8 cores it
-took 2131 s (36 min) in its last run. The start-up run at ss_cold, which now runs on 11.2 us
-past READY, sets that time (34 CPU minutes); the regulation runs with the extracted pumps take
-8 to 24 CPU minutes each, the no-load ones the longest. Magic, DRC and LVS of both pumps take
-under a minute.
+took 2835 s (47 min) in its last run, over the 45 minutes we aim at. The start-up run at
+ss_cold sets that time (44 CPU minutes): with the held wells the pump reaches 4.5 V at 38.3 us
+there instead of 23.5 us with the latched wells, READY comes 51.4 us after EN, and the bench runs on
+11.2 us past READY. The regulation runs with the extracted pumps take 6 to 16 CPU minutes each,
+the no-load ones the longest. Magic, DRC and LVS of both pumps take under a minute.
 
 ## Layout of the tree
 
