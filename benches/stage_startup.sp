@@ -44,26 +44,7 @@ let worst_peak = max(max(max(max(tp1, tp2), tp3), tp4), tp5)
 echo "vsg_peak_max_v = $&worst_peak"
 
 * well junctions: highest p+ terminal in each well over the well, switches included
-let u1 = (v(vdd)+v(n1)+abs(v(vdd)-v(n1)))/2
-let q1 = v(xm.h1)
-let f1 = (u1+q1+abs(u1-q1))/2-v(xm.w1)
-let u2 = (v(n1)+v(n2)+abs(v(n1)-v(n2)))/2
-let q2 = v(xm.h2)
-let f2 = (u2+q2+abs(u2-q2))/2-v(xm.w2)
-let u3 = (v(n2)+v(n3)+abs(v(n2)-v(n3)))/2
-let q3 = v(xm.h3)
-let f3 = (u3+q3+abs(u3-q3))/2-v(xm.w3)
-let u4 = (v(n3)+v(n4)+abs(v(n3)-v(n4)))/2
-let q4 = v(xm.h4)
-let f4 = (u4+q4+abs(u4-q4))/2-v(xm.w4)
-let u5 = (v(n4)+v(vlcd)+abs(v(n4)-v(vlcd)))/2
-let q5 = v(xm.h5)
-let f5 = (u5+q5+abs(u5-q5))/2-v(xm.w5)
-let c1 = (u1+v(g1)+abs(u1-v(g1)))/2-v(xa.x1)
-let c2 = (u2+v(g2)+abs(u2-v(g2)))/2-v(xa.x2)
-let c3 = (u3+v(g3)+abs(u3-v(g3)))/2-v(xa.x3)
-let c4 = (u4+v(g4)+abs(u4-v(g4)))/2-v(xa.x4)
-let c5 = (u5+v(g5)+abs(u5-v(g5)))/2-v(xa.x5)
+.include junctions.inc
 meas tran tj1 max f1
 meas tran tj2 max f2
 meas tran tj3 max f3

@@ -133,7 +133,7 @@ the no-load ones the longest. Magic, DRC and LVS of both pumps take under a minu
 | layout/ | Magic Tcl scripts that draw mainpump and auxpump; `make layout` writes build/layout/*.gds |
 | spice/hueboostpump.spice | top level, instances only |
 | rtl/skip_ctrl.sv | skip logic; scripts/ synthesises it and writes its SPICE netlist |
-| benches/ | ngspice decks: stage, stage_skip, stage_startup, clkgen_timing, trip, and kick_coupling and gate_coupling on the drawn pumps alone; ratings.inc, the rating loop that stage and stage_startup share; full_duty_start.inc, the start of stage and stage_skip; crossings.toml adds the crossing corners |
+| benches/ | ngspice decks: stage, stage_skip, stage_startup, clkgen_timing, trip, and kick_coupling and gate_coupling on the drawn pumps alone; ratings.inc, the rating loop, and junctions.inc, the well junction traces, that stage, stage_skip and stage_startup share; full_duty_start.inc, the start of stage and stage_skip; crossings.toml adds the crossing corners |
 | hueboostpump/ | whole-circuit benches (regulation, startup, enlow) and the measurement code |
 | signoff/ | sign-off configurations (the whole IP, and mainpump and auxpump as drawn blocks), the locked limits and the pending list |
 | scripts/ | synthesis of skip_ctrl, its netlist writer and the plot scripts for doc/plots |
