@@ -120,7 +120,7 @@ make check    # set-up, netlists, layouts, pytest, the pending list, then signof
 
 .ci/run calls `make check` on a clean clone with an empty HOME. On a clean clone on 8 cores it
 took 2659 s (44 min) in its last run and 2835 s (47 min) in the one before, against the 45
-minutes we aim at. The start-up run at ss_cold sets that time (44 CPU minutes): with the held wells the pump reaches 4.5 V at 38.3 us
+minutes we aim at. The start-up run at ss_cold sets that time (41 and 44 CPU minutes): with the held wells the pump reaches 4.5 V at 38.3 us
 there instead of 23.5 us with the latched wells, READY comes 51.4 us after EN, and the bench runs on
 11.2 us past READY. The regulation runs with the extracted pumps take 6 to 16 CPU minutes each,
 the no-load ones the longest. Magic, DRC and LVS of both pumps take under a minute.
