@@ -17,7 +17,7 @@ rdec decs dec 1k
 xflop ckreg dec en 0 0 vdd vdd pump sky130_fd_sc_hd__dfrtp_1
 
 * DEVICE UNDER TEST AND LOADS
-xdut vdd 0 clk en pump strb ckreg k1 k2 k3 k4 kan kbn wan wbn clkgen
+xdut vdd 0 clk en pump strb ckreg k1 k2 k3 k4 kan kbn wan wbn off on clkgen
 * Loads from the extracted pumps: each kick line carries 12.7 pF of CK, 0.57 pF between the
 * plates and 0.11 pF of bottom plate, each gate line its 0.97 pF capacitors and its wiring.
 ck1 k1 0 12.7p

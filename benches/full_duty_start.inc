@@ -3,7 +3,8 @@
 * Wells started higher come down through the hold switches only over several microseconds.
 * Each hold gate Hk starts on its well, where the restore returns it after every pumped cycle of
 * a start-up. A float_drop above 0 starts every Hk that far below its well instead, and a
-* negative one at its EN-low level, about VDD (6 - k)/5 (make reachable).
+* negative one at the level it had with EN low before the EN-low state was defined, about
+* VDD (6 - k)/5 (make reachable).
 .param float_drop=0
 .ic v(n1)=2.6 v(n2)=3.4 v(n3)=4.2 v(n4)=5.0 v(g1)=2.6 v(g2)=3.4 v(g3)=4.2 v(g4)=5 v(g5)=5
 + v(xm.w1)={2*vdd-0.16} v(xm.w2)={(4*vdd+5.08)/3} v(xm.w3)={(2*vdd+10.64)/3} v(xm.w4)=5.4 v(xm.w5)=5.4

@@ -23,7 +23,7 @@ rg4 n4 g4 1g
 rg5 vlcd g5 1g
 
 * DEVICE UNDER TEST
-xa vdd 0 kan kbn n1 n2 n3 n4 vlcd g1 g2 g3 g4 g5 auxpump
+xa vdd 0 kan kbn n1 n2 n3 n4 vlcd g1 g2 g3 g4 g5 vdd 0 auxpump
 
 .control
 set num_threads=1

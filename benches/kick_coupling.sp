@@ -31,7 +31,7 @@ bg4 g4 0 v=max(v(n3), v(n4))
 bg5 g5 0 v=max(v(n4), v(vlcd))
 
 * DEVICE UNDER TEST
-xm vdd 0 k1 k2 k3 k4 g1 g2 g3 g4 g5 n1 n2 n3 n4 vlcd wan wbn mainpump
+xm vdd 0 k1 k2 k3 k4 g1 g2 g3 g4 g5 n1 n2 n3 n4 vlcd wan wbn 0 mainpump
 
 * WELLS HELD ABOVE THE KICKED PEAKS
 * A well at its DC level sits below its node and would clamp the kick through the drain junction.

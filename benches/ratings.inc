@@ -9,7 +9,15 @@ set hv = ( $hv xa.xms2 g2 n1 n2 xa.x2 xa.xmxa2 n1 n2 xa.x2 xa.x2 xa.xmxb2 n2 n1 
 set hv = ( $hv xa.xms3 g3 n2 n3 xa.x3 xa.xmxa3 n2 n3 xa.x3 xa.x3 xa.xmxb3 n3 n2 xa.x3 xa.x3 )
 set hv = ( $hv xa.xms4 g4 n3 n4 xa.x4 xa.xmxa4 n3 n4 xa.x4 xa.x4 xa.xmxb4 n4 n3 xa.x4 xa.x4 )
 set hv = ( $hv xa.xms5 g5 n4 vlcd xa.x5 xa.xmxa5 n4 vlcd xa.x5 xa.x5 xa.xmxb5 vlcd n4 xa.x5 xa.x5 )
+set hv = ( $hv xa.xmg1 g1 xa.tx1 vdd xa.x1 xa.xmrtx1 xa.tx1 off xa.x1 xa.x1 )
+set hv = ( $hv xa.xmtx1 xa.x1 xa.tx1 vdd xa.x1 )
+set hv = ( $hv xa.xmntx1 xa.tx1 off ground ground xa.xmfx2 vdd vdd xa.x2 ground )
+set hv = ( $hv xa.xmfx3 vdd vdd xa.x3 ground xa.xmfx4 vdd vdd xa.x4 ground xa.xmfx5 vdd vdd xa.x5 ground )
 set hv = ( $hv xm.xm1 n1 g1 vdd xm.w1 xm.xmh1 n1 xm.h1 xm.w1 xm.w1 )
+set hv = ( $hv xm.xmt1 xm.w1 xm.tw1 vdd xm.w1 xm.xmth1 xm.h1 xm.tw1 xm.w1 xm.w1 )
+set hv = ( $hv xm.xmp1 ground xm.tw1 n1 xm.w1 xm.xmrt1 xm.tw1 off xm.w1 xm.w1 )
+set hv = ( $hv xm.xmnt1 xm.tw1 off ground ground xm.xmf2 vdd vdd xm.w2 ground )
+set hv = ( $hv xm.xmf3 vdd vdd xm.w3 ground xm.xmf4 vdd vdd xm.w4 ground xm.xmf5 vdd vdd xm.w5 ground )
 set hv = ( $hv xm.xmrh1 xm.h1 g2 xm.w1 xm.w1 )
 set hv = ( $hv xm.xm2 n2 g2 n1 xm.w2 xm.xmh2 n2 xm.h2 xm.w2 xm.w2 )
 set hv = ( $hv xm.xmrh2 xm.h2 g3 xm.w2 xm.w2 )

@@ -10,9 +10,9 @@ vpump pumps 0 {vdd}
 rpump pumps pump 1k
 
 * DEVICE UNDER TEST
-xclk vdd 0 clk en pump strb ckreg k1 k2 k3 k4 kan kbn wan wbn clkgen
-xa vdd 0 kan kbn n1 n2 n3 n4 vlcd g1 g2 g3 g4 g5 auxpump
-xm vdd 0 k1 k2 k3 k4 g1 g2 g3 g4 g5 n1 n2 n3 n4 vlcd wan wbn mainpump
+xclk vdd 0 clk en pump strb ckreg k1 k2 k3 k4 kan kbn wan wbn off on clkgen
+xa vdd 0 kan kbn n1 n2 n3 n4 vlcd g1 g2 g3 g4 g5 on off auxpump
+xm vdd 0 k1 k2 k3 k4 g1 g2 g3 g4 g5 n1 n2 n3 n4 vlcd wan wbn off mainpump
 cstrb strb 0 30f
 cckreg ckreg 0 20f
 vout vlcd 0 5.0

@@ -4,17 +4,18 @@ pump start-up bench: clkgen at full duty from the disabled operating point into 
 vdd vdd 0 {vdd}
 vclk clks 0 pulse(0 {vdd} 10n 1n 1n 99n 200n)
 rclk clks clk 200
-ven ens 0 {vdd}
+* EN and PUMP are held low for the operating point. EN rises first, and PUMP follows just
+* after CLK rises, as skip_ctrl releases it at CKREG, so the first pumped cycle starts with
+* phase 1.
+ven ens 0 pwl(0 0 0.5u 0 0.502u {vdd})
 ren ens en 1k
-* PUMP is held low for the operating point and released just after CLK rises, as
-* skip_ctrl releases it at CKREG, so the first pumped cycle starts with phase 1.
 vpump pumps 0 pwl(0 0 1.02u 0 1.021u {vdd})
 rpump pumps pump 1k
 
 * DEVICE UNDER TEST
-xclk vdd 0 clk en pump strb ckreg k1 k2 k3 k4 kan kbn wan wbn clkgen
-xa vdd 0 kan kbn n1 n2 n3 n4 vlcd g1 g2 g3 g4 g5 auxpump
-xm vdd 0 k1 k2 k3 k4 g1 g2 g3 g4 g5 n1 n2 n3 n4 vlcd wan wbn mainpump
+xclk vdd 0 clk en pump strb ckreg k1 k2 k3 k4 kan kbn wan wbn off on clkgen
+xa vdd 0 kan kbn n1 n2 n3 n4 vlcd g1 g2 g3 g4 g5 on off auxpump
+xm vdd 0 k1 k2 k3 k4 g1 g2 g3 g4 g5 n1 n2 n3 n4 vlcd wan wbn off mainpump
 cstrb strb 0 30f
 cckreg ckreg 0 20f
 cload vlcd 0 200p

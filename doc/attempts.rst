@@ -502,3 +502,43 @@ gains nothing in the transfer. A single kick of 1.62 V leaves at most about 1.4 
 10 % point even with no loss on the gate, and Ca and Cb of 22 um gave 1.33 V. The row at
 ss_cold therefore needs the larger gate swing of the architecture at least for Mr, the doubled
 kick, whose start-up stress has still to be shown under 5.5 V. The row stays listed.
+
+Attempts on the EN-low state
+============================
+
+The row disabled_junctions asks that no p+ node rise above its n-well with EN low, from the
+operating point and through 20 us of clock (the disabled bench). With the wells left floating it
+read 0.15 to 0.28 V (design review S3). Each attempt kept W1 tied to VDD through MT1 and TW1, G1
+pulled to VDD through MG1 and TX1 with KB held high, and OFF from clkgen. All figures are from
+`signoff sim` on the schematic at tt unless a corner is named.
+
+1. Every chain node and VLCD pulled to VSS by a g5v0d10v5 NMOS on OFF (N4 through a cascode with
+   its gate at VDD, since N4 peaks near 6 V at ff_hot), floors on W2 to W5 and on X2 to X5.
+   Operating point 0.08 uV, but with EN low the clamp-well floors drew 3 uA through MXAk and
+   MXBk into the discharged chain (4.36 uA against 1.43 uA), and without them X2 to X5 floated
+   at zero bias (0.03 uV, 41 uV in the transient). After EN fell from regulation (enlow) H1 stood
+   0.93 V over W1 as MT1 pulled W1 down, and MH5 saw 5.41 V from gate to drain because N4 was
+   pulled to VSS while H5 stayed on a 5.4 V well (about 6 V at ff_hot). In a start-up the chain
+   nodes fall to -0.78 to -1.33 V (-0.17 to -1.57 V in the first circuit), so an NMOS drain on a
+   chain node forward biases its n+/p-substrate junction. Taken out.
+2. N1 and VLCD pulled to VSS by NMOS only, floors on W2 to W5: N2 to N4 float up to the floors
+   and the worst figure is N2 over W2, 0.36 mV at the operating point. The NMOS on N1 keeps the
+   n+ fault of attempt 1.
+3. Kept. N1 pulled down by MP1, a PMOS in W1 with its gate on TW1, H1 tied to W1 by MTH1, floors
+   on W2 to W5 and on X2 to X5, VLCD to the divider. MT1 1/0.5 with MTH1 1/0.5 left H1 0.154 V
+   over W1 after EN fell; MT1 1/2 with MTH1 2/0.5 leave 0.087 V, TW1 over W1 as OFF rises.
+
+====================================  ==========  ==========  ==========
+disabled, attempt 3 (mV)              tt          ss_cold     ff_hot
+====================================  ==========  ==========  ==========
+Operating point                       0.216       1.388       0.0007
+20 us transient                       0.239       1.405       0.128
+====================================  ==========  ==========  ==========
+
+With MTX1 added to tie X1 (design review E4) and both pumps drawn, the extracted pumps give
+20.2 mV at tt and ss_cold and 0.063 mV at ff_hot, N3 over X4 (signoff sim of the disabled bench).
+In attempt 3 the worst node is N2, N3 or N4, undriven, settled a few mV over the lowest of its
+wells' floors. Driving N2 to
+N4 below their wells as well needs a discharge path that puts no n+ on a chain node and leaves
+no well or gate high over a discharged node: the hold gates and the wells would have to follow
+the chain down together. That is not built, and the row stays listed with attempt 3's figures.

@@ -13,7 +13,7 @@ Port     Dir    Function
 VDD      inout  supply, 1.62 to 1.98 V
 VSS      inout  ground
 CLK      in     5 MHz clock, high half runs phase 1
-EN       in     enable, gates STRB only
+EN       in     enable, gates STRB and OFF
 PUMP     in     decision registered by skip_ctrl at CKREG
 STRB     out    comparator clock, high evaluates
 CKREG    out    skip_ctrl clock, rises after the comparator decision
@@ -22,6 +22,8 @@ KAN      out    gate line of M2, M4, active low, idles high
 KBN      out    gate line of M1, M3, Mr, active low, idles high
 WAN      out    well hold pulse for W1, W3, active low, from ENA until KAN falls
 WBN      out    well hold pulse for W2, W4, W5, active low, from ENB until KBN falls
+OFF      out    high while EN is low and every kick has settled low; sets the EN-low state
+ON       out    inverse of OFF, for the KB gate in auxpump
 =======  =====  ==================================================================
 
 The two well lines are described in Well bias of the main pump. They are made by nand2 cells
@@ -54,6 +56,12 @@ After CLK rises the order is: KBN rises, K2 and K4 fall, STRB rises, CKREG rises
 K1 and K3 rise, KAN falls. After CLK falls it is: KAN rises, K1 and K3 fall, a dead time, K2 and
 K4 rise, KBN falls. With EN low, skip_ctrl clears PUMP, so an open phase closes in the same order
 and no new one starts, and STRB stays low while CKREG runs on.
+
+OFF is an and3b_1 of EN (inverted input), LOW13D and LOW24D, so it rises a settling delay after
+the last kick of an open phase has fallen, and falls as soon as EN rises. It sets the pumps'
+EN-low state (see EN-low state in Well bias of the main pump), and an inv_1 gives its inverse ON
+for the KB gate in auxpump. OFF is not a sensing node of the
+handshake, but it loads LOW13D and LOW24D with one cell input each.
 
 Delay elements
 --------------
@@ -107,7 +115,7 @@ riding up with the gates, which adds about 0.02 V to the reverse drive (see Gate
 main pump). With it, clkgen_timing gives dead_min_ns of 0.37, 1.37 and 0.35 ns at tt, ss_cold
 and ff_hot (signoff sim, schematic).
 
-The block has 218 transistors: 148 in 30 sky130_fd_sc_hd cells and 70 drawn devices.
+The block has 242 transistors: 172 in 32 sky130_fd_sc_hd cells and 70 drawn devices.
 
 Timing bench
 ------------

@@ -119,8 +119,8 @@ of each bench with the extracted pumps.
      - 0.71 / 0.77 / 0.68
    * - Start-up from the disabled operating point, full duty
      - stage_startup
-     - 1.09 / 1.14 / 1.03
-     - 0.71 / 0.77 / 0.68
+     - 1.06 / 1.11 / 1.00
+     - 0.71 / 0.71 / 0.68
    * - Regulating at 20 uA after that start-up, the last 10 us
      - startup (signoff sim, each corner)
      - 0.140 / 0.137 / 0.205
@@ -131,8 +131,8 @@ of each bench with the extracted pumps.
      - 0.36 / 0.31 / 0.42
    * - Pumping at full duty, VLCD at 5.0 V
      - stage
-     - 0.141 / 0.138 / 0.153
-     - 0.36 / 0.29 / 0.42
+     - 0.136 / 0.133 / 0.159
+     - 0.35 / 0.28 / 0.42
    * - The same with the latched restore pair
      - stage, signoff run of the previous landing
      - 1.007 / 1.081 / 0.934
@@ -143,12 +143,16 @@ of each bench with the extracted pumps.
      - 0.06
    * - EN falling after regulation, code 0, no load
      - enlow (ff_hot only)
-     - 0.032
+     - 0.047
      - 0.28
-   * - EN low, and EN rising again after it fell
-     - not run
-     - 
-     - 
+   * - EN low, operating point and 20 us of clock
+     - disabled
+     - 0.002 / 0.004 / 0.0001
+     - 0.020 / 0.020 / 0.00005
+   * - EN rising again 1 us after it fell
+     - the design review's deck (schematic, ff_hot only, not a project bench)
+     - 0.78 (first kick, N1 over W1)
+     - 0.37 (VDD over X1 for about 1 ns)
 
 The specification asks that every well junction stay reverse biased through start-up, pumping,
 skipping and EN falling. The design does not meet that, and the rows stage_junctions,
@@ -169,8 +173,10 @@ signoff/pending with these figures:
   kicked level is above a well held at the downstream peak. Three recorded attempts (Attempts
   on the start-up junctions) reached 1.04 V at tt at best; a slower first kick is next (Design
   review, D1).
-- With EN low the wells float and W1 and X1 are not tied to VDD (Design review, V6, S3 and D3),
-  and no bench prints the junctions with EN low or after EN rises again.
+- With EN low W1 and X1 are tied to VDD and the other wells stand on floors a threshold below
+  VDD, but N2 to N4 float and settle up to 20 mV over the lowest of their wells (row
+  disabled_junctions, Well bias of the main pump, EN-low state). EN rising again is run only on
+  the design review's deck (Design review, E2 and E5).
 
 Extrapolated along the slope between the kit model's 3.7 nA at 0.58 V and 10.4 uA at 0.86 V,
 one 40/0.5 um device passes about 1 pA at 0.3 V, against 10 uA at the 0.86 V of the first
@@ -197,23 +203,23 @@ must keep every terminal between -0.3 V and 1.98 V.
      - Run
    * - g5v0d10v5 gate to any terminal, full duty
      - 5.5 V
-     - 3.79 / 3.18 / 4.34 V
+     - 4.00 / 3.92 / 4.34 V
      - stage (row hv_gate)
    * - g5v0d10v5 gate to any terminal, start-up from the disabled state
      - 5.5 V
-     - 4.60 / 4.15 / 4.93 V
+     - 4.28 / 3.67 / 4.66 V
      - stage_startup (row startup_hv_gate)
    * - g5v0d10v5 drain to source, full duty and start-up
      - 10.5 V
-     - 3.28 / 2.76 / 3.60 V and 4.60 / 4.15 / 4.93 V
+     - 4.00 / 3.92 / 4.00 V and 4.28 / 3.67 / 4.61 V
      - stage, stage_startup (rows hv_drain, startup_hv_drain)
    * - cap_mim_m3_1, full duty
      - 5.0 V
-     - 4.18 / 3.98 / 4.43 V
+     - 4.18 / 3.98 / 4.42 V
      - stage (row mim_voltage)
    * - cap_mim_m3_1, start-up from the disabled state
      - 5.0 V
-     - 4.01 / 3.69 / 4.24 V
+     - 4.01 / 3.69 / 4.25 V
      - stage_startup (row startup_mim_voltage)
    * - cap_mim_m3_1 through a skip of about 5.9 us
      - 5.0 V

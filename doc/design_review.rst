@@ -173,8 +173,9 @@ copies of the stage bench. The scheme it read had P on KAN and KBN and the earli
    * - V6
      - With EN low the floating wells settle 0.08 to 0.5 V below their highest node in a DC operating point, and W1 is not tied to VDD
      - minor
-     - Not fixed: no EN-low tie for the wells is built. Listed
-     - pending row pump_junctions
+     - W1 tied to VDD and the other wells on floors with EN low (S3). N2 to N4 settle at
+       their wells' level within 1.4 mV. Listed
+     - disabled bench (row disabled_junctions, listed)
    * - V7
      - The gate clamp wells X1 to X5 still use cross-coupled pairs and are forward biased by 0.6 to 1.1 V; the stage bench's junction print did not cover them
      - major
@@ -346,9 +347,12 @@ from the extracted pumps and name their runs.
      - With EN low every well settles 0.15 to 0.28 V below a p+ terminal of its device (VDD over
        W1 0.173 V and over X1 0.279 V at ss_cold, in the start-up run's operating point)
      - minor
-     - None yet: W1 and X1 are not tied to VDD while EN is low
-     - Not covered by a printed figure: the operating point of the startup bench shows it,
-       but no bench prints the junctions with EN low; listed as pending row pump_junctions
+     - W1 and X1 are tied to VDD, G1 pulled to VDD with KB high so that M1 blocks, N1 pulled
+       down by a PMOS, and W2 to W5 and X2 to X5 stand on floors a threshold below VDD, all on the line
+       OFF (see EN-low state in Well bias of the main pump). N2 to N4 are not driven and settle
+       at their wells' level, within 1.4 mV at ss_cold on the schematic
+     - disabled bench at every corner (rows disabled_junctions, listed, and
+       disabled_well_substrate)
    * - S4
      - In a long skip at ff_hot CP4 and CP5 carry 5.55 V before EN falls and 5.33 V after it
        (enlow from the hand-set state); in the state a start-up reaches, P5 sits on its well, so
@@ -435,9 +439,11 @@ give the faults that were found.
        because M1 with its gate on N1 acts as a diode from VDD and feeds the chain into the
        divider
      - minor
-     - None yet: tie W1 and X1 to VDD through a PMOS switched by EN, and hold KB high so that
-       G1 sits at VDD and M1 blocks while EN is low, so that the chain bleeds to 0 V with VLCD
-     - not covered by a printed figure (S3); pending row pump_junctions
+     - Built as proposed, with G1 pulled to VDD by MG1 (KB high alone leaves G1 floating), N1
+       pulled down and floors on the other wells, since the chain does not bleed to 0 V by
+       itself (see S3 and the review of the EN-low state below)
+     - disabled bench at every corner (rows disabled_junctions, listed, and
+       disabled_well_substrate)
    * - D4
      - In the first phase 2 at ff_hot N4 kicks to about 3.6 V while G5 falls to -1.2 to
        -1.7 V, so MRH4 and MRH5 see 4.2 to 5.3 V from well to gate, as Mr does
@@ -452,3 +458,70 @@ give the faults that were found.
      - The stage decks and held-code runs start every hold gate on its well, and make reachable
        keeps the far-below and EN-low starts as checks
      - make reachable at tt (stage, stage_skip, regulation, enlow from three starts)
+
+Review of the EN-low state
+--------------------------
+
+The EN-low state (OFF from clkgen, W1 tied through TW1, G1 pulled to VDD through TX1, N1 pulled
+down by a PMOS, floors on the other wells) was given to a reviewer who had no part in it,
+together with the specification, the pump schematics and the notes. The reviewer worked the
+operating point, EN falling in phase 1, in the dead time, in phase 2 and in a long skip, EN
+rising again 1 us later and the floors in regulation, at ss_cold and ff_hot, on short ngspice
+runs of clkgen and both pumps (schematic, 200 pF and 5 MOhm on VLCD, PUMP dropped with EN in
+place of skip_ctrl). The supply ramp, 125 C, EN falling at ss_cold outside phase 1 and the
+decay over milliseconds were not worked. The operating point showed no static path from VDD
+(0.23 nA at ff_hot without the clock) and every device within its rating.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - E1
+     - EN falling in phase 1: KB, then a NAND of KBN and EN, rose 1.5 ns after EN, so MS1 let
+       go of G1 at N1's kicked level. N1 then fell with K1 while G1 stayed up, and G1 stood
+       0.64 V (ff_hot) and 0.50 V (ss_cold) over X1 for about 10 ns, on the 80 um clamp's
+       drain
+     - major
+     - KB is now a NAND of KBN and ON, the inverse of OFF, so MS1 keeps G1 on N1 until every
+       kick has settled low, and MTX1 ties X1 to VDD (E4). The reviewer's deck on the new
+       netlists gives 0.28 V (ff_hot) and 0.13 V (ss_cold) on G1 over X1, below the 0.43 and
+       0.24 V that VDD already reaches over X1 on the same edge, where the clamp well lags
+       its node (row clamp_junctions)
+     - the review's own deck only: enlow drops EN at a CLK falling edge, outside phase 1
+   * - E2
+     - EN rising again 1 us after it fell, ff_hot: KB fell before OFF, MS1 dragged X1 0.24 V
+       under VDD for 0.5 ns, OFF's falling edge pulled TX1 to -0.26 V (MNTX1's n+ drain
+       0.34 V forward for 0.1 ns) and TW1 to -0.11 V, and W1 was left 38 mV under VDD until
+       the first kick
+     - minor
+     - None yet. With KB on ON, X1 still falls 0.37 V under VDD for about 1 ns as MS1 pulls
+       G1 from VDD to N1, and TX1 reaches -0.20 V. A slower OFF edge or a capacitor on TW1 and
+       TX1 would help; not built
+     - the review's own deck only
+   * - E3
+     - OFF's rising edge lifts TW1 0.07 to 0.09 V over W1 and TX1 0.15 to 0.21 V over X1 for
+       about 0.1 ns, through the gates of MRT1 and MRTX1
+     - minor
+     - None yet, for the same reason as E2
+     - enlow (transfer_junction_after_en_v prints the TW1 figure)
+   * - E4
+     - At ss_cold MXA1 does not tie X1 to VDD: N1 stops at 0.855 V, a threshold above VSS, so
+       MXA1 sees 0.77 V, under its threshold, and X1 rests on its VDD junctions at zero bias
+     - minor
+     - MTX1 (1/0.5, gate TX1) ties X1 to VDD while OFF is high
+     - disabled bench at every corner
+   * - E5
+     - The first kick after EN rises again lifts N1 0.68 to 0.79 V over W1 at ff_hot
+     - major
+     - None: this is the start-up case D1, not made worse (1.03 V on W4 at ff_hot)
+     - stage_startup (row startup_junctions, listed)
+   * - E6
+     - Clamp wells X2 to X4 sit 0.46 to 0.54 V under their gates as EN falls, as in regulation
+     - major
+     - None: case V7, row clamp_junctions
+     - stage, enlow

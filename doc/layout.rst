@@ -35,6 +35,12 @@ well capacitors CWk and CHk sit below the devices, over met2 buses for VSS, VDD,
 Each MRHk gate reaches the next transfer gate line on a met3 run at y = 20 um, under the device
 row, and MRH4 and MRH5 share one run on G5.
 
+The EN-low devices of W1 (MP1, MT1, MTH1 and MRT1, each PMOS in its own n-well and guard ring on
+W1) sit left of M1 between the two p-tap strips, and MNT1 below the lower strip. TW1 is one met1
+run of about 20 um between the two device rows. The well floors MF2 to MF5 sit right of each
+CWk, below the lower strip, and reach the CWk plate risers on met4. OFF is a fifth met2 bus at
+y = 11.3 um beside VSS, VDD, WAN and WBN.
+
 A p-tap ring on VSS runs around the block, and two p-tap strips run along the device row, at
 y = 22.1 and 37.9 um, 1.2 to 1.6 um from the transfer wells, to collect the current that a
 forward-biased p+/n-well junction injects into the substrate through the vertical PNP. The
@@ -46,8 +52,8 @@ Auxiliary pump
 
 .. image:: plots/auxpump_layout.png
 
-The five stages stand as five columns on a 25 um pitch, with the KB inverter to the left of
-stage 1. KAN and KBN run as two 2 um met3 lines along the bottom edge. Each column holds, from
+The five stages stand as five columns on a 25 um pitch, with the KB gate (a NAND of KBN and ON)
+to the left of stage 1. KAN and KBN run as two 2 um met3 lines along the bottom edge. Each column holds, from
 the bottom up, its 22 x 22 um coupling capacitor, the VSS p-tap row, its gate clamp MSk and the
 clamp-well pair MXAk and MXBk. The Cb plates sit on KBN directly in met3. The Ca plates would
 have to cross KBN, so they reach KAN through a met4 strap from the generator's own bottom-plate
@@ -55,10 +61,16 @@ contact. Each gate Gk leaves its top plate on met4 and stays on met4 up to its p
 edge. The chain nodes N1 to N4 and VLCD run on 1 um met3 trunks between the columns, each
 feeding the clamp and well pair on both sides of it.
 
-Every PMOS sits in its own n-well with its own guard ring: MSk, MXAk and MXBk each tie their
-ring to Xk, and MIP to VDD. MIN's guard ring, the p-tap row and six vertical p-tap strips
+Every PMOS sits in its own n-well with its own guard ring: MSk, MXAk, MXBk, MG1, MTX1 and MRTX1
+tie their ring to Xk, and MIP and MIPE to VDD. MIN's guard ring, the p-tap row and six vertical p-tap strips
 between and beside the clamps, which rise from the row to y = 38.5 um, are on VSS. No n+
 diffusion sits on a gate node.
+
+The EN-low devices of X1 (MNTX1, MRTX1, MG1 and MTX1) stand in a row above the first well pair, at
+y = 51.5 um, because two more high-voltage n-wells do not fit beside the first clamp. This row
+makes the block 5 um taller. TX1 runs about 9 um on met2. The clamp-well floors MFX2 to MFX5 sit
+left of each column's Xk tie and take VDD from a met2 rail at y = 48.5 um. ON and OFF enter at
+the left edge.
 
 The clamp takes the gate node on its eight inner drain strips and the chain node on the nine
 outer source strips. Interleaved strips couple the gate to the chain node, which costs gate
@@ -113,13 +125,15 @@ block with ideal sources at every corner.
 =====================  =====  ===============  ===============  ===============
 Row                    Limit  tt               ss_cold          ff_hot
 =====================  =====  ===============  ===============  ===============
-kick_coupling          0.97   0.9948 (0.9977)  0.9942 (0.9974)  0.9954 (0.9980)
-gate_coupling          0.90   0.9530 (0.9631)  0.9499 (0.9603)  0.9553 (0.9644)
+kick_coupling          0.97   0.9948 (0.9977)  0.9941 (0.9974)  0.9954 (0.9980)
+gate_coupling          0.90   0.9504 (0.9595)  0.9476 (0.9561)  0.9541 (0.9642)
 =====================  =====  ===============  ===============  ===============
 
 The figures come from `signoff run` on each block's configuration in .ci/run, from the
 extracted block, with the schematic's in parentheses (`signoff sim --schematic`, 22 um Ca and
-Cb). The 18 um capacitors gave 0.915 at ss_cold on the first drawn auxpump.
+Cb). The 18 um capacitors gave 0.915 at ss_cold on the first drawn auxpump. G1 is now the worst
+gate at every corner, because MG1's drain and its via stack add to it; before the EN-low devices
+the extracted figures were 0.9530, 0.9499 and 0.9553.
 
 The planted fault tests/faults/ck3_spine_short.patch draws CK3's top-plate spine 10 um short of
 the chain strap. signoff/mainpump.toml applies it to a copy of the project, rebuilds the layout
@@ -161,11 +175,11 @@ Areas
 ========  ==========  ===========  =========================================
 Block     Area, um2   Size, um     Note
 ========  ==========  ===========  =========================================
-mainpump  48,060      180 x 267    28 CK units of 30 um, 15 small MIMs, 20 PMOS
-auxpump   6,713       137 x 49     five 22 um MIMs, 15 PMOS, the KB inverter
+mainpump  48,060      180 x 267    28 CK units of 30 um, 15 small MIMs, 24 PMOS, 5 NMOS
+auxpump   7,398       137 x 54     five 22 um MIMs, 17 PMOS, 5 NMOS, the KB gate
 ========  ==========  ===========  =========================================
 
 The areas are the bounding boxes that signoff's LVS reports (mainpump.area_um2 and
 auxpump.area_um2). The plan estimated about 26,000 um2 for five CK units a node with no dummy
 ring and about 55,000 um2 for the whole IP. Seven units a node take the CK columns to about
-36,000 um2, and the two pumps together take 54,773 um2.
+36,000 um2, and the two pumps together take 55,458 um2.

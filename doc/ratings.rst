@@ -26,13 +26,18 @@ Device             Quantity                                Limit (V)  Basis
 =================  ======================================  =========  ==========================
 pfet_g5v0d10v5     gate to source, drain or well           5.5        V_GS range
 pfet_g5v0d10v5     drain to source                         10.5       device title (5.0V/10.5V)
+nfet_g5v0d10v5     gate to source, drain or body           5.5        as the PMOS
+nfet_g5v0d10v5     drain to source                         10.5       device name (g5v0d10v5)
 cap_mim_m3_1       across the capacitor                    5.0        model range
 =================  ======================================  =========  ==========================
 
 We hold the gate to its drain and its well to the same 5.5 V as to its source, because each of
 them stresses the same thick gate oxide and the documentation names no other figure. For the
 drain we keep the 10.5 V of the device title, which is tighter than the 11.0 V model range. The
-V_BS range (well up to 5.5 V above the source) is not measured by these rows.
+V_BS range (well up to 5.5 V above the source) is not measured by these rows. The EN-low
+devices add nfet_g5v0d10v5 (MNT1, MNTX1 and the well floors), which we hold to the PMOS's figures;
+the documentation's section on that device was not read. The benches list every g5v0d10v5
+device of both pumps, NMOS included, in benches/ratings.inc and in enlow's netlist reader.
 
 Measurement
 -----------
@@ -70,19 +75,23 @@ names extracted devices, which are mapped back here by their terminals).
 ==============================  ===================  ===================  ===================  =====
 Figure (V)                      tt                   ss_cold              ff_hot               Limit
 ==============================  ===================  ===================  ===================  =====
-Gate, stage                     3.79 M1 to well      3.18 M1 to well      4.34 M1 to well      5.5
-Gate, stage_startup             4.60 MS4 to source   4.15 MS4 to source   4.93 MS4 to source   5.5
-Drain, stage                    3.28 M4              2.76 MXA4            3.60 MXA4            10.5
-Drain, stage_startup            4.60 M4              4.15 M4              4.93 M4              10.5
-MIM, stage                      4.18 CK4             3.98 CK4             4.43 CW2             5.0
-MIM, stage_startup              4.01 CW2             3.69 CW2             4.24 CW2             5.0
+Gate, stage                     4.00 MFX4 to source  3.92 MFX5 to source  4.34 M1 to well      5.5
+Gate, stage_startup             4.28 MS4 to source   3.67 MXA4 to source  4.66 MRH4 to drain   5.5
+Drain, stage                    4.00 MFX4            3.92 MFX5            4.00 MFX4            10.5
+Drain, stage_startup            4.28 M4              3.67 MXB4            4.61 M4              10.5
+MIM, stage                      4.18 CK4             3.98 CK4             4.42 CW2             5.0
+MIM, stage_startup              4.01 CW2             3.69 CW2             4.25 CW2             5.0
 MIM, stage_skip (5.9 us skip)                                             4.41 CW2             5.0
-Gate, enlow after EN falls                                                2.70 MH5 to source   5.5
-MIM, enlow after EN falls                                                 4.40 CW2             5.0
+Gate, enlow after EN falls                                                3.65 MF5 to source   5.5
+MIM, enlow after EN falls                                                 4.37 CW2             5.0
 ==============================  ===================  ===================  ===================  =====
 
 The row skip_mim_voltage holds the stage_skip line at ff_hot; no row holds the enlow lines.
-Every device and capacitor is now within its rating in every run. The hold switches' restore
+Every device and capacitor is now within its rating in every run. The well floors of the
+EN-low state (MFk, MFXk) now set the full-duty figures at tt and ss_cold: a floor's gate and
+drain sit on VDD and its source on a held well, up to 4.00 V away at tt. Before the EN-low
+devices the same runs gave 3.79, 3.18 and 4.34 V on the gate and 4.60, 4.15 and 4.93 V at
+start-up, from the old disabled state. The hold switches' restore
 pairs set the worst figures before: a start-up left each hold gate at its EN-low level while
 its well rose, and the latched pair put 6.24 to 6.52 V on MRH5's gate over its drain and
 5.37 to 5.57 V on the restore capacitor CP5, and in a long skip at ff_hot CP4 and CP5 carried

@@ -119,12 +119,12 @@ again, and check that this is the state a start-up reaches:
   hold gate's offset from its well where its pulse line has been high for at least 20 ns. CI
   runs it at ss_cold, where the rows startup_regulating_junctions and startup_hold_gates hold
   its figures; `make startup-regulation` runs tt and ff_hot.
-- stage_startup starts from the operating point with PUMP held low and releases PUMP 10 ns
-  after a CLK rising edge, as skip_ctrl would.
+- stage_startup starts from the operating point with EN and PUMP held low, raises EN at 0.5 us
+  and releases PUMP 10 ns after a later CLK rising edge, as skip_ctrl would.
 - stage and stage_skip (benches/full_duty_start.inc) and the held-code runs of regulation and
   enlow (circuit.initial_conditions) start every hold gate on its well. The bench parameter
-  float_drop starts each one that far below its well instead, and a negative value at its
-  EN-low level, about VDD (6 - k)/5.
+  float_drop starts each one that far below its well instead, and a negative value at the level
+  it had with EN low before the EN-low state was defined, about VDD (6 - k)/5.
 
 Start-up into regulation, from the startup bench (extracted pumps, code 8, `signoff sim` of
 each corner):
@@ -188,10 +188,70 @@ EN falls and in the highest 1.8 V node (the pulse lines take the restoring charg
 hold capacitors). A start-up never leaves a hold gate there, so the bench's own start is the
 one that counts.
 
-stage_startup from the disabled state gives 1.09, 1.14 and 1.03 V at tt, ss_cold and ff_hot,
-worst on W4, against 1.09, 1.13 and 1.03 V with the latched pair: a start-up mode is still
-missing (see below). The two ratings that the latched pair broke there, MRH5's gate over its
-drain and CP4 or CP5, are gone (see Ratings of the drawn devices).
+stage_startup from the disabled state gave 1.09, 1.14 and 1.03 V at tt, ss_cold and ff_hot,
+worst on W4, against 1.09, 1.13 and 1.03 V with the latched pair. From the EN-low state of the
+next section it gives 1.055, 1.110 and 0.995 V, worst on W3 (extracted pumps): a start-up mode
+is still missing (see below).
+
+EN-low state
+------------
+
+With EN low nothing is pumped, and the wells would otherwise float. The first circuit let them
+settle 0.15 to 0.28 V under VDD or a chain node (design review S3), because M1, with its gate
+clamped to N1, fed the chain from VDD as a diode. The disabled state is now defined by one line
+from clkgen, OFF, and a few small devices:
+
+- OFF is high while EN is low and both LOW13D and LOW24D are high, so it rises only once every
+  kick has been low for a settling delay after EN falls, and it falls as soon as EN rises.
+  skip_ctrl clears PUMP at once on EN low, so an open phase closes in its usual order first.
+- In W1 the node TW1 is pulled to VSS by MNT1 while OFF is high, and otherwise sits on W1
+  through MRT1, whose gate is OFF. TW1 drives three PMOS devices in W1: MT1 ties W1 to VDD, MTH1
+  ties the hold gate H1 to W1, and MP1 pulls N1 down. When enabled, TW1 is at W1, so none of
+  them conducts. With EN low, W1 is at VDD, so MRT1 is off and TW1 costs no current.
+- KB, the control of the first gate clamp, is a NAND of KBN and ON, the inverse of OFF, so MS1
+  lets go of G1 once OFF is high, and not before N1 has fallen. In X1 the node TX1 works as TW1
+  does and drives MG1, which pulls G1 to VDD, so M1 blocks, and MTX1, which ties X1 to VDD.
+- W2 to W5 and X2 to X5 stand on floors: a g5v0d10v5 NMOS with drain and gate on VDD and its
+  source on the well, so no well falls more than a threshold below VDD. A held well is always
+  above that level, so the floors never conduct in operation.
+- N1 falls below VSS in the first pumped cycles of a start-up (to -0.78 V at tt on the
+  schematic), and N2 to N4 fall further (-0.84 to -1.33 V), so no chain node carries an n+
+  diffusion. MP1 is a PMOS for that reason, and it leaves N1 about a threshold above VSS.
+- N2 to N4 are not driven. VLCD bleeds through the divider, and N2 to N4 keep their charge after
+  EN falls and settle at DC at the floors' level.
+
+The disabled bench (hueboostpump/disabled.py) writes the operating point with EN low, then runs
+20 us with the clock running and EN still low, and prints the junction peaks of both. Extracted
+pumps, `signoff sim` of each corner, with the schematic's figures in parentheses:
+
+=====================================================  ==============  ==============  ==============
+Figure                                                 tt              ss_cold         ff_hot
+=====================================================  ==============  ==============  ==============
+p+ over its n-well, operating point (mV)               20.2 (0.22)     20.2 (1.39)     0.001 (0.001)
+p+ over its n-well, 20 us transient (mV)               20.2 (0.24)     20.2 (1.41)     0.063 (0.128)
+Substrate over a pump n-well (V)                       -1.264          -0.910          -1.560
+N1 (V)                                                 0.727           0.892           0.611
+W2, floor (V)                                          1.342           0.994           1.671
+Supply current, clock running (uA)                     1.43            1.13            6.02
+=====================================================  ==============  ==============  ==============
+
+W1, X1 and G1 sit on VDD and N1 well below every floor, but N2 to N4 float, each between wells
+whose floors differ by up to 30 mV because each floor settles where its device's subthreshold
+current meets its own well's leakage. Each node settles a few mV over the lowest of its wells:
+on the extracted pumps N3 stands 20 mV over X4 at tt and ss_cold. A node tied to its well, such
+as VDD in W1, reads its tie's drop of under a microvolt. None of these is reverse biased in the
+strict sense, so the row disabled_junctions (at most 0 V) stays listed, against 0.15 to 0.28 V
+before. A state in which N2 to N4 are driven below their wells as well is not built (see
+Attempts on the EN-low state). Most of the supply current is the clock running through clkgen
+and the kit cells' leakage; the pumps' static current with EN low is under a nanoampere.
+
+After EN falls from regulation (enlow, code 0, no load), the transfer-well figure is 0.087 V at
+tt on the schematic, TW1 over W1 for about 0.1 ns as OFF's rising edge couples through MRT1 and
+MNT1 into the small node, against 0.057 V (H2 over W2) before the change. On the extracted pumps
+at ff_hot it is 0.047 V against 0.032 V, and the clamp-well figure, 0.28 V under G4, is
+unchanged (design review E3). stage_startup from the new disabled state gives 1.081 V at
+tt on the schematic, against 1.158 V from the old one, and reaches 4.5 V in 12.71 us against
+12.90 us.
 
 Figures
 -------
@@ -202,13 +262,13 @@ with the extracted pumps.
 =====================================================  =======  =======  =======
 Figure (V)                                             tt       ss_cold  ff_hot
 =====================================================  =======  =======  =======
-Full duty, stage bench, W1 to W5 (junction_max_v)      0.141    0.138    0.153
+Full duty, stage bench, W1 to W5 (junction_max_v)      0.136    0.133    0.159
 Full duty, latched restore pair, previous landing      1.007    1.081    0.934
 Full duty, first circuit, 5 units, schematic           0.865    0.779    0.868
 Regulating at 20 uA, regulation bench                  0.140    0.137    0.263
-Start-up, stage_startup (junction_max_v)               1.093    1.136    1.033
-Clamp wells X1 to X5, stage (clamp_junction_max_v)     0.358    0.287    0.424
-Clamp wells, start-up (clamp_junction_max_v)           0.710    0.767    0.684
+Start-up, stage_startup (junction_max_v)               1.055    1.110    0.995
+Clamp wells X1 to X5, stage (clamp_junction_max_v)     0.354    0.285    0.420
+Clamp wells, start-up (clamp_junction_max_v)           0.710    0.706    0.683
 =====================================================  =======  =======  =======
 
 What remains is the following:
@@ -224,7 +284,8 @@ What remains is the following:
   edge.
 - The gate clamp wells in auxpump still use cross-coupled pairs, 16/0.5 um, and are forward
   biased by 0.29 to 0.42 V at full duty (case V7, see Gate clamp wells).
-- With EN low the wells float, and W1 and X1 are not tied to VDD (cases V6, S3 and D3).
+- With EN low N2 to N4 float and settle at their wells' level, within 1.4 mV at ss_cold on the
+  schematic (see EN-low state).
 
 Holding the peak costs body effect during the transfer. With the first circuit's five CK units
 the pump carried 20.0 uA at ss_cold against 24.9 uA with the cross-coupled wells. Seven units

@@ -17,8 +17,9 @@ WELLS = [f"xdut.xmainpump.w{stage}" for stage in range(1, 6)]
 HOLD_GATES = [f"xdut.xmainpump.h{stage}" for stage in range(1, 6)]
 CLAMP_WELLS = [f"xdut.xauxpump.x{stage}" for stage in range(1, 6)]
 GATES = [f"xdut.g{stage}" for stage in range(1, 6)]
+TIES = ["xdut.off", "xdut.xmainpump.tw1", "xdut.xauxpump.tx1"]
 SAVED = ["vlcd", "vdd", "clk_pin", "en_pin", "xdut.k1", "xdut.vfb", "xdut.low", "xdut.pump", "ready",
-         "xdut.wan", "xdut.wbn"] + CHAIN + WELLS + HOLD_GATES + CLAMP_WELLS + GATES
+         "xdut.wan", "xdut.wbn"] + CHAIN + WELLS + HOLD_GATES + CLAMP_WELLS + GATES + TIES
 
 TESTBENCH = """\
 * SUPPLY, REFERENCE AND CLOCK
@@ -54,10 +55,10 @@ save {saved} i(vsupply)
 * Large steps before a strobe mis-resolve the comparator's latch: Gear, a tighter
 * relative tolerance and a 2 ns step limit decide as a 0.1 ns step limit does.
 option method=gear reltol=1e-4
-{analysis}rusage totiter traniter trantime tranpoints
 set wr_singlescale
 set wr_vecnames
 set numdgt=15
+{analysis}rusage totiter traniter trantime tranpoints
 wrdata {wavefile} {vectors} i(vsupply)
 .endc
 """
@@ -112,8 +113,8 @@ def initial_conditions(vlcd, vdd, drop=0.0):
     """Node voltages near regulation with every kick low, so held-code runs settle in a few cycles.
 
     Each hold gate Hk starts on its well, where the restore returns it after every pumped cycle
-    of a start-up. A drop starts every Hk that far below its well instead, and None at its
-    EN-low level, about VDD (6 - k)/5 (make reachable).
+    of a start-up. A drop starts every Hk that far below its well instead, and None at the level
+    it had with EN low before the EN-low state was defined, about VDD (6 - k)/5 (make reachable).
     """
     step = (vlcd - vdd) / 4.4
     levels = {"vlcd": vlcd}
@@ -132,10 +133,11 @@ def initial_conditions(vlcd, vdd, drop=0.0):
 
 def write_deck(path, header, netlist, *, code, load_ua, stop_ns, start_ns=0.0, step_ns=1.0,
                vdd_value, vlcd_start=None, t_enable_ns=20.0, overrides="", run_on_ns=None,
-               load="current", t_disable_ns=None, extra_nodes=()):
+               load="current", t_disable_ns=None, extra_nodes=(), operating_point=False):
     """One transient of the whole circuit; vlcd_start gives a held-code start near regulation.
 
-    With run_on_ns the run stops that long after READY first rises, or at stop_ns.
+    With run_on_ns the run stops that long after READY first rises, or at stop_ns. With
+    operating_point the deck also writes its operating point beside the deck, as *_op.txt.
     """
     vdd = vdd_value
     disable = ""
@@ -154,6 +156,9 @@ def write_deck(path, header, netlist, *, code, load_ua, stop_ns, start_ns=0.0, s
         text.append(initial_conditions(vlcd_start, vdd, float_drop()))
     vectors = " ".join(f"v({node})" for node in saved)
     analysis = f"tran {step_ns}n {stop_ns}n {start_ns}n {TMAX_NS}n\n"
+    if operating_point:
+        op_file = Path(path).with_name(Path(path).stem + "_op.txt")
+        analysis = f"op\nwrdata {op_file} {vectors}\n" + analysis
     if run_on_ns is not None:
         analysis = RUN_ON.format(ready=vdd / 2, tran=analysis, run_on=run_on_ns)
     text.append(CONTROL.format(saved=vectors, analysis=analysis,

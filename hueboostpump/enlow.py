@@ -17,7 +17,7 @@ PORT_NETS = {"vlcd": "vlcd", "vdd": "vdd", "vss": "0", "vref": "vref", "clk": "c
              "en": "en_pin", "trim3": "trim3", "trim2": "trim2", "trim1": "trim1",
              "trim0": "trim0", "ready": "ready"}
 THIN_OXIDE = re.compile(r"sky130_fd_pr__[np]fet_01v8|sky130_fd_sc_hd__\w+")  # drawn 1.8 V devices and kit cells
-RATED = {"sky130_fd_pr__pfet_g5v0d10v5": 4, "sky130_fd_pr__cap_mim_m3_1": 2}  # terminals before the model
+RATED = {"sky130_fd_pr__pfet_g5v0d10v5": 4, "sky130_fd_pr__nfet_g5v0d10v5": 4, "sky130_fd_pr__cap_mim_m3_1": 2}  # terminals before the model
 
 
 def subcircuits(text):
@@ -82,7 +82,7 @@ def thin_oxide_nodes(netlist_text, top_text):
 
 
 def rated_devices(netlist_text, top_text):
-    """Name, model and terminal bench names of every pfet_g5v0d10v5 and cap_mim_m3_1 in the IP."""
+    """Name, model and terminal bench names of every g5v0d10v5 device and cap_mim_m3_1 in the IP."""
     cells = subcircuits(netlist_text)
     top = subcircuits(top_text)["hueboostpump"]
     devices = []

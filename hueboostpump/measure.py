@@ -253,21 +253,25 @@ def offset_between_pulses(t, node, well, line, level, guard, t0):
 CHAIN = ["vdd", "xdut.n1", "xdut.n2", "xdut.n3", "xdut.n4", "vlcd"]
 DEVICES = ["m1", "m2", "m3", "m4", "mr"]
 PULSE_LINES = ["xdut.wan", "xdut.wbn", "xdut.wan", "xdut.wbn", "xdut.wbn"]  # hold pulse of each well
+TIE_GATES = {"m1": "xdut.xmainpump.tw1", "m1_clamp": "xdut.xauxpump.tx1"}  # EN-low ties in W1 and X1
 
 
 def junction_peaks(waves, t0):
     """Largest forward bias of every p+ node over its n-well: transfer devices, well
-    hold switches and their restore devices, and the gate clamps with their well switches."""
+    hold switches and their restore devices, the gate clamps with their well switches, and
+    the EN-low ties."""
     t = waves["time"]
     keep = t >= t0
     peaks = {}
     for stage, name in enumerate(DEVICES):
         well = waves[f"v(xdut.xmainpump.w{stage + 1})"][keep]
-        for terminal in CHAIN[stage:stage + 2] + [f"xdut.xmainpump.h{stage + 1}"]:
+        tie = [TIE_GATES[name]] if name in TIE_GATES else []
+        for terminal in CHAIN[stage:stage + 2] + [f"xdut.xmainpump.h{stage + 1}"] + tie:
             anode = waves[f"v({terminal})"][keep]
             peaks[f"{name}_{terminal.split('.')[-1]}"] = peak_forward_bias(t[keep], anode, well)
         clamp = waves[f"v(xdut.xauxpump.x{stage + 1})"][keep]
-        for terminal in CHAIN[stage:stage + 2] + [f"xdut.g{stage + 1}"]:
+        tie = [TIE_GATES[f"{name}_clamp"]] if f"{name}_clamp" in TIE_GATES else []
+        for terminal in CHAIN[stage:stage + 2] + [f"xdut.g{stage + 1}"] + tie:
             anode = waves[f"v({terminal})"][keep]
             peaks[f"{name}_clamp_{terminal.split('.')[-1]}"] = peak_forward_bias(t[keep], anode, clamp)
     return peaks

@@ -65,11 +65,15 @@ proc strip_vias {x0 pitch count parity y0 y1} {
 # FLOORPLAN
 set pitch 25.0
 set reach [expr {$pitch / 2.0}]
-set top 49.0
+set top 54.0
 set y_mim 17.2
 set y_clamp 34.5
 set y_well 44.0
-set x_inverter 5.5
+set y_rail 48.5
+set y_pullup 51.5
+set x_nand 5.5
+set x_mipe 9.9
+set y_mine 25.0
 set y_nmos 34.0
 set y_pmos 43.8
 set x_kb 9.0
@@ -167,6 +171,23 @@ for {set k 1} {$k <= 5} {incr k} {
     rect metal1 [expr {$xa - 2.365}] [expr {$y_clamp + 3.4}] [expr {$xa - 2.135}] [expr {$y - 2.2}]
     net_label X$k metal1 [expr {$xa - 2.365}] 39.0 [expr {$xa - 2.135}] 39.4
 
+    # Clamp well floor
+    if {$k > 1} {
+        set x_floor [expr {$x - 8.7}]
+        set y_floor 43.0
+        device sky130_fd_pr__nfet_g5v0d10v5 XMFX$k $x_floor $y_floor w 1 l 0.5 nf 1
+        rect metal1 [expr {$x_floor + 0.28}] [expr {$y_floor - 0.1}] [expr {$xa - 2.135}] [expr {$y_floor + 0.1}]
+        rect metal1 [expr {$x_floor - 1.75}] [expr {$y_floor - 0.1}] [expr {$x_floor - 0.28}] [expr {$y_floor + 0.1}]
+        rect metal1 [expr {$x_floor - 0.23}] [expr {$y_floor + 0.66}] [expr {$x_floor + 0.23}] [expr {$y_floor + 1.4}]
+        rect metal1 [expr {$x_floor - 1.75}] [expr {$y_floor + 1.17}] [expr {$x_floor + 0.23}] [expr {$y_floor + 1.4}]
+        rect metal1 [expr {$x_floor - 1.75}] [expr {$y_floor - 0.1}] [expr {$x_floor - 1.5}] [expr {$y_rail + 0.4}]
+        via via1 [expr {$x_floor - 1.625}] $y_rail 0.26 0.6
+        # The ring reaches the side tap on local interconnect, under the gate wire.
+        set x_tap [expr {$x - $reach}]
+        rect locali [expr {$x_tap - 0.085}] [expr {$y_clamp + 3.9}] [expr {$x_tap + 0.085}] [expr {$y_floor - 1.38}]
+        rect locali [expr {$x_tap - 0.085}] [expr {$y_floor - 1.55}] [expr {$x_floor - 0.98}] [expr {$y_floor - 1.38}]
+    }
+
     # Chain node trunk
     set x_trunk [expr {$x + $reach}]
     rect metal3 [expr {$x_trunk - 0.5}] [expr {$y_clamp - 2.2}] [expr {$x_trunk + 0.5}] $top
@@ -181,7 +202,6 @@ rect psubdiffcont 3.5 [expr {$y_tap - 0.085}] [expr {$right - 1.24}] [expr {$y_t
 rect locali 3.42 [expr {$y_tap - 0.085}] [expr {$right - 1.16}] [expr {$y_tap + 0.085}]
 rect mcon 3.5 [expr {$y_tap - 0.085}] [expr {$right - 1.24}] [expr {$y_tap + 0.085}]
 rect metal1 3.44 [expr {$y_tap - 0.2}] [expr {$right - 1.18}] [expr {$y_tap + 0.2}]
-rect metal1 [expr {$x_inverter + 0.935}] [expr {$y_tap - 0.2}] [expr {$x_inverter + 1.165}] [expr {$y_nmos - 2.3}]
 
 # Clamp side taps
 # Strips rise from the row beside every clamp well. Metal1 stops below the gate
@@ -199,27 +219,42 @@ foreach x $x_taps {
     rect metal1 [expr {$x - 0.2}] $y_tap [expr {$x + 0.2}] $tap_m1_top
 }
 
-# KB INVERTER
-device sky130_fd_pr__nfet_01v8 XMIN $x_inverter $y_nmos w 4 l 0.15 nf 2
-device sky130_fd_pr__pfet_01v8 XMIP $x_inverter $y_pmos w 4 l 0.15 nf 4
+# KB GATE
+device sky130_fd_pr__nfet_01v8 XMIN $x_nand $y_nmos w 4 l 0.15 nf 4
+device sky130_fd_pr__nfet_01v8 XMINE $x_nand $y_mine w 4 l 0.15 nf 4
+device sky130_fd_pr__pfet_01v8 XMIP $x_nand $y_pmos w 4 l 0.15 nf 4
+device sky130_fd_pr__pfet_01v8 XMIPE $x_mipe $y_pmos w 4 l 0.15 nf 1
 
-set x $x_inverter
+set x $x_nand
+foreach y [list $y_nmos $y_mine] {
+    rect metal1 [expr {$x - 2.5}] [expr {$y + 2.16}] [expr {$x + 0.865}] [expr {$y + 2.39}]
+    rect metal1 [expr {$x - 2.5}] [expr {$y - 2.39}] [expr {$x + 0.385}] [expr {$y - 2.16}]
+    rect mcon [expr {$x + 1.445}] [expr {$y - 2.3}] [expr {$x + 1.615}] [expr {$y + 2.3}]
+}
+rect metal1 [expr {$x + 1.415}] [expr {$y_mine - 2.4}] [expr {$x + 1.645}] [expr {$y_nmos + 2.4}]
+
 set y $y_nmos
-rect metal2 0 [expr {$y + 0.3}] [expr {$x + 1.2}] [expr {$y + 1.7}]
-strip_vias [expr {$x - 0.48}] 0.48 3 0 [expr {$y + 0.3}] [expr {$y + 1.7}]
-rect metal2 [expr {$x - 0.2}] [expr {$y - 1.7}] [expr {$x_kb + 0.5}] [expr {$y - 0.3}]
-strip_vias [expr {$x - 0.48}] 0.48 3 1 [expr {$y - 1.7}] [expr {$y - 0.3}]
-via via2 $x_kb [expr {$y - 1.0}] 0.6 1.0
-rect mcon [expr {$x + 0.965}] [expr {$y - 2.25}] [expr {$x + 1.135}] [expr {$y + 2.25}]
-rect metal1 [expr {$x + 0.935}] [expr {$y - 2.35}] [expr {$x + 1.165}] [expr {$y + 2.35}]
-via via1 [expr {$x + 1.05}] [expr {$y + 1.0}] 0.26 1.2
-rect metal1 [expr {$x - 2.5}] [expr {$y + 2.16}] [expr {$x + 0.385}] [expr {$y + 2.39}]
-rect metal1 [expr {$x - 2.5}] [expr {$y - 2.39}] [expr {$x - 0.095}] [expr {$y - 2.16}]
+rect metal2 [expr {$x - 0.7}] [expr {$y + 0.3}] [expr {$x_kb + 0.5}] [expr {$y + 1.7}]
+strip_vias [expr {$x - 0.96}] 0.48 5 1 [expr {$y + 0.3}] [expr {$y + 1.7}]
+via via2 $x_kb [expr {$y + 1.0}] 0.6 1.0
+rect metal2 3.5 [expr {$y - 1.7}] [expr {$x + 1.09}] [expr {$y - 0.3}]
+strip_vias [expr {$x - 0.96}] 0.48 5 0 [expr {$y - 1.7}] [expr {$y - 0.3}]
+
+set y $y_mine
+rect metal2 3.5 [expr {$y + 0.3}] [expr {$x + 0.7}] [expr {$y + 1.7}]
+strip_vias [expr {$x - 0.96}] 0.48 5 1 [expr {$y + 0.3}] [expr {$y + 1.7}]
+rect metal2 0 [expr {$y - 1.7}] [expr {$x + 1.8}] [expr {$y - 0.3}]
+strip_vias [expr {$x - 0.96}] 0.48 5 0 [expr {$y - 1.7}] [expr {$y - 0.3}]
+via via1 [expr {$x + 1.53}] [expr {$y - 1.0}] 0.26 1.2
+rect metal1 [expr {$x - 2.5}] [expr {$y - 2.39}] [expr {$x - 2.2}] [expr {$y + 2.39}]
+
+# KBS between MIN and MINE
+rect metal2 3.5 [expr {$y_mine + 0.3}] 4.1 [expr {$y_nmos - 0.3}]
 
 set y $y_pmos
 rect metal2 [expr {$x - 1.09}] [expr {$y + 0.3}] [expr {$x_kb + 3.0}] [expr {$y + 1.7}]
 strip_vias [expr {$x - 0.96}] 0.48 5 0 [expr {$y + 0.3}] [expr {$y + 1.7}]
-rect metal2 [expr {$x - 0.61}] [expr {$y - 1.7}] [expr {$x_kb + 0.5}] [expr {$y - 0.3}]
+rect metal2 [expr {$x - 0.61}] [expr {$y - 1.7}] [expr {$x_mipe}] [expr {$y - 0.3}]
 strip_vias [expr {$x - 0.96}] 0.48 5 1 [expr {$y - 1.7}] [expr {$y - 0.3}]
 via via2 $x_kb [expr {$y - 1.0}] 0.6 1.0
 rect mcon [expr {$x + 1.445}] [expr {$y - 2.3}] [expr {$x + 1.615}] [expr {$y + 2.3}]
@@ -228,24 +263,102 @@ via via1 [expr {$x + 1.53}] [expr {$y + 1.0}] 0.26 1.2
 rect metal1 [expr {$x - 2.5}] [expr {$y + 2.205}] [expr {$x + 0.865}] [expr {$y + 2.435}]
 rect metal1 [expr {$x - 2.5}] [expr {$y - 2.435}] [expr {$x + 0.385}] [expr {$y - 2.205}]
 
-# Inverter input
+# MIPE
+strip_vias [expr {$x_mipe - 0.22}] 0.44 2 0 [expr {$y - 1.7}] [expr {$y - 0.3}]
+strip_vias [expr {$x_mipe - 0.22}] 0.44 2 1 [expr {$y + 0.3}] [expr {$y + 1.7}]
+rect mcon [expr {$x_mipe + 0.705}] [expr {$y - 2.3}] [expr {$x_mipe + 0.875}] [expr {$y + 2.3}]
+rect metal1 [expr {$x_mipe + 0.675}] [expr {$y - 2.4}] [expr {$x_mipe + 0.905}] [expr {$y + 2.4}]
+via via1 [expr {$x_mipe + 0.79}] [expr {$y + 1.0}] 0.26 1.2
+rect metal1 [expr {$x_mipe - 0.145}] [expr {$y - 2.6}] [expr {$x_mipe + 0.145}] [expr {$y - 2.205}]
+
+# KBN input
 rect metal1 [expr {$x - 2.5}] [expr {$y_nmos - 2.39}] [expr {$x - 2.2}] [expr {$y_pmos + 2.435}]
 rect metal1 [expr {$x_kbn - 0.25}] 38.85 [expr {$x - 2.2}] 39.15
 m1_to_m3 $x_kbn 39.0
 rect metal3 [expr {$x_kbn - 0.5}] 2.8 [expr {$x_kbn + 0.5}] 39.4
 
-# Inverter output
-rect metal3 [expr {$x_kb - 0.5}] [expr {$y_nmos - 1.7}] [expr {$x_kb + 0.5}] [expr {$y_pmos - 0.3}]
+# ON input
+via via1 0.3 [expr {$y_mine + 0.6}]
+rect metal1 0.05 [expr {$y_mine + 0.45}] [expr {$x - 2.2}] [expr {$y_mine + 0.75}]
+rect metal2 0 [expr {$y_mine + 0.35}] 0.6 [expr {$y_pmos + 4.2}]
+rect metal2 0 [expr {$y_pmos + 3.6}] [expr {$x_mipe + 0.25}] [expr {$y_pmos + 4.2}]
+rect metal2 [expr {$x_mipe - 0.25}] [expr {$y_pmos + 2.3}] [expr {$x_mipe + 0.25}] [expr {$y_pmos + 4.2}]
+via via1 $x_mipe [expr {$y_pmos + 2.52}]
+
+# KB output
+rect metal3 [expr {$x_kb - 0.5}] [expr {$y_nmos + 0.3}] [expr {$x_kb + 0.5}] [expr {$y_pmos - 0.3}]
 net_label KB metal3 [expr {$x_kb - 0.5}] 39.0 [expr {$x_kb + 0.5}] 39.4
 
-# VDD trunk
+# VDD TRUNK AND RAIL
 set x_vdd [expr {[column 1] - $reach}]
 via via2 $x_vdd [expr {$y_pmos + 1.0}] 0.6 1.0
 rect metal3 [expr {$x_vdd - 0.5}] 41.0 [expr {$x_vdd + 0.5}] $top
+rect metal2 [expr {$x_vdd - 0.5}] [expr {$y_rail - 0.4}] [expr {[column 5] - 9.0}] [expr {$y_rail + 0.4}]
+via via2 $x_vdd $y_rail 0.6 0.6
+
+# EN-LOW PULL-UP
+# MNTX1, MRTX1 and MG1 take a row of their own above the first well pair, next to G1,
+# X1 and the VDD rail, which keeps TX1 to a short metal2 stub. MTX1 sits past G1 over
+# MXB1, whose outer ring strip carries X1 up to it.
+set y $y_pullup
+set x_pulldown 12.6
+set x_follower 16.4
+set x_pullup 21.5
+set x_well_pullup 28.91
+set x_well_tie [expr {[column 1] - 5.975}]
+device sky130_fd_pr__nfet_g5v0d10v5 XMNTX1 $x_pulldown $y w 1 l 0.5 nf 1
+device sky130_fd_pr__pfet_g5v0d10v5 XMRTX1 $x_follower $y w 1 l 0.5 nf 1
+device sky130_fd_pr__pfet_g5v0d10v5 XMG1 $x_pullup $y w 1 l 0.5 nf 1
+device sky130_fd_pr__pfet_g5v0d10v5 XMTX1 $x_well_pullup $y w 1 l 0.5 nf 1
+
+# VSS from the side tap, which passes under the KB wire on local interconnect
+set x_tap [lindex $x_taps 0]
+rect mcon [expr {$x_tap - 0.085}] [expr {$y_clamp + 3.45}] [expr {$x_tap + 0.085}] [expr {$y_clamp + 3.8}]
+rect metal1 [expr {$x_tap - 0.15}] [expr {$y_clamp + 3.1}] [expr {$x_tap + 0.15}] [expr {$y - 1.32}]
+rect mcon [expr {$x_tap - 0.085}] [expr {$y - 1.55}] [expr {$x_tap + 0.085}] [expr {$y - 1.38}]
+rect locali [expr {$x_pulldown - 1.0}] [expr {$y - 0.1}] [expr {$x_pulldown - 0.31}] [expr {$y + 0.1}]
+
+# OFF
+rect metal1 0 [expr {$y - 0.935}] [expr {$x_follower + 0.23}] [expr {$y - 0.66}]
+
+# TX1
+foreach xd [list [expr {$x_pulldown + 0.395}] [expr {$x_follower - 0.395}]] {
+    rect via1 [expr {$xd - 0.13}] [expr {$y - 0.4}] [expr {$xd + 0.13}] [expr {$y + 0.4}]
+    rect metal2 [expr {$xd - 0.15}] [expr {$y - 0.4}] [expr {$xd + 0.15}] [expr {$y + 1.5}]
+}
+rect metal2 [expr {$x_pulldown + 0.245}] [expr {$y + 1.0}] [expr {$x_well_pullup + 0.25}] [expr {$y + 1.5}]
+foreach xg [list $x_pullup $x_well_pullup] {
+    rect metal1 [expr {$xg - 0.23}] [expr {$y + 0.705}] [expr {$xg + 0.23}] [expr {$y + 1.1}]
+    via via1 $xg [expr {$y + 1.25}]
+}
+
+# X1 to the rings of MRTX1 and MG1 and to MRTX1's source
+rect metal1 [expr {$x_well_tie - 0.115}] [expr {$y_well + 2.3}] [expr {$x_well_tie + 0.115}] [expr {$y + 0.1}]
+rect metal1 [expr {$x_follower + 0.28}] [expr {$y - 0.115}] [expr {$x_pullup - 0.92}] [expr {$y + 0.115}]
+rect mcon [expr {$x_follower + 0.98}] [expr {$y - 0.085}] [expr {$x_follower + 1.15}] [expr {$y + 0.085}]
+rect mcon [expr {$x_pullup - 1.15}] [expr {$y - 0.085}] [expr {$x_pullup - 0.98}] [expr {$y + 0.085}]
+
+# X1 to MTX1's drain and ring, down MXB1's outer ring strip
+set x_ring [expr {[column 1] + 5.975}]
+rect metal1 [expr {$x_well_pullup + 0.28}] [expr {$y - 0.115}] [expr {$x_ring + 0.115}] [expr {$y + 0.115}]
+rect mcon [expr {$x_ring - 0.085}] [expr {$y - 0.085}] [expr {$x_ring + 0.085}] [expr {$y + 0.085}]
+rect metal1 [expr {$x_ring - 0.115}] [expr {$y_well + 2.3}] [expr {$x_ring + 0.115}] [expr {$y + 0.145}]
+
+# VDD to the sources of MG1 and MTX1
+foreach xs [list $x_pullup $x_well_pullup] {
+    rect via1 [expr {$xs - 0.525}] [expr {$y - 0.4}] [expr {$xs - 0.265}] [expr {$y + 0.4}]
+    rect metal2 [expr {$xs - 0.545}] [expr {$y_rail}] [expr {$xs - 0.245}] [expr {$y + 0.4}]
+}
+
+# G1 from MG1's drain
+rect metal1 [expr {$x_pullup + 0.28}] [expr {$y - 0.1}] [expr {[column 1] + 0.25}] [expr {$y + 0.1}]
+via via1 [column 1] $y
+via via2 [column 1] $y
+via via3 [column 1] $y 0.6 0.6
 
 # PORTS
 net_label VDD metal3 [expr {$x_vdd - 0.5}] [expr {$top - 0.5}] [expr {$x_vdd + 0.5}] $top 1
-net_label VSS metal2 0 [expr {$y_nmos + 0.3}] 0.5 [expr {$y_nmos + 1.7}] 2
+net_label VSS metal2 0 [expr {$y_mine - 1.7}] 0.5 [expr {$y_mine - 0.3}] 2
 net_label KAN metal3 0 0 0.5 2.0 3
 net_label KBN metal3 0 2.8 0.5 4.8 4
 set index 5
@@ -259,6 +372,8 @@ for {set k 1} {$k <= 5} {incr k} {
     net_label G$k metal4 [expr {$x - 0.5}] [expr {$top - 0.5}] [expr {$x + 0.5}] $top $index
     incr index
 }
+net_label ON metal2 0 39.0 0.5 40.0 15
+net_label OFF metal1 0 [expr {$y_pullup - 0.935}] 0.5 [expr {$y_pullup - 0.66}] 16
 
 gds write ../auxpump.gds
 quit -noprompt

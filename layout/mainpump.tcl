@@ -43,9 +43,14 @@ proc place {device name x y params} {
 # Each PMOS has its gate contacts at one end only, so that its source and
 # drain legs can leave from the other. The guard ring gets mcon and met1 on its
 # right side only; the other sides stay on li and the legs cross them on met1.
-proc pfet {name x y w nf gate} {
+proc pfet {name x y w nf gate {options {}}} {
     if {$gate eq "top"} { set ends {topc 1 botc 0} } else { set ends {topc 0 botc 1} }
-    place sky130_fd_pr__pfet_g5v0d10v5 $name $x $y [list w $w l 0.5 nf $nf viagr 100 {*}$ends]
+    place sky130_fd_pr__pfet_g5v0d10v5 $name $x $y [list w $w l 0.5 nf $nf viagr 100 {*}$ends {*}$options]
+}
+
+# NMOS of 1/0.5 with its gate contact at the bottom and its p-tap guard
+proc nfet {name x y} {
+    place sky130_fd_pr__nfet_g5v0d10v5 $name $x $y {w 1 l 0.5 nf 1 topc 0 botc 1 viagr 100}
 }
 
 proc mim {name x y w l {ny 1}} {
@@ -93,12 +98,12 @@ set strap_y2 43.0
 set stack_y 41.0
 set gate_route_y 20.0
 set tap_y [list [expr {$device_y - 7.9}] [expr {$device_y + 7.9}]]
-set ports {VDD VSS K1 K2 K3 K4 G1 G2 G3 G4 G5 N1 N2 N3 N4 VLCD WAN WBN}
+set ports {VDD VSS K1 K2 K3 K4 G1 G2 G3 G4 G5 N1 N2 N3 N4 VLCD WAN WBN OFF}
 
 # BOTTOM-PLATE BUSES
 # Met2 buses run under the small capacitors. Each plate drops a via2 onto its
 # own bus from a met3 tab beside the capm, because via2 may not sit under capm.
-set bus_y [dict create VSS 3.6 VDD 5.6 WAN 7.6 WBN 9.6]
+set bus_y [dict create VSS 3.6 VDD 5.6 WAN 7.6 WBN 9.6 OFF 11.6]
 dict for {net y} $bus_y {
     rect m2 0 [expr {$y - 0.6}] $block_w [expr {$y + 0.6}]
     if {$net ne "VDD"} { pin $net m2 0 [expr {$y - 0.6}] 1.0 [expr {$y + 0.6}] [port_index $net] }
@@ -304,6 +309,89 @@ for {set k 1} {$k <= 5} {incr k} {
         via via2 [stage -5.0] 38.5
         rect m3 [stage -5.5] 38.2 [expr {$dx + 0.3}] 38.8
     }
+}
+
+# EN-LOW TIES
+# The W1 devices sit left of M1 between the tap strips, in two rows whose gates face a met1
+# TW1 run between them. MNT1 sits under the lower strip, next to the OFF riser.
+pfet MP1 4.2 34.5 1 1 bottom
+pfet MT1 12.0 34.5 1 1 bottom {l 2 viagr 0 viagl 100}
+pfet MTH1 4.2 26.0 2 1 top
+pfet MRT1 9.79 25.5 1 1 bottom
+nfet MNT1 12.0 19.0
+
+# TW1
+rect m1 3.97 30.3 12.6 30.6
+rect m1 3.97 27.1 4.43 33.9
+rect m1 11.8 30.3 12.4 33.9
+rect m1 9.28 26.0 9.51 30.6
+via via1 12.395 19.45 0.26 0.26
+rect m2 12.235 19.26 12.555 30.64
+via via1 12.395 30.45 0.26 0.26
+
+# W1 guards and sources to the rail
+# MT1 has its guard contact on the left, beside its W1 leg, because VDD leaves on the right.
+rect m1 4.48 24.82 5.38 25.1
+rect m1 10.07 25.9 10.97 26.18
+rect m1 10.07 34.9 10.97 35.18
+foreach {x y} {5.265 27.6 5.265 35.6 10.855 26.6 10.855 35.0} { via via1 $x $y 0.26 0.26 }
+rect m2 5.105 27.41 5.425 37.44
+rect m2 10.695 26.41 11.015 37.44
+foreach x {5.265 10.855} { via via2 $x 37.2 0.28 0.28 }
+rect m3 5.0 36.7 22.0 37.7
+
+# MTH1 drain down to the CH1 plate riser
+rect m1 3.69 23.5 3.92 25.0
+stack 3.805 23.5 1 4
+rect m4 3.4 23.0 5.8 24.0
+
+# MP1 source over to the N1 strap, drain up to the upper tap strip
+via via1 3.805 35.0 0.26 0.26
+rect m2 3.645 34.81 3.965 39.74
+via via2 3.805 39.5 0.28 0.28
+rect m3 3.565 39.1 22.2 39.9
+via via3 21.8 39.5
+rect m1 4.48 35.0 4.71 37.8
+
+# MT1 source onto M1's source strap
+via via1 13.145 35.0 0.26 0.26
+rect m2 12.955 34.81 14.3 35.19
+
+# OFF from its bus to both gates
+rect m1 9.56 24.52 10.02 24.975
+via via1 9.79 24.71 0.26 0.26
+rect m1 11.77 18.04 12.23 18.495
+via via1 12.0 18.23 0.26 0.26
+rect m2 9.63 11.0 9.95 24.9
+rect m2 9.63 18.04 12.19 18.42
+
+# MNT1 source and guard to the lower strip
+rect m1 11.49 19.5 11.72 22.0
+rect m1 12.95 20.0 13.18 22.0
+
+# WELL FLOORS
+# Each MFk sits right of its CWk, under the lower tap strip. The met3 of its source via
+# stack must stand 1.34 um clear of the CWk plate (capm.11), so a met4 tab reaches over to it
+# from the plate riser.
+for {set k 2} {$k <= 5} {incr k} {
+    set stage_base [lindex $stage_x [expr {$k - 1}]]
+    set x [stage 19.2]
+    nfet MF$k $x 18.3
+
+    # gate and drain on a VDD riser
+    via via1 $x [dict get $bus_y VDD] 0.26 0.8
+    rect m1 [expr {$x - 0.23}] 5.2 [expr {$x + 0.23}] 17.795
+    rect m1 [expr {$x - 0.23}] 17.565 [expr {$x + 0.51}] 17.795
+    rect m1 [expr {$x + 0.28}] 17.565 [expr {$x + 0.51}] 18.0
+
+    # source to the CW plate riser
+    via via1 [expr {$x - 0.395}] 18.7 0.26 0.26
+    rect m2 [stage 15.8] 18.51 [expr {$x - 0.205}] 18.89
+    stack [stage 16.2] 18.7 2 4
+    rect m4 [stage 14.0] 18.3 [stage 16.6] 19.1
+
+    # guard to the lower strip
+    rect m1 [expr {$x + 0.95}] 19.5 [expr {$x + 1.18}] 22.0
 }
 
 # OUTPUT

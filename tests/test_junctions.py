@@ -18,6 +18,8 @@ def _junction_waves(bump_node, bump):
         waves[f"v(xdut.xauxpump.x{stage})"] = level + 0.5
         waves[f"v(xdut.xmainpump.h{stage})"] = level - 1.0
         waves[f"v(xdut.g{stage})"] = level - 3.0
+    waves["v(xdut.xmainpump.tw1)"] = np.full_like(t, 0.5)
+    waves["v(xdut.xauxpump.tx1)"] = np.full_like(t, 0.5)
     waves[f"v({bump_node})"] = waves[f"v({bump_node})"] + bump(t)
     return waves
 
@@ -41,6 +43,13 @@ def test_junction_peak_on_a_clamp_well():
     peaks = junction_peaks(_junction_waves("xdut.g2", bump), 0.0)
     assert measure.worst(peaks) == ("m2_clamp_g2", pytest.approx(0.5, abs=1e-3))
     assert peaks["m2_n2"] == pytest.approx(-1.0, abs=1e-3)
+
+
+def test_junction_peak_of_an_en_low_tie_gate():
+    bump = lambda t: 3.7 * np.exp(-((t - 3e-6) / 1e-7) ** 2)  # TW1 reaches 1.2 V over W1
+    peaks = junction_peaks(_junction_waves("xdut.xmainpump.tw1", bump), 0.0)
+    assert measure.worst(peaks) == ("m1_tw1", pytest.approx(1.2, abs=1e-3))
+    assert peaks["m1_clamp_tx1"] == pytest.approx(-3.0, abs=1e-3)
 
 
 def test_junction_peaks_need_every_well():

@@ -24,7 +24,7 @@ HEADER = "v {xschem version=3.4.5 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {
 PFET = {"D": (20, 30), "G": (-20, 0), "S": (20, -30), "B": (20, 0)}
 NFET = {"D": (20, -30), "G": (-20, 0), "S": (20, 30), "B": (20, 0)}
 PORTS = ["VDD", "VSS", "CLK", "EN", "PUMP", "STRB", "CKREG", "K1", "K2", "K3", "K4", "KAN", "KBN",
-         "WAN", "WBN"]
+         "WAN", "WBN", "OFF", "ON"]
 DIRS = {"CLK": "ipin", "EN": "ipin", "PUMP": "ipin", "VDD": "iopin", "VSS": "iopin"}
 
 
@@ -199,6 +199,15 @@ def build():
             "_2: two 0.2 pF switch gates")
     sh.cell("nand3_4", "xwbn", 1900, 1400, {"A": "ENB", "B": "HIGH24", "C": "KBN", "Y": "WBN"},
             "_4: three 0.2 pF switch gates")
+
+    # EN-LOW STATE
+    # OFF ties W1 to VDD and blocks M1 in the pumps. It waits until every kick has been low
+    # for a settling delay, so N1 has been kicked down or charged to VDD before W1 comes
+    # down to VDD.
+    c("EN-LOW STATE", 1900, 1700)
+    sh.cell("and3b_1", "xoff", 1900, 1900, {"A_N": "EN", "B": "LOW13D", "C": "LOW24D", "X": "OFF"},
+            "EN rising releases at once")
+    sh.cell("inv_1", "xon", 2100, 1900, {"A": "OFF", "Y": "ON"}, "KB in auxpump follows OFF")
 
     # KICK DRIVERS
     c("KICK DRIVERS", 0, 1900)

@@ -35,11 +35,17 @@ class Sheet:
         if reason:
             self.text(reason, x - 60, y + 50)
 
-    def pfet5(self, name, x, y, width, fingers, d, g, s, b, reason=None):
-        attributes = (f"name={name} W={width} L=0.5 nf={fingers} mult=1 "
+    def pfet5(self, name, x, y, width, fingers, d, g, s, b, reason=None, length=0.5):
+        attributes = (f"name={name} W={width} L={length} nf={fingers} mult=1 "
                       "model=pfet_g5v0d10v5 spiceprefix=X")
         self.device("sky130_fd_pr/pfet_g5v0d10v5.sym", x, y, attributes, PFET,
                     {"D": d, "G": g, "S": s, "B": b}, reason)
+
+    def nfet5(self, name, x, y, width, d, g, s, reason=None):
+        attributes = (f"name={name} W={width} L=0.5 nf=1 mult=1 "
+                      "model=nfet_g5v0d10v5 spiceprefix=X")
+        self.device("sky130_fd_pr/nfet_g5v0d10v5.sym", x, y, attributes, NFET,
+                    {"D": d, "G": g, "S": s, "B": "VSS"}, reason)
 
     def mim(self, name, x, y, side, top, bottom, reason=None):
         attributes = f"name={name} W={side} L={side} MF=1 model=cap_mim_m3_1 spiceprefix=X"
@@ -50,9 +56,22 @@ class Sheet:
         path.write_text("\n".join(self.lines) + "\n")
 
 
+def tie_gate(sheet, name, gate, well, x, y):
+    """The gate of a well's EN-low ties: on its well when enabled, at VSS while OFF is high."""
+    sheet.pfet5(f"MR{name}", x, y, 1, 1, gate, "OFF", well, well, f"1/0.5: {gate} follows {well} up the kick")
+    sheet.nfet5(f"MN{name}", x + 200, y, 1, gate, "OFF", "VSS", f"1/0.5: wins over MR{name} while {well} falls")
+
+
+def floors(sheet, prefix, wells, x0, pitch, y):
+    """A threshold-drop NMOS from VDD onto each well, so no well falls far below VDD with EN low."""
+    for index, well in enumerate(wells):
+        sheet.nfet5(f"{prefix}{well[1:]}", x0 + index * pitch, y, 1, "VDD", "VDD", well,
+                    "1/0.5: off once the well is a threshold above VDD's" if index == 0 else None)
+
+
 def mainpump():
     ports = ["VDD", "VSS", "K1", "K2", "K3", "K4", "G1", "G2", "G3", "G4", "G5",
-             "N1", "N2", "N3", "N4", "VLCD", "WAN", "WBN"]
+             "N1", "N2", "N3", "N4", "VLCD", "WAN", "WBN", "OFF"]
     sheet = Sheet(ports)
     chain = ["VDD", "N1", "N2", "N3", "N4", "VLCD"]
     names = ["M1", "M2", "M3", "M4", "MR"]
@@ -91,6 +110,19 @@ def mainpump():
         sheet.pfet5(f"MRH{stage + 1}", x + 400, 0, 1, 1, hold, restores[stage], well, well,
                     "1/0.5: restores H within a few ns" if first else None)
 
+    # EN-LOW STATE
+    # While OFF is high M1 blocks, W1 and H1 are tied to VDD and N1 is pulled down, so N1 is
+    # the lowest node in the chain and W2 to W5 stand a threshold below VDD on their floors.
+    # TW1 sits on W1 when enabled, so no tie conducts in operation, and OFF holds the
+    # restore's gate at VDD, so TW1 costs no current with EN low. N1 falls below VSS in the
+    # first pumped cycles, so its pull-down is a PMOS, with no n+ on the node.
+    sheet.pfet5("MT1", 0, 600, 1, 1, "W1", "TW1", "VDD", "W1",
+                "1/2: W1 from 3.6 V to VDD in about 100 ns", length=2)
+    sheet.pfet5("MTH1", 200, 600, 2, 1, "H1", "TW1", "W1", "W1", "2/0.5: H1 follows W1 down")
+    sheet.pfet5("MP1", 400, 600, 1, 1, "VSS", "TW1", "N1", "W1", "1/0.5: N1 to a threshold above VSS in a few us")
+    tie_gate(sheet, "T1", "TW1", "W1", 600, 600)
+    floors(sheet, "MF", ["W2", "W3", "W4", "W5"], 1200, 600, 800)
+
     # WELL RESERVOIRS
     # The wiring, the bottom plates and the n-well to substrate junctions are not drawn
     # here. The extracted layout carries their capacitance, and no well is ever pumped
@@ -116,7 +148,7 @@ def mainpump():
 
 def auxpump():
     ports = ["VDD", "VSS", "KAN", "KBN", "N1", "N2", "N3", "N4", "VLCD",
-             "G1", "G2", "G3", "G4", "G5"]
+             "G1", "G2", "G3", "G4", "G5", "ON", "OFF"]
     sheet = Sheet(ports)
 
     # GATE COUPLING CAPACITORS
@@ -151,13 +183,30 @@ def auxpump():
                     well, well)
 
     # KB FOR THE FIRST CLAMP
+    # With EN low KB stands high, so MS1 lets G1 go to VDD and M1 blocks.
     sheet.device("sky130_fd_pr/pfet_01v8.sym", 1800, 0,
                  "name=MIP W=16 L=0.15 nf=4 mult=1 model=pfet_01v8 spiceprefix=X", PFET,
                  {"D": "KB", "G": "KBN", "S": "VDD", "B": "VDD"},
                  "16/0.15: holds KB at VDD against the 80/0.5 clamp gate's coupling")
+    sheet.device("sky130_fd_pr/pfet_01v8.sym", 2000, 0,
+                 "name=MIPE W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X", PFET,
+                 {"D": "KB", "G": "ON", "S": "VDD", "B": "VDD"}, "4/0.15: static")
     sheet.device("sky130_fd_pr/nfet_01v8.sym", 1800, 200,
-                 "name=MIN W=8 L=0.15 nf=2 mult=1 model=nfet_01v8 spiceprefix=X", NFET,
-                 {"D": "KB", "G": "KBN", "S": "VSS", "B": "VSS"}, "8/0.15: and at VSS")
+                 "name=MIN W=16 L=0.15 nf=4 mult=1 model=nfet_01v8 spiceprefix=X", NFET,
+                 {"D": "KB", "G": "KBN", "S": "KBS", "B": "VSS"},
+                 "16/0.15 in series: as 8/0.15 alone, holds KB at VSS")
+    sheet.device("sky130_fd_pr/nfet_01v8.sym", 1800, 400,
+                 "name=MINE W=16 L=0.15 nf=4 mult=1 model=nfet_01v8 spiceprefix=X", NFET,
+                 {"D": "KBS", "G": "ON", "S": "VSS", "B": "VSS"})
+
+    # EN-LOW STATE
+    # G1 is pulled to VDD and X1 tied to VDD while OFF is high. TX1 sits on X1 when enabled,
+    # which is above G1 and VDD, so neither conducts in operation. MXA1 alone would not tie
+    # X1, since N1 stops a threshold above VSS. The other clamp wells stand on floors.
+    sheet.pfet5("MG1", 2200, 0, 1, 1, "G1", "TX1", "VDD", "X1", "1/0.5: G1 to VDD")
+    sheet.pfet5("MTX1", 2200, 200, 1, 1, "X1", "TX1", "VDD", "X1", "1/0.5: X1 to VDD")
+    tie_gate(sheet, "TX1", "TX1", "X1", 2400, 0)
+    floors(sheet, "MFX", ["X2", "X3", "X4", "X5"], 600, 300, 700)
     return sheet
 
 

@@ -6,16 +6,17 @@ pump with gate-boosted PMOS transfer devices (pfet_g5v0d10v5, cap_mim_m3_1 kick 
 carries the load, a small auxiliary pump kicks the transfer gates so that each device conducts
 in its linear region, each transfer device's n-well is held at its downstream node's peak by a
 pulsed switch, and a StrongARM comparator with skip logic in SystemVerilog pumps or skips each
-whole 5 MHz clock cycle.
+whole 5 MHz clock cycle. With EN low, W1 and the first gate clamp's well are tied to VDD, M1
+blocks and the other wells stand on floors a threshold below VDD.
 
 ```
- CLK, EN --> clkgen --K1..K4, WAN, WBN-----------> mainpump --+--> VLCD --> 200 pF, 0 to 20 uA
-               |  ^   --KAN, KBN--> auxpump --G1..G5-->  ^     |
-               |  |                    ^ N1..N4, VLCD ---+     |
-               |  | PUMP                                       |
-   STRB, CKREG |  +---- skip_ctrl --> READY                    |
-               v           ^ LOW                               |
- VREF -----> comparator ---+  <-- VFB -- divider <-------------+
+ CLK, EN --> clkgen --K1..K4, WAN, WBN, OFF----------------> mainpump --+--> VLCD --> 200 pF, 0 to 20 uA
+               |  ^   --KAN, KBN, ON, OFF--> auxpump --G1..G5-->  ^     |
+               |  |                             ^ N1..N4, VLCD ---+     |
+               |  | PUMP                                                |
+   STRB, CKREG |  +---- skip_ctrl --> READY                             |
+               v           ^ LOW                                        |
+ VREF -----> comparator ---+  <-- VFB -- divider <----------------------+
                                           ^ TRIM[3:0]
 ```
 
@@ -45,28 +46,30 @@ with every hold gate on its well, and `make reachable` shows the same figures fr
 | Any junction regulating after that start-up (V) | 0 at ss_cold | 0.36 | **0.31** | 0.42 | startup, extracted (tt, ff_hot as above) |
 | Hold gate off its well after that start-up (V) | 0.1 at ss_cold | 0.140 | **0.137** | 0.119 | startup, extracted (tt, ff_hot as above) |
 | Untrimmed VLCD error sigma (%) | 2 | 0.22 | 0.24 | 0.23 | trip, schematic (no pump in it), 30 samples |
-| Pump capacity at 5.0 V, full duty (uA) | 26.1 | 59.3 | 28.4 | 82.3 | stage, extracted |
-| Vsg at the end of transfer (V) | 1.67 at ss_cold | 1.38 | **1.26** | 1.61 | stage, extracted |
-| Reverse drive on the kick edge (V) | 0 | **0.42** | **0.40** | **0.51** | stage, extracted |
-| Transfer well forward bias, full duty (V) | 0 | **0.141** | **0.138** | **0.153** | stage, extracted |
-| Transfer well forward bias, start-up (V) | 0 | **1.09** | **1.14** | **1.03** | stage_startup, extracted |
-| Gate clamp well forward bias, full duty (V) | 0 | **0.36** | **0.29** | **0.42** | stage, extracted |
+| Pump capacity at 5.0 V, full duty (uA) | 26.1 | 59.2 | 28.3 | 82.3 | stage, extracted |
+| Vsg at the end of transfer (V) | 1.67 at ss_cold | 1.39 | **1.27** | 1.62 | stage, extracted |
+| Reverse drive on the kick edge (V) | 0 | **0.41** | **0.40** | **0.51** | stage, extracted |
+| Transfer well forward bias, full duty (V) | 0 | **0.136** | **0.133** | **0.159** | stage, extracted |
+| Transfer well forward bias, start-up (V) | 0 | **1.06** | **1.11** | **1.00** | stage_startup, extracted |
+| Gate clamp well forward bias, full duty (V) | 0 | **0.35** | **0.28** | **0.42** | stage, extracted |
 | Any well junction, regulating at 20 uA (V) | no row | 0.36 | 0.31 | 0.42 | regulation, extracted |
 | Highest 1.8 V node while regulating / after EN falls (V) | 1.98 | | | **2.16 / 2.07** | enlow, extracted |
-| Highest g5v0d10v5 gate voltage, full duty / start-up (V) | 5.5 | 3.79 / 4.60 | 3.18 / 4.15 | 4.34 / 4.93 | stage, stage_startup, extracted |
-| Highest g5v0d10v5 drain-source voltage, full duty / start-up (V) | 10.5 | 3.28 / 4.60 | 2.76 / 4.15 | 3.60 / 4.93 | stage, stage_startup, extracted |
-| Highest MIM voltage, full duty / start-up (V) | 5.0 | 4.18 / 4.01 | 3.98 / 3.69 | 4.43 / 4.24 | stage, stage_startup, extracted |
+| Highest g5v0d10v5 gate voltage, full duty / start-up (V) | 5.5 | 4.00 / 4.28 | 3.92 / 3.67 | 4.34 / 4.66 | stage, stage_startup, extracted |
+| Highest g5v0d10v5 drain-source voltage, full duty / start-up (V) | 10.5 | 4.00 / 4.28 | 3.92 / 3.67 | 4.00 / 4.61 | stage, stage_startup, extracted |
+| Highest MIM voltage, full duty / start-up (V) | 5.0 | 4.18 / 4.01 | 3.98 / 3.69 | 4.42 / 4.25 | stage, stage_startup, extracted |
 | Highest MIM voltage through a 5.9 us skip (V) | 5.0 at ff_hot | | | 4.41 | stage_skip, extracted |
 | Highest MIM voltage after EN falls, no load (V) | 5.0, no row | | | 4.40 | enlow, extracted |
 | Kick step reaching its chain node, every device off | 0.97 | 0.995 | 0.994 | 0.995 | kick, mainpump extracted alone |
-| Gate-line step reaching its gate, every clamp off | 0.90 | 0.953 | 0.950 | 0.955 | gate, auxpump extracted alone |
+| Gate-line step reaching its gate, every clamp off | 0.90 | 0.950 | 0.947 | 0.954 | gate, auxpump extracted alone |
+| Any junction with EN low, operating point and 20 us (mV) | 0 | **20.2** | **20.2** | **0.06** | disabled, extracted |
+| Substrate over a pump n-well with EN low (V) | 0 | -1.26 | -0.91 | -1.56 | disabled, extracted |
 
 | Block | Area (um2) | Size (um) | DRC | LVS | Run |
 |---|---|---|---|---|---|
 | mainpump | 48,060 | 180 x 267 | 0 errors | match | signoff/mainpump.toml |
-| auxpump | 6,713 | 137 x 49 | 0 errors | match | signoff/auxpump.toml |
+| auxpump | 7,398 | 137 x 54 | 0 errors | match | signoff/auxpump.toml |
 
-The two pumps take 54,773 um2 together, against the plan's estimate of about 55,000 um2 for
+The two pumps take 55,458 um2 together, against the plan's estimate of about 55,000 um2 for
 the whole IP. clkgen, the divider, the comparator and skip_ctrl are not drawn.
 
 ![VLCD at tt](doc/plots/regulation_tt.png)
@@ -91,7 +94,10 @@ short:
   the hold gates rise up to 0.14 to 0.26 V above their wells.
 - The held wells have no start-up mode and are forward biased by 1.03 to 1.14 V from the
   disabled state, and the gate clamp wells, which follow their chain nodes through
-  cross-coupled pairs, by 0.29 to 0.42 V at full duty. With EN low the wells float.
+  cross-coupled pairs, by 0.29 to 0.42 V at full duty.
+- With EN low the chain nodes N2 to N4 are not driven and settle up to 20 mV over the lowest of
+  their wells, against 0.15 to 0.28 V before the EN-low state was defined (doc/wells.rst,
+  EN-low state).
 - A single VDD gate kick leaves 1.26 V of overdrive at ss_cold against 1.67 V. Wide gate clamps
   hold the reverse drive to 0.40 to 0.51 V. The larger gate swing is not built.
 - Kit-cell outputs and the gate lines overshoot VDD by up to 0.18 V at ff_hot.
@@ -134,7 +140,7 @@ the no-load ones the longest. Magic, DRC and LVS of both pumps take under a minu
 | spice/hueboostpump.spice | top level, instances only |
 | rtl/skip_ctrl.sv | skip logic; scripts/ synthesises it and writes its SPICE netlist |
 | benches/ | ngspice decks: stage, stage_skip, stage_startup, clkgen_timing, trip, and kick_coupling and gate_coupling on the drawn pumps alone; ratings.inc, the rating loop, and junctions.inc, the well junction traces, that stage, stage_skip and stage_startup share; full_duty_start.inc, the start of stage and stage_skip; crossings.toml adds the crossing corners |
-| hueboostpump/ | whole-circuit benches (regulation, startup, enlow) and the measurement code |
+| hueboostpump/ | whole-circuit benches (regulation, startup, enlow, disabled) and the measurement code |
 | signoff/ | sign-off configurations (the whole IP, and mainpump and auxpump as drawn blocks), the locked limits and the pending list |
 | scripts/ | synthesis of skip_ctrl, its netlist writer and the plot scripts for doc/plots |
 | tests/ | pytest tests, test cases and planted faults |
