@@ -135,17 +135,17 @@ on the schematic netlist. A run takes about 6 s of CPU time.
 =========================  ======  =======  ======  ==============
 Figure                     tt      ss_cold  ff_hot  Target
 =========================  ======  =======  ======  ==============
-kbn_to_k24_ns              3.26    5.14     2.90    above 0
-k24_to_strb_ns             1.65    4.09     1.06    above 0
-strb_to_ckreg_ns           4.95    6.89     4.26    decision time
-dead_rise_ns               9.91    15.85    8.06    above 0
-k13_to_kan_ns              0.37    1.29     0.23    above 0
-window1_ns                 74.5    62.4     78.5    50 at ss_cold
-kan_to_k13_ns              3.23    4.73     2.57    above 0
-dead_fall_ns               2.92    5.74     2.07    above 0
-k24_to_kbn_ns              0.42    1.64     0.38    above 0
-window2_ns                 81.2    71.9     84.2    50 at ss_cold
-dead_min_ns                0.33    1.29     0.23    above 0
+kbn_to_k24_ns              3.27    5.14     2.69    above 0
+k24_to_strb_ns             1.78    4.10     1.08    above 0
+strb_to_ckreg_ns           4.92    6.95     4.26    decision time
+dead_rise_ns               9.98    15.88    8.03    above 0
+k13_to_kan_ns              0.24    1.35     0.29    above 0
+window1_ns                 74.6    62.3     78.6    50 at ss_cold
+kan_to_k13_ns              3.25    4.72     2.57    above 0
+dead_fall_ns               2.94    6.04     2.09    above 0
+k24_to_kbn_ns              0.42    1.68     0.30    above 0
+window2_ns                 81.0    71.9     84.3    50 at ss_cold
+dead_min_ns                0.24    1.30     0.21    above 0
 skip_kick_max_v            0.0     0.0      0.0001  about 0
 edge_k_ns                  5.57    8.16     4.49
 =========================  ======  =======  ======  ==============
@@ -154,7 +154,10 @@ The slower kick edges of the seven CK units cut the margin between a kick finish
 and its gate line opening (k13_to_kan_ns, k24_to_kbn_ns) from about 1.45 ns to 0.42 ns at tt
 and 0.34 ns at ff_hot, and the loads of the drawn pumps to 0.31 ns at tt and 0.33 ns at ff_hot.
 The hold pulses, which now start from HIGH13 and HIGH24 through a nand3 input, add load to
-those nodes; the runs of this table give 0.33 ns at tt and 0.23 ns at ff_hot.
+those nodes, and OFF adds a cell input to LOW13D and LOW24D. Before OFF the margins were 0.33 ns
+at tt and 0.23 ns at ff_hot; the runs of this table give 0.24 and 0.21 ns. Loading LOW13 and
+LOW24 instead gave 0.22 ns at tt, and a nor2 pair of its own on the kicks 0.19 ns (signoff sim,
+schematic), which shows how much this race moves with a few femtofarads anywhere near it.
 
 These kick-to-gate-line margins, in the cycle after a pumped cycle or the one after a skip,
 set dead_min_ns at tt and ff_hot, and each is a race and not a causal order. The
@@ -163,7 +166,7 @@ senses K1 and K3 at its own switching threshold, about halfway up, D13 delays th
 3.3 ns, and xopena (and2_2) and the KAN final NMOS then pull KAN down. The kick's rise from
 the and2's threshold to 0.9 VDD runs in parallel with that chain, so the order holds only
 while the delay element, the two cells and the line driver take longer than the top half of
-the kick edge. dead_min_ns is 0.33, 1.29 and 0.23 ns at tt, ss_cold and ff_hot, so the chain
+the kick edge. dead_min_ns is 0.24, 1.30 and 0.21 ns at tt, ss_cold and ff_hot, so the chain
 gains on the kick edge at the slow corner and loses at the fast one. K2, K4 and KBN have the
 same race through xhigh24 and D24H. A causal order would sense the
 kicks near the top of their swing, for example with a skewed inverter in place of the and2

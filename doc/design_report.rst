@@ -78,7 +78,7 @@ Changes from the published form
      - The kit's pfet_g5v0d10v5 passes 10 uA at 0.86 V of forward bias and has no vertical
        PNP, so the substrate current of a forward-biased junction is not simulated at all. The
        first circuit's cross-coupled wells were forward biased by 0.78 to 0.87 V, and the held
-       wells are by 0.14 to 0.15 V at full duty and by 1.03 to 1.14 V from the disabled state.
+       wells are by 0.13 to 0.16 V at full duty and by 1.00 to 1.11 V from the disabled state.
        See Well bias of the main pump
    * - Clocks and regulation
      - four clock phases of VDD amplitude, free running
@@ -115,19 +115,19 @@ of each bench with the extracted pumps.
      - Clamp wells, V (tt / ss_cold / ff_hot)
    * - Start-up of the whole circuit at 20 uA, EN to 4.5 V
      - startup (signoff sim, each corner)
-     - 1.09 / 1.13 / 1.03
-     - 0.71 / 0.77 / 0.68
+     - 1.05 / 1.11 / 0.99
+     - 0.71 / 0.70 / 0.68
    * - Start-up from the disabled operating point, full duty
      - stage_startup
      - 1.06 / 1.11 / 1.00
      - 0.71 / 0.71 / 0.68
    * - Regulating at 20 uA after that start-up, the last 10 us
      - startup (signoff sim, each corner)
-     - 0.140 / 0.137 / 0.205
-     - 0.36 / 0.31 / 0.42
+     - 0.135 / 0.132 / 0.204
+     - 0.35 / 0.31 / 0.42
    * - Regulating at 20 uA, skips included
      - regulation
-     - 0.140 / 0.137 / 0.263
+     - 0.135 / 0.132 / 0.263
      - 0.36 / 0.31 / 0.42
    * - Pumping at full duty, VLCD at 5.0 V
      - stage
@@ -159,9 +159,9 @@ skipping and EN falling. The design does not meet that, and the rows stage_junct
 clamp_junctions, startup_junctions and startup_regulating_junctions stand unmet in
 signoff/pending with these figures:
 
-- The held wells lag their nodes by 0.14 to 0.15 V on the kick edge at full duty. In
+- The held wells lag their nodes by 0.13 to 0.16 V on the kick edge at full duty. In
   regulation the chain nodes stay within about 0.02 V of their wells, but the hold gates rise
-  up to 0.14 V at tt and 0.26 V at ff_hot above theirs (Design review, D2). Three attempts on a well bias with one stable state are
+  up to 0.13 V at tt and 0.26 V at ff_hot above theirs (Design review, D2). Three attempts on a well bias with one stable state are
   recorded (Attempts on a well bias with one stable state), and three on the held wells before
   it (Attempts on the well bias).
 - The gate-clamp wells follow the higher of their two chain nodes through cross-coupled pairs,

@@ -202,3 +202,33 @@ Restore pair that latched with the hold switch on
 - Fix: the pair and its restore node are gone. MRHk's gate is now the next transfer gate line,
   which the gate pump drives low for the rest of every pumped phase, so Hk returns to its well
   in every pumped cycle from any level (see Well bias of the main pump, Gate restore).
+
+Chain pulled to VSS through NMOS devices with EN low
+----------------------------------------------------
+
+- Seen on the first EN-low state (schematic, tt): an NMOS drain on every chain node would sit on
+  nodes that fall to -0.78 to -1.33 V in the first pumped cycles of a start-up, and after EN
+  fell MH5 saw 5.41 V from gate to drain, because N4 went to VSS while H5 stayed on a 5.4 V well.
+- Cause: the chain swings below ground at start-up, and the wells and hold gates float, so they
+  keep their charge while a pulled node falls away from them.
+- Fix: only N1 is pulled down, by a PMOS in W1 (MP1), and only once every kick has been low for
+  a settling delay. N2 to N4 are left to float (see Attempts on the EN-low state).
+
+Clamp-well floors that fed a discharged chain
+---------------------------------------------
+
+- Seen in the same attempt: 4.36 uA from the supply with EN low against 1.43 uA.
+- Cause: the floor on each clamp well Xk held it a threshold below VDD while the chain was at
+  VSS, so the well pair MXAk and MXBk, whose sources are the well, conducted into the chain.
+- Fix: with the chain no longer pulled to VSS the nodes stay near the floors and the pairs stay
+  off; the floors came back with attempt 3.
+
+KB released G1 before N1 fell
+-----------------------------
+
+- Seen by the design review of the EN-low state (schematic, EN falling in phase 1): G1 stood
+  0.64 V over X1 at ff_hot for about 10 ns.
+- Cause: KB was a NAND of KBN and EN, so MS1 let go of G1 as soon as EN fell, at N1's kicked
+  level, and N1 then fell with K1.
+- Fix: KB is a NAND of KBN and ON, the inverse of OFF, which waits for every kick to settle low
+  (0.28 V at ff_hot on the same deck, below what VDD already reaches over X1 on that edge).

@@ -126,7 +126,7 @@ block with ideal sources at every corner.
 Row                    Limit  tt               ss_cold          ff_hot
 =====================  =====  ===============  ===============  ===============
 kick_coupling          0.97   0.9948 (0.9977)  0.9941 (0.9974)  0.9954 (0.9980)
-gate_coupling          0.90   0.9504 (0.9595)  0.9476 (0.9561)  0.9541 (0.9642)
+gate_coupling          0.90   0.9503 (0.9595)  0.9474 (0.9561)  0.9537 (0.9642)
 =====================  =====  ===============  ===============  ===============
 
 The figures come from `signoff run` on each block's configuration in .ci/run, from the

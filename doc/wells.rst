@@ -132,18 +132,20 @@ each corner):
 =====================================================  =======  =======  =======
 Figure                                                 tt       ss_cold  ff_hot
 =====================================================  =======  =======  =======
-EN to 4.5 V (us)                                       13.08    38.30    9.26
-READY after EN (us)                                    15.96    51.37    10.96
-Mean VLCD, regulating (V)                              5.010    4.996    5.021
-Ripple, regulating (mV)                                72.9     41.5     91.2
-Efficiency, regulating (%)                             46.4     45.3     39.7
-Pumped cycles, regulating (%)                          35.4     70.0     26.7
-Transfer junctions, regulating (V)                     0.140    0.137    0.205
-Clamp junctions, regulating (V)                        0.358    0.309    0.421
-Largest hold gate offset from its well (V)             0.140    0.137    0.119
+EN to 4.5 V (us)                                       13.07    38.68    9.07
+READY after EN (us)                                    16.26    52.27    11.46
+Mean VLCD, regulating (V)                              5.011    4.996    5.022
+Ripple, regulating (mV)                                71.4     42.4     93.7
+Efficiency, regulating (%)                             45.6     45.0     39.8
+Pumped cycles, regulating (%)                          36.0     70.6     26.5
+Transfer junctions, regulating (V)                     0.135    0.132    0.204
+Clamp junctions, regulating (V)                        0.355    0.306    0.418
+Largest hold gate offset from its well (V)             0.135    0.132    0.114
 =====================================================  =======  =======  =======
 
-The latched pair gave 1.02, 1.10 and 0.94 V on the transfer junctions, 124, 75 and 174 mV of
+These runs start from the EN-low state of the section below. From the earlier EN-low state they
+gave 13.08, 38.30 and 9.26 us to 4.5 V, 72.9, 41.5 and 91.2 mV of ripple and 0.140, 0.137 and
+0.205 V on the transfer junctions. The latched pair gave 1.02, 1.10 and 0.94 V on the transfer junctions, 124, 75 and 174 mV of
 ripple and 34.2, 40.9 and 30.2 % efficiency in the same runs before (previous landing). The
 largest hold gate offset is H1's, above its well. A well that falls during its own pulse
 leaves its hold gate above it until MRHk restores it (design review D2); which edge sets this
@@ -152,7 +154,8 @@ figure was not traced.
 Is the bench state the one a start-up reaches?
 ----------------------------------------------
 
-`make reachable` runs each steady-state bench at tt from its own start (every hold gate on its
+`make reachable` was last run before the EN-low state below was defined, and was not run again
+with it. It runs each steady-state bench at tt from its own start (every hold gate on its
 well), with every hold gate 2 V below its well (float_drop=2), and with every hold gate at its
 EN-low level (float_drop=-1). It also runs the startup bench at code 7, which the regulation
 bench's trim picks at tt, so that its regulating stretch compares with the held-code run at the
@@ -265,7 +268,7 @@ Figure (V)                                             tt       ss_cold  ff_hot
 Full duty, stage bench, W1 to W5 (junction_max_v)      0.136    0.133    0.159
 Full duty, latched restore pair, previous landing      1.007    1.081    0.934
 Full duty, first circuit, 5 units, schematic           0.865    0.779    0.868
-Regulating at 20 uA, regulation bench                  0.140    0.137    0.263
+Regulating at 20 uA, regulation bench                  0.135    0.132    0.263
 Start-up, stage_startup (junction_max_v)               1.055    1.110    0.995
 Clamp wells X1 to X5, stage (clamp_junction_max_v)     0.354    0.285    0.420
 Clamp wells, start-up (clamp_junction_max_v)           0.710    0.706    0.683

@@ -37,14 +37,14 @@ with every hold gate on its well, and `make reachable` shows the same figures fr
 
 | Figure | Limit | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|---|
-| Mean VLCD after trim, 20 uA / 0 uA (V) | 4.925 to 5.075 (tt 4.95 to 5.05) | 4.969 / 5.002 | 4.996 / 5.020 | 4.983 / 5.020 | regulation, extracted |
-| Ripple at 20 uA into 200 pF (mV) | 100 (50 stretch) | 72.7 | 42.5 | 97.2 | regulation, extracted |
-| Efficiency at 20 uA (%) | 32 (45 stretch at tt) | 45.1 | 44.5 | 40.8 | regulation, extracted |
-| Cycles pumped at 20 uA (%) | 80 | 35.7 | 71.2 | 25.5 | regulation, extracted |
-| No-load supply current (uA) | 30 at tt | 6.2 | 7.0 | 11.6 | regulation, extracted |
-| Start-up, EN to 4.5 V at 20 uA (us) | 50 at ss_cold | 13.1 | 38.3 | 9.3 | startup, extracted (tt, ff_hot: signoff sim as in make startup-regulation) |
-| Any junction regulating after that start-up (V) | 0 at ss_cold | 0.36 | **0.31** | 0.42 | startup, extracted (tt, ff_hot as above) |
-| Hold gate off its well after that start-up (V) | 0.1 at ss_cold | 0.140 | **0.137** | 0.119 | startup, extracted (tt, ff_hot as above) |
+| Mean VLCD after trim, 20 uA / 0 uA (V) | 4.925 to 5.075 (tt 4.95 to 5.05) | 4.969 / 5.002 | 4.996 / 5.020 | 4.983 / 5.019 | regulation, extracted |
+| Ripple at 20 uA into 200 pF (mV) | 100 (50 stretch) | 72.8 | 42.3 | 94.7 | regulation, extracted |
+| Efficiency at 20 uA (%) | 32 (45 stretch at tt) | 45.1 | 44.9 | 40.7 | regulation, extracted |
+| Cycles pumped at 20 uA (%) | 80 | 35.7 | 70.7 | 25.5 | regulation, extracted |
+| No-load supply current (uA) | 30 at tt | 6.3 | 7.1 | 11.8 | regulation, extracted |
+| Start-up, EN to 4.5 V at 20 uA (us) | 50 at ss_cold | 13.1 | 38.7 | 9.1 | startup, extracted (tt, ff_hot: signoff sim as in make startup-regulation) |
+| Any junction regulating after that start-up (V) | 0 at ss_cold | 0.35 | **0.31** | 0.42 | startup, extracted (tt, ff_hot as above) |
+| Hold gate off its well after that start-up (V) | 0.1 at ss_cold | 0.135 | **0.132** | 0.114 | startup, extracted (tt, ff_hot as above) |
 | Untrimmed VLCD error sigma (%) | 2 | 0.22 | 0.24 | 0.23 | trip, schematic (no pump in it), 30 samples |
 | Pump capacity at 5.0 V, full duty (uA) | 26.1 | 59.2 | 28.3 | 82.3 | stage, extracted |
 | Vsg at the end of transfer (V) | 1.67 at ss_cold | 1.39 | **1.27** | 1.62 | stage, extracted |
@@ -58,7 +58,7 @@ with every hold gate on its well, and `make reachable` shows the same figures fr
 | Highest g5v0d10v5 drain-source voltage, full duty / start-up (V) | 10.5 | 4.00 / 4.28 | 3.92 / 3.67 | 4.00 / 4.61 | stage, stage_startup, extracted |
 | Highest MIM voltage, full duty / start-up (V) | 5.0 | 4.18 / 4.01 | 3.98 / 3.69 | 4.42 / 4.25 | stage, stage_startup, extracted |
 | Highest MIM voltage through a 5.9 us skip (V) | 5.0 at ff_hot | | | 4.41 | stage_skip, extracted |
-| Highest MIM voltage after EN falls, no load (V) | 5.0, no row | | | 4.40 | enlow, extracted |
+| Highest MIM voltage after EN falls, no load (V) | 5.0, no row | | | 4.37 | enlow, extracted |
 | Kick step reaching its chain node, every device off | 0.97 | 0.995 | 0.994 | 0.995 | kick, mainpump extracted alone |
 | Gate-line step reaching its gate, every clamp off | 0.90 | 0.950 | 0.947 | 0.954 | gate, auxpump extracted alone |
 | Any junction with EN low, operating point and 20 us (mV) | 0 | **20.2** | **20.2** | **0.06** | disabled, extracted |
@@ -90,8 +90,8 @@ short:
   whose gate is returned to the well after every pulse by a device driven from the next
   transfer gate line. That restore has no state of its own, so the part regulates in the state
   its benches start from. The chain nodes stay within about 0.02 V of their wells in
-  regulation, but at full duty each node leads its well by 0.14 to 0.15 V on its kick edge, and
-  the hold gates rise up to 0.14 to 0.26 V above their wells.
+  regulation, but at full duty each node leads its well by 0.13 to 0.16 V on its kick edge, and
+  the hold gates rise up to 0.13 to 0.26 V above their wells.
 - The held wells have no start-up mode and are forward biased by 1.03 to 1.14 V from the
   disabled state, and the gate clamp wells, which follow their chain nodes through
   cross-coupled pairs, by 0.29 to 0.42 V at full duty.
@@ -125,11 +125,14 @@ make check    # set-up, netlists, layouts, pytest, the pending list, then signof
 ```
 
 .ci/run calls `make check` on a clean clone with an empty HOME. On a clean clone on 8 cores it
-took 2659 s (44 min) in its last run and 2835 s (47 min) in the one before, against the 45
-minutes we aim at. The start-up run at ss_cold sets that time (41 and 44 CPU minutes): with the held wells the pump reaches 4.5 V at 38.3 us
-there instead of 23.5 us with the latched wells, READY comes 51.4 us after EN, and the bench runs on
-11.2 us past READY. The regulation runs with the extracted pumps take 6 to 16 CPU minutes each,
-the no-load ones the longest. Magic, DRC and LVS of both pumps take under a minute.
+took 3557 s (59 min) in its last run, over the 45 minutes we aim at and within CI's 120-minute
+limit; the two runs before the EN-low state took 2659 s and 2835 s. The start-up run at ss_cold
+sets that time: READY comes 52.3 us after EN and the bench runs on 11.2 us past it, and the run
+took 3340 s of CPU and 375,785 time points, against 41 to 44 CPU minutes before. Why the EN-low
+devices cost that much simulation time was not traced. The regulation runs with the extracted
+pumps take 6 to 21 CPU minutes each, the no-load ones the longest, and the disabled bench
+about 7 CPU minutes at each corner. Magic, DRC and LVS of both
+pumps take under a minute.
 
 ## Layout of the tree
 
