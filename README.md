@@ -125,7 +125,7 @@ make check    # set-up, netlists, layouts, pytest, the pending list, then signof
 ```
 
 .ci/run calls `make check` on a clean clone with an empty HOME. On a clean clone on 8 cores it
-took 3557 s (59 min) in its last run, over the 45 minutes we aim at and within CI's 120-minute
+took 3557 s (59 min) and 3357 s (56 min) in its last two runs, over the 45 minutes we aim at and within CI's 120-minute
 limit; the two runs before the EN-low state took 2659 s and 2835 s. The start-up run at ss_cold
 sets that time: READY comes 52.3 us after EN and the bench runs on 11.2 us past it, and the run
 took 3340 s of CPU and 375,785 time points, against 41 to 44 CPU minutes before. Why the EN-low
