@@ -232,3 +232,14 @@ KB released G1 before N1 fell
   level, and N1 then fell with K1.
 - Fix: KB is a NAND of KBN and ON, the inverse of OFF, which waits for every kick to settle low
   (0.28 V at ff_hot on the same deck, below what VDD already reaches over X1 on that edge).
+
+Hold gate H1 left above W1 as the EN-low tie pulled W1 down
+-----------------------------------------------------------
+
+- Seen in enlow at tt on the schematic, in the first EN-low attempt: H1 stood 0.93 V over W1 after
+  EN fell.
+- Cause: MT1 pulled W1 from its held level to VDD, while H1, restored only by MRH1 through the
+  next gate line, which stays high with EN low, kept its charge on CH1.
+- Fix: MTH1, on the same gate TW1, ties H1 to W1 while OFF is high. With MT1 1/0.5 and MTH1
+  1/0.5 H1 still led W1 by 0.154 V, so MT1 became 1/2 and MTH1 2/0.5; what remains after EN falls
+  is TW1 over W1 for about 0.1 ns (design review E3).

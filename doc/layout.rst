@@ -39,7 +39,7 @@ The EN-low devices of W1 (MP1, MT1, MTH1 and MRT1, each PMOS in its own n-well a
 W1) sit left of M1 between the two p-tap strips, and MNT1 below the lower strip. TW1 is one met1
 run of about 20 um between the two device rows. The well floors MF2 to MF5 sit right of each
 CWk, below the lower strip, and reach the CWk plate risers on met4. OFF is a fifth met2 bus at
-y = 11.3 um beside VSS, VDD, WAN and WBN.
+y = 11.6 um beside VSS, VDD, WAN and WBN.
 
 A p-tap ring on VSS runs around the block, and two p-tap strips run along the device row, at
 y = 22.1 and 37.9 um, 1.2 to 1.6 um from the transfer wells, to collect the current that a

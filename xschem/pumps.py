@@ -183,7 +183,8 @@ def auxpump():
                     well, well)
 
     # KB FOR THE FIRST CLAMP
-    # With EN low KB stands high, so MS1 lets G1 go to VDD and M1 blocks.
+    # While OFF is high, ON is low and KB stands high, so MS1 lets G1 go to VDD and M1 blocks.
+    # ON follows OFF, not EN, so MS1 holds G1 on N1 until the last kick has fallen.
     sheet.device("sky130_fd_pr/pfet_01v8.sym", 1800, 0,
                  "name=MIP W=16 L=0.15 nf=4 mult=1 model=pfet_01v8 spiceprefix=X", PFET,
                  {"D": "KB", "G": "KBN", "S": "VDD", "B": "VDD"},
