@@ -149,6 +149,14 @@ of each bench with the extracted pumps.
      - disabled
      - 0.002 / 0.004 / 0.0001
      - 0.020 / 0.020 / 0.00005
+   * - EN low for 20 us after regulating at 20 uA, VLCD emptied
+     - reenable
+     - 0.044 / 0.084 / 0.059
+     - 0.51 / 0.65 / 0.42
+   * - EN rising again after that, to VLCD at 4.5 V
+     - reenable
+     - 0.83 / 0.81 / 0.83
+     - 1.01 / 1.09 / 0.93
    * - EN rising again 1 us after it fell
      - the design review's deck (schematic, ff_hot only, not a project bench)
      - 0.78 (first kick, N1 over W1)
@@ -174,9 +182,13 @@ signoff/pending with these figures:
   on the start-up junctions) reached 1.04 V at tt at best; a slower first kick is next (Design
   review, D1).
 - With EN low W1 and X1 are tied to VDD and the other wells stand on floors a threshold below
-  VDD, but N2 to N4 float and settle up to 20 mV over the lowest of their wells (row
-  disabled_junctions, Well bias of the main pump, EN-low state). EN rising again is run only on
-  the design review's deck (Design review, E2 and E5).
+  VDD, but N2 to N4 float and settle up to 20 mV over the lowest of their wells in the DC
+  operating point (row disabled_junctions, Well bias of the main pump, EN-low state). A part
+  that has been regulating does not reach that point while EN is low: the chain and the held
+  wells keep their charge, and as VLCD runs down, G5 stands up to 0.65 V over X5. EN rising
+  again after VLCD has emptied starts the pump from that state (reenable, no row), and EN
+  rising 1 us after it fell is run only on the design review's deck (Design review, E2 and
+  E5).
 
 Extrapolated along the slope between the kit model's 3.7 nA at 0.58 V and 10.4 uA at 0.86 V,
 one 40/0.5 um device passes about 1 pA at 0.3 V, against 10 uA at the 0.86 V of the first
@@ -229,6 +241,18 @@ must keep every terminal between -0.3 V and 1.98 V.
      - 5.5, 10.5, 5.0 V
      - 2.70, 2.70 and 4.40 V (ff_hot only)
      - enlow, no row
+   * - g5v0d10v5 gate, EN low after regulating and rising again with VLCD emptied
+     - 5.5 V
+     - **6.97 / 6.12 / 7.38** V
+     - reenable (row reenable_hv_gate)
+   * - g5v0d10v5 drain to source, the same run
+     - 10.5 V
+     - 6.66 / 5.79 / 6.99 V
+     - reenable (row reenable_hv_drain)
+   * - cap_mim_m3_1, the same run
+     - 5.0 V
+     - **5.000** / 4.80 / **5.04** V
+     - reenable (row reenable_mim_voltage)
    * - 1.8 V devices, highest node while regulating
      - 1.98 V
      - **2.156** V (ff_hot only)
@@ -246,8 +270,12 @@ must keep every terminal between -0.3 V and 1.98 V.
      - 1.235 V (ff_hot only)
      - enlow (row divider_en_low)
 
-Every thick-oxide device and every capacitor stays within its rating in every run. The
-restore pairs of the hold switches set the worst figures before: a start-up left each hold gate
+Every thick-oxide device and every capacitor stays within its rating in every run but the
+reenable bench's restart. With EN low nothing discharges N2 to N4, W2 to W5 or H2 to H5, so
+when EN rises again after VLCD has emptied, W4 and H4 still stand at 5.4 to 6.0 V while the
+first gate kicks take G5 down towards the empty output. MRH4 then carries up to 7.38 V from
+gate to drain and CH4 up to 5.04 V (Device and capacitor ratings). The rows reenable_hv_gate
+and reenable_mim_voltage stand unmet in signoff/pending. The restore pairs of the hold switches set the worst figures before: a start-up left each hold gate
 at its EN-low level while its well rose, which put 6.24 to 6.52 V on MRH5's gate over its
 drain, and the restore capacitor CP5 carried 5.37 to 5.57 V at full duty and CP4 and CP5 5.55 V
 in a long skip at ff_hot (Design review, S4, S6 and L6). The pairs are gone, and the hold gates

@@ -525,3 +525,24 @@ decay over milliseconds were not worked. The operating point showed no static pa
      - major
      - None: case V7, row clamp_junctions
      - stage, enlow
+
+Review of the well bias from start-up
+-------------------------------------
+
+The landed well bias was read by a reviewer who worked the mode changes through it and ran
+them on the extracted pumps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - T1
+     - EN rising after VLCD ran down: H4 and H5 still near 6 V, so MRH4 sees 7.4 V gate to drain
+     - major
+     - Not built: an ordered EN-low discharge of chain, wells and hold gates
+     - reenable, every corner (rows reenable_hv_gate, reenable_mim_voltage, listed)

@@ -243,3 +243,21 @@ Hold gate H1 left above W1 as the EN-low tie pulled W1 down
 - Fix: MTH1, on the same gate TW1, ties H1 to W1 while OFF is high. With MT1 1/0.5 and MTH1
   1/0.5 H1 still led W1 by 0.154 V, so MT1 became 1/2 and MTH1 2/0.5; what remains after EN falls
   is TW1 over W1 for about 0.1 ns (design review E3).
+
+Re-enable after VLCD has run down
+---------------------------------
+
+- Seen in the reenable bench (extracted pumps): EN falls after regulation at 20 uA, VLCD runs
+  down to under 0.1 mV with the load on, and EN rises 20 us after it fell. In the first cycles
+  after the rise MRH4 carries 6.97 V (tt) and 7.38 V (ff_hot) from its gate G5 to its drain
+  H4, and MH4 and MRH5 see up to 7.0 V, against 5.5 V. CH4 reaches 5.00 and 5.04 V.
+- Cause: with EN low only W1, X1, G1 and N1 are driven. N2 to N4, the held wells W2 to W5 and
+  the hold gates H2 to H5 keep the charge of the last pumped cycle (W4 and H4 at 5.77 V at tt
+  and 6.00 V at ff_hot when EN rises), while VLCD falls through the load and the divider. The
+  rise is then no start-up from the disabled operating point: the first gate kicks take G5
+  down towards the empty output while H4 and H5 still stand near 6 V. The disabled bench
+  missed it because it starts from the DC operating point, in which the chain has already run
+  down, and no other bench raised EN on a part that had run.
+- Fix: not built. The EN-low state must bring N2 to N4, their wells and hold gates down to the
+  disabled operating point in an order that keeps every rating and junction; until then the
+  rows reenable_hv_gate and reenable_mim_voltage stand in signoff/pending.

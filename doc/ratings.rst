@@ -56,6 +56,13 @@ of a node share their plates, so each node's group is measured once.
 - The enlow bench prints the same three figures for every pfet_g5v0d10v5 and cap_mim_m3_1 of
   the IP (the divider's and comparator's MIMs included) after EN falls from regulation at
   code 0. Its netlist is read for the devices, so no list is kept by hand.
+- The reenable bench reads the netlist in the same way. It regulates at 20 uA and code 8 from
+  the held-code start, drops EN at 4 us and keeps the load on. From 1 us after EN falls until
+  0.5 us before it rises, a 10 kOhm bench resistor also empties VLCD, which stands in for an
+  off time of milliseconds: VLCD is under 0.1 mV when EN rises again, 20 us after it fell. The
+  run stops when VLCD is back at 4.55 V. It prints the three figures from EN falling to the
+  end (rows reenable_hv_gate, reenable_hv_drain and reenable_mim_voltage) and again for the
+  time EN is low, each with the worst device's nets.
 
 For the stage bench at each corner of the earlier circuit, with its restore pairs, we checked
 the loop against the waveforms written out from the same deck, with every device taken from the
@@ -84,10 +91,23 @@ MIM, stage_startup              4.01 CW2             3.69 CW2             4.25 C
 MIM, stage_skip (5.9 us skip)                                             4.41 CW2             5.0
 Gate, enlow after EN falls                                                3.65 MF5 to source   5.5
 MIM, enlow after EN falls                                                 4.37 CW2             5.0
+Gate, reenable                  **6.97** MRH4 to     **6.12** MRH4 to     **7.38** MRH4 to     5.5
+                                drain                drain                drain
+Drain, reenable                 6.66 MH4             5.79 MH4             6.99 MH4             10.5
+MIM, reenable                   **5.000** CH4        4.80 CH4             **5.04** CH4         5.0
+Gate, reenable while EN is low  3.98 MF5 to source   4.01 Mr to drain     4.29 M1 to well      5.5
+MIM, reenable while EN is low   4.12 CW2             3.89 CW2             4.50 CW2             5.0
 ==============================  ===================  ===================  ===================  =====
 
 The row skip_mim_voltage holds the stage_skip line at ff_hot; no row holds the enlow lines.
-Every device and capacitor is now within its rating in every run. The well floors of the
+Every device and capacitor is within its rating in every run but the reenable bench's restart.
+With EN low only W1, X1, G1 and N1 are driven, so N2 to N4, the held wells W2 to W5 and the
+hold gates H2 to H5 keep the charge of the last pumped cycle while VLCD empties. When EN rises
+again, W4 and H4 stand at 5.77, 5.37 and 6.00 V (tt, ss_cold, ff_hot) and N4 at 3.2 to 3.5 V,
+and the first gate kicks take G5 down towards the empty output. MRH4 then carries up to 7.38 V
+from G5 to H4, MH4 up to 6.99 V from H4 to N4, and CH4 5.04 V. The rows reenable_hv_gate and
+reenable_mim_voltage stand unmet in signoff/pending, and an EN-low state that brings the chain,
+its wells and hold gates down in order is not built. The well floors of the
 EN-low state (MFk, MFXk) now set the full-duty figures at tt and ss_cold: a floor's gate and
 drain sit on VDD and its source on a held well, up to 4.00 V away at tt. Before the EN-low
 devices the same runs gave 3.79, 3.18 and 4.34 V on the gate and 4.60, 4.15 and 4.93 V at

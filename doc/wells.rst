@@ -248,6 +248,39 @@ before. A state in which N2 to N4 are driven below their wells as well is not bu
 Attempts on the EN-low state). Most of the supply current is the clock running through clkgen
 and the kit cells' leakage; the pumps' static current with EN low is under a nanoampere.
 
+These figures are taken from the DC operating point with EN low and a 20 us transient from it.
+A part that has been regulating does not reach that point while EN is low. N2 to N4, the held
+wells W2 to W5 and the hold gates H2 to H5 keep the charge of the last pumped cycle, while VLCD
+runs down through the load and the divider. The reenable bench regulates at 20 uA and code 8,
+drops EN, empties VLCD through a bench resistor with the load on and raises EN again 20 us
+after it fell (see Device and capacitor ratings, Measurement). Extracted pumps, `signoff sim`
+of each corner:
+
+=====================================================  =======  =======  =======
+Figure                                                 tt       ss_cold  ff_hot
+=====================================================  =======  =======  =======
+p+ over a transfer well while EN is low (V)            0.044    0.084    0.059
+p+ over a clamp well while EN is low (V)               0.51     0.65     0.42
+N2, N3, N4 when EN rises (V)                           1.77,    2.04,    1.72,
+                                                       3.39,    3.07,    3.50,
+                                                       3.34     3.53     3.21
+W4 and H4 when EN rises (V)                            5.77     5.37     6.00
+VLCD when EN rises (uV)                                39       33       47
+p+ over a transfer well, EN rising to 4.5 V (V)        0.83     0.81     0.83
+p+ over a clamp well, EN rising to 4.5 V (V)           1.01     1.09     0.93
+EN rising to VLCD at 4.5 V (us)                        13.8     48.2     9.0
+Largest g5v0d10v5 gate voltage (V)                     6.97     6.12     7.38
+=====================================================  =======  =======  =======
+
+While EN is low the clamp-well figure is G5 over X5 (G4 over X4 as EN falls at ff_hot). X5
+follows the higher of N4 and VLCD through its well pair, and G5, which MS5 no longer holds once
+N4 is above VLCD, stays up as VLCD runs down. After the rise the gate kicks take G5 down while
+W4 and H4 are still near 6 V, which puts up to 7.38 V on MRH4 (rows reenable_hv_gate and
+reenable_mim_voltage, listed). The start-up from this state takes 48.2 us to 4.5 V at ss_cold,
+against 38.7 us from the disabled operating point, and the transfer junctions see 0.81 to
+0.83 V, against 1.00 to 1.11 V in stage_startup. A disabled state in which the chain, its wells
+and hold gates are brought down in order is not built.
+
 After EN falls from regulation (enlow, code 0, no load), the transfer-well figure is 0.087 V at
 tt on the schematic, TW1 over W1 for about 0.1 ns as OFF's rising edge couples through MRT1 and
 MNT1 into the small node, against 0.057 V (H2 over W2) before the change. On the extracted pumps
@@ -288,7 +321,9 @@ What remains is the following:
 - The gate clamp wells in auxpump still use cross-coupled pairs, 16/0.5 um, and are forward
   biased by 0.29 to 0.42 V at full duty (case V7, see Gate clamp wells).
 - With EN low N2 to N4 float and settle at their wells' level, within 1.4 mV at ss_cold on the
-  schematic (see EN-low state).
+  schematic, in the DC operating point. After regulating, the chain, the held wells and the
+  hold gates keep their charge while VLCD runs down, and EN rising again after that
+  overstresses MRH4 (see EN-low state).
 
 Holding the peak costs body effect during the transfer. With the first circuit's five CK units
 the pump carried 20.0 uA at ss_cold against 24.9 uA with the cross-coupled wells. Seven units

@@ -39,7 +39,7 @@ cready ready 0 5f
 * LOAD
 cload vlcd 0 200p
 {load}
-"""
+{extra}"""
 
 # A start-up load draws its full current only once VLCD has risen, so the bench
 # never drives VLCD below ground.
@@ -63,6 +63,14 @@ wrdata {wavefile} {vectors} i(vsupply)
 .endc
 """
 
+
+# The run pauses at a set time and stops when VLCD has risen through a level after it.
+RISE_AFTER = """\
+stop when time > {after}e-9
+{tran}delete all
+stop when v(vlcd) > {level}
+resume
+"""
 
 # The run pauses when READY first rises and goes on for a set time from there.
 RUN_ON = """\
@@ -133,23 +141,30 @@ def initial_conditions(vlcd, vdd, drop=0.0):
 
 def write_deck(path, header, netlist, *, code, load_ua, stop_ns, start_ns=0.0, step_ns=1.0,
                vdd_value, vlcd_start=None, t_enable_ns=20.0, overrides="", run_on_ns=None,
-               load="current", t_disable_ns=None, extra_nodes=(), operating_point=False):
+               load="current", t_disable_ns=None, t_reenable_ns=None, extra="", stop_rise=None,
+               extra_nodes=(), operating_point=False):
     """One transient of the whole circuit; vlcd_start gives a held-code start near regulation.
 
     With run_on_ns the run stops that long after READY first rises, or at stop_ns. With
-    operating_point the deck also writes its operating point beside the deck, as *_op.txt.
+    stop_rise, a time in ns and a level, it stops when VLCD rises through the level after that
+    time. With operating_point the deck also writes its operating point beside the deck, as
+    *_op.txt. extra holds further bench lines.
     """
     vdd = vdd_value
     disable = ""
     if t_disable_ns is not None:
         disable = f" {t_disable_ns}n {{vdd}} {t_disable_ns + 2}n 0"
+    if t_reenable_ns is not None:
+        if t_disable_ns is None or t_reenable_ns <= t_disable_ns + 2:
+            raise ValueError("EN can rise again only after it has fallen")
+        disable += f" {t_reenable_ns}n 0 {t_reenable_ns + 2}n {{vdd}}"
     saved = SAVED + list(extra_nodes)
     text = [f"hueboostpump whole circuit, code {code}, {load_ua} uA\n",
             f".include {header}\n", overrides,
             f".include {netlist}\n", f".include {TOP}\n",
             TESTBENCH.format(vdd="{vdd}", t_enable=t_enable_ns, t_enable_edge=t_enable_ns + 2, disable=disable,
                              trim_sources=trim_sources(code, vdd),
-                             load=LOADS[load].format(load_ua=load_ua))]
+                             load=LOADS[load].format(load_ua=load_ua), extra=extra)]
     # The operating point holds the .ic nodes and solves the rest, so the divider, the
     # clamp wells and the logic start settled. uic would start them at 0 V instead.
     if vlcd_start is not None:
@@ -159,6 +174,10 @@ def write_deck(path, header, netlist, *, code, load_ua, stop_ns, start_ns=0.0, s
     if operating_point:
         op_file = Path(path).with_name(Path(path).stem + "_op.txt")
         analysis = f"op\nwrdata {op_file} {vectors}\n" + analysis
+    if run_on_ns is not None and stop_rise is not None:
+        raise ValueError("run_on_ns and stop_rise each end the run; give one")
+    if stop_rise is not None:
+        analysis = RISE_AFTER.format(after=stop_rise[0], tran=analysis, level=stop_rise[1])
     if run_on_ns is not None:
         analysis = RUN_ON.format(ready=vdd / 2, tran=analysis, run_on=run_on_ns)
     text.append(CONTROL.format(saved=vectors, analysis=analysis,

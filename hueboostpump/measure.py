@@ -247,6 +247,17 @@ def offset_between_pulses(t, node, well, line, level, guard, t0):
     return float(offset.min()), float(np.abs(offset).max())
 
 
+# STRETCHES OF A RUN
+
+
+def stretch(waves, t0, t1):
+    """Every waveform of a run restricted to the samples from t0 to t1."""
+    t = _time(waves["time"])
+    t0, t1 = _window(t, t0, t1)
+    keep = (t >= t0) & (t <= t1)
+    return type(waves)((name, _signal(t, wave, name)[keep]) for name, wave in waves.items())
+
+
 # PUMP WELLS
 # Bench names of the pump nets, as the whole-circuit decks save them.
 

@@ -255,3 +255,27 @@ def test_offset_between_pulses_needs_a_quiet_sample():
         measure.offset_between_pulses(t, line, line, 0 * line, 0.9, 20e-9, 0.0)
     with pytest.raises(ValueError, match="well has 3 samples"):
         measure.offset_between_pulses(t, line, line[:3], line, 0.9, 20e-9, 0.0)
+
+
+# STRETCHES
+
+
+def test_stretch_keeps_the_window_only():
+    t, v = triangle()
+    part = measure.stretch({"time": t, "v(a)": v}, 0.5e-6, 1.5e-6)
+    assert part["time"][0] >= 0.5e-6 and part["time"][-1] <= 1.5e-6
+    assert max(part["v(a)"]) == pytest.approx(3.0)
+    assert min(part["v(a)"]) == pytest.approx(1.8)      # samples at 0.6 and 1.4 us; ends not interpolated
+    assert len(part["time"]) == len(part["v(a)"])
+
+
+def test_stretch_checks_its_window_and_data():
+    t, v = triangle()
+    with pytest.raises(ValueError, match="empty window"):
+        measure.stretch({"time": t, "v(a)": v}, 1.5e-6, 0.5e-6)
+    with pytest.raises(ValueError, match="outside the data"):
+        measure.stretch({"time": t, "v(a)": v}, 0.5e-6, 3e-6)
+    with pytest.raises(ValueError, match="v\\(a\\) has 5 samples"):
+        measure.stretch({"time": t, "v(a)": v[:5]}, 0.5e-6, 1.5e-6)
+    with pytest.raises(ValueError, match="non-finite"):
+        measure.stretch({"time": t, "v(a)": np.where(t > 1e-6, np.nan, v)}, 0.5e-6, 1.5e-6)

@@ -7,7 +7,10 @@ carries the load, a small auxiliary pump kicks the transfer gates so that each d
 in its linear region, each transfer device's n-well is held at its downstream node's peak by a
 pulsed switch, and a StrongARM comparator with skip logic in SystemVerilog pumps or skips each
 whole 5 MHz clock cycle. With EN low, W1 and the first gate clamp's well are tied to VDD, M1
-blocks and the other wells stand on floors a threshold below VDD.
+blocks and the other wells stand on floors a threshold below VDD. N2 to N4, the held wells and
+their hold gates keep the charge of the last pumped cycle while VLCD runs down through the load
+and the divider, so EN rising again after VLCD has emptied overstresses the gate oxide of the
+hold switches and their restore devices in W4 and W5 (below).
 
 ```
  CLK, EN --> clkgen --K1..K4, WAN, WBN, OFF----------------> mainpump --+--> VLCD --> 200 pF, 0 to 20 uA
@@ -63,6 +66,11 @@ with every hold gate on its well, and `make reachable` shows the same figures fr
 | Gate-line step reaching its gate, every clamp off | 0.90 | 0.950 | 0.947 | 0.954 | gate, auxpump extracted alone |
 | Any junction with EN low, operating point and 20 us (mV) | 0 | **20.2** | **20.2** | **0.06** | disabled, extracted |
 | Substrate over a pump n-well with EN low (V) | 0 | -1.26 | -0.91 | -1.56 | disabled, extracted |
+| Highest g5v0d10v5 gate voltage, EN low after regulating and rising again with VLCD emptied (V) | 5.5 | **6.97** | **6.12** | **7.38** | reenable, extracted |
+| Highest g5v0d10v5 drain-source voltage in that run (V) | 10.5 | 6.66 | 5.79 | 6.99 | reenable, extracted |
+| Highest MIM voltage in that run (V) | 5.0 | **5.000** | 4.80 | **5.04** | reenable, extracted |
+| Any junction while EN stays low after regulating / from EN rising again to 4.5 V (V) | no row | 0.51 / 1.01 | 0.65 / 1.09 | 0.42 / 0.93 | reenable, extracted |
+| EN rising again to VLCD at 4.5 V, 20 uA (us) | no row | 13.8 | 48.2 | 9.0 | reenable, extracted |
 
 | Block | Area (um2) | Size (um) | DRC | LVS | Run |
 |---|---|---|---|---|---|
@@ -101,6 +109,10 @@ short:
 - A single VDD gate kick leaves 1.26 V of overdrive at ss_cold against 1.67 V. Wide gate clamps
   hold the reverse drive to 0.40 to 0.51 V. The larger gate swing is not built.
 - Kit-cell outputs and the gate lines overshoot VDD by up to 0.18 V at ff_hot.
+- With EN low nothing discharges N2 to N4, W2 to W5 or H2 to H5. When EN rises again after VLCD
+  has emptied, W4 and H4 still stand at 5.4 to 6.0 V as the first gate kicks take G5 down, and
+  MRH4 sees 6.12 to 7.38 V from gate to drain (reenable bench, doc/ratings.rst). A disabled
+  state that brings them down in order is not built.
 
 The design report (doc/design_report.rst) explains each change from the published ten-stage
 generator and gives the well junctions in every mode and the ratings with their runs. doc/ also
@@ -143,7 +155,7 @@ pumps take under a minute.
 | spice/hueboostpump.spice | top level, instances only |
 | rtl/skip_ctrl.sv | skip logic; scripts/ synthesises it and writes its SPICE netlist |
 | benches/ | ngspice decks: stage, stage_skip, stage_startup, clkgen_timing, trip, and kick_coupling and gate_coupling on the drawn pumps alone; ratings.inc, the rating loop, and junctions.inc, the well junction traces, that stage, stage_skip and stage_startup share; full_duty_start.inc, the start of stage and stage_skip; crossings.toml adds the crossing corners |
-| hueboostpump/ | whole-circuit benches (regulation, startup, enlow, disabled) and the measurement code |
+| hueboostpump/ | whole-circuit benches (regulation, startup, enlow, disabled, reenable) and the measurement code |
 | signoff/ | sign-off configurations (the whole IP, and mainpump and auxpump as drawn blocks), the locked limits and the pending list |
 | scripts/ | synthesis of skip_ctrl, its netlist writer and the plot scripts for doc/plots |
 | tests/ | pytest tests, test cases and planted faults |
