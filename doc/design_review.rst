@@ -545,4 +545,4 @@ them on the extracted pumps.
      - EN rising after VLCD ran down: H4 and H5 still near 6 V, so MRH4 sees 7.4 V gate to drain
      - major
      - Not built: an ordered EN-low discharge of chain, wells and hold gates
-     - reenable, every corner (rows reenable_hv_gate, reenable_mim_voltage, listed)
+     - reenable (rows reenable_hv_gate, reenable_mim_voltage, listed)
