@@ -11,7 +11,7 @@ CONFIG := signoff/hueboostpump.toml
 TOOLS := ngspice xschem yosys iverilog magic netgen klayout signoff
 
 .DELETE_ON_ERROR:
-.PHONY: all setup netlists layout layout-plots run check test signoff stage startup-regulation reenable-ss-cold reachable crossings clean
+.PHONY: all setup netlists layout layout-plots run check test signoff stage startup-regulation reenable reachable crossings clean
 
 all: netlists layout
 
@@ -72,11 +72,17 @@ $(STARTUP_RUNS): | setup netlists layout
 	@signoff sim $(CONFIG) startup --corner $(notdir $@) --out $@ >$@.log 2>&1; \
 	status=$$?; echo "== startup $(notdir $@): exit $$status"; cat $@.log; exit $$status
 
-# EN RISING AGAIN AT SS_COLD, outside CI, which runs tt and ff_hot
-reenable-ss-cold: | setup netlists layout
-	@mkdir -p build/reenable
-	@signoff sim $(CONFIG) reenable --corner ss_cold --out build/reenable/ss_cold >build/reenable/ss_cold.log 2>&1; \
-	status=$$?; echo "== reenable ss_cold: exit $$status"; cat build/reenable/ss_cold.log; exit $$status
+# EN RISING AGAIN AT TT AND SS_COLD, outside CI, which runs ff_hot
+REENABLE_RUNS := build/reenable/tt build/reenable/ss_cold
+.PHONY: $(REENABLE_RUNS)
+
+reenable: | setup netlists layout
+	@$(MAKE) --no-print-directory -k -j2 $(REENABLE_RUNS)
+
+$(REENABLE_RUNS): | setup netlists layout
+	@mkdir -p $(@D)
+	@signoff sim $(CONFIG) reenable --corner $(notdir $@) --out $@ >$@.log 2>&1; \
+	status=$$?; echo "== reenable $(notdir $@): exit $$status"; cat $@.log; exit $$status
 
 # STARTING STATES, outside CI: each steady-state bench at tt from its own start with every
 # hold gate on its well, with every hold gate 2 V below its well, and at its EN-low level;

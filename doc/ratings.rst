@@ -62,9 +62,10 @@ of a node share their plates, so each node's group is measured once.
   off time of milliseconds: VLCD is under 0.1 mV when EN rises again, 20 us after it fell. The
   run stops when VLCD is back at 4.55 V. It prints the three figures from EN falling to the
   end (rows reenable_hv_gate, reenable_hv_drain and reenable_mim_voltage) and again for the
-  time EN is low, each with the worst device's nets. CI runs it at tt and ff_hot. At ss_cold
-  the restart takes 48 us to reach 4.5 V and the run about an hour of CPU, which CI's time
-  limit does not hold beside the start-up run, so it runs as `make reenable-ss-cold`.
+  time EN is low, each with the worst device's nets. CI runs it at ff_hot, which gives the worst
+  figures. A run takes 17 to 20 minutes of CPU at tt and ff_hot and about an hour at ss_cold,
+  where the restart takes 48 us to reach 4.5 V, and CI's time limit holds only one of them
+  beside the start-up run, so tt and ss_cold run as `make reenable`.
 
 For the stage bench at each corner of the earlier circuit, with its restore pairs, we checked
 the loop against the waveforms written out from the same deck, with every device taken from the

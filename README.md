@@ -31,8 +31,8 @@ schematic netlists: clkgen, the divider, the comparator and the synthesised skip
 sky130_fd_sc_hd cells, all in one netlist. Every figure in the table comes from `signoff run` on
 signoff/hueboostpump.toml, signoff/mainpump.toml and signoff/auxpump.toml in .ci/run on a clean
 clone, the untrimmed sigma included, which CI samples with 30 fixed seeds at all three corners,
-except the start-up figures at tt and ff_hot and the reenable figures at ss_cold, which come
-from `signoff sim` of the startup and reenable benches.
+except the start-up and reenable figures at the corners that CI does not run (tt and ff_hot,
+tt and ss_cold), which come from `signoff sim` of the startup and reenable benches.
 Each corner's trim was chosen at 1.8 V and 27 C at code 8 with 10 uA and held (code 7 at tt and
 ff_hot, 8 at ss_cold). Every bench starts in the state that a start-up from EN low reaches,
 with every hold gate on its well, and `make reachable` shows the same figures from other starts
@@ -66,11 +66,11 @@ with every hold gate on its well, and `make reachable` shows the same figures fr
 | Gate-line step reaching its gate, every clamp off | 0.90 | 0.950 | 0.947 | 0.954 | gate, auxpump extracted alone |
 | Any junction with EN low, operating point and 20 us (mV) | 0 | **20.2** | **20.2** | **0.06** | disabled, extracted |
 | Substrate over a pump n-well with EN low (V) | 0 | -1.26 | -0.91 | -1.56 | disabled, extracted |
-| Highest g5v0d10v5 gate voltage, EN low after regulating and rising again with VLCD emptied (V) | 5.5 | **6.97** | **6.12** | **7.38** | reenable, extracted (ss_cold: signoff sim as in make reenable-ss-cold) |
-| Highest g5v0d10v5 drain-source voltage in that run (V) | 10.5 | 6.66 | 5.79 | 6.99 | reenable, extracted (ss_cold as above) |
-| Highest MIM voltage in that run (V) | 5.0 | **5.000** | 4.80 | **5.04** | reenable, extracted (ss_cold as above) |
-| Any junction while EN stays low after regulating / from EN rising again to 4.5 V (V) | no row | 0.51 / 1.01 | 0.65 / 1.09 | 0.42 / 0.93 | reenable, extracted (ss_cold as above) |
-| EN rising again to VLCD at 4.5 V, 20 uA (us) | no row | 13.8 | 48.2 | 9.0 | reenable, extracted (ss_cold as above) |
+| Highest g5v0d10v5 gate voltage, EN low after regulating and rising again with VLCD emptied (V) | 5.5 | **6.97** | **6.12** | **7.38** | reenable, extracted (tt, ss_cold: signoff sim as in make reenable) |
+| Highest g5v0d10v5 drain-source voltage in that run (V) | 10.5 | 6.66 | 5.79 | 6.99 | reenable, extracted (tt, ss_cold as above) |
+| Highest MIM voltage in that run (V) | 5.0 | **5.000** | 4.80 | **5.04** | reenable, extracted (tt, ss_cold as above) |
+| Any junction while EN stays low after regulating / from EN rising again to 4.5 V (V) | no row | 0.51 / 1.01 | 0.65 / 1.09 | 0.42 / 0.93 | reenable, extracted (tt, ss_cold as above) |
+| EN rising again to VLCD at 4.5 V, 20 uA (us) | no row | 13.8 | 48.2 | 9.0 | reenable, extracted (tt, ss_cold as above) |
 
 | Block | Area (um2) | Size (um) | DRC | LVS | Run |
 |---|---|---|---|---|---|
@@ -121,7 +121,7 @@ comparator and the pump layouts, the attempts on every unmet row, the design rev
 note on the corners and their crossings (doc/corners.rst, `make crossings`) and the failures
 met on the way. Four make targets run outside CI and are recorded in the notes: `make
 crossings`, `make startup-regulation` (the start-up into regulation at tt and ff_hot), `make
-reenable-ss-cold` (the reenable bench at ss_cold, whose restart takes about an hour of CPU) and
+reenable` (the reenable bench at tt and ss_cold, which CI runs at ff_hot) and
 `make reachable` (each steady-state bench at tt from three starting states, doc/wells.rst).
 
 ## Set-up and use
