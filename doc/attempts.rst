@@ -542,3 +542,73 @@ wells' floors. Driving N2 to
 N4 below their wells as well needs a discharge path that puts no n+ on a chain node and leaves
 no well or gate high over a discharged node: the hold gates and the wells would have to follow
 the chain down together. That is not built, and the row stays listed with attempt 3's figures.
+
+Attempts on the re-enable after VLCD has run down
+=================================================
+
+The rows reenable_hv_gate and reenable_mim_voltage hold the highest g5v0d10v5 gate voltage and
+the highest MIM voltage from EN falling after regulation to VLCD back at 4.5 V after EN rises
+again (the reenable bench: 20 uA, code 8, VLCD emptied by a bench resistor, EN low for 20 us).
+With EN low nothing drives N2 to N4, W2 to W5 or H2 to H5, so the first gate kicks after the rise
+take G5 down while H4 and H5 still stand near 6 V (design review T1). Every attempt below added
+devices to mainpump in xschem/pumps.py and ran the reenable bench through `signoff sim` on the
+schematic. None of them is drawn, and the pumps in the project are still those without a
+discharge. The common parts:
+
+- A foot NMOS MOFF (4/0.5) on OFF, shared by every discharge path, each path reaching it through
+  its own g5v0d10v5 NMOS cascode with its gate on VDD, so that no gate sees more than 4.2 V from
+  a node near 6 V. An NMOS on a chain node would forward bias at start-up (attempt 1 in
+  Attempts on the EN-low state), so the device on a node or a gate is a PMOS.
+- A bias VB for the gates of those PMOS devices: an NMOS from VDD with its gate on VDD and a
+  long NMOS to VSS (1/8 in attempt 1, 1/20 after it), with a 0.2 pF MIM from attempt 2 on. A
+  PMOS with its gate at VSS would see up to 6 V from a 6 V well, so VB must stay above about
+  0.5 V, and a sink stops at VB plus a threshold, so VB must not be much higher.
+
+Figures are from the reenable bench on the schematic: the highest gate voltage from EN falling
+to VLCD at 4.5 V after the rise, and the largest p+ over its n-well while EN is low, for the
+transfer wells and the clamp wells, as the bench prints them. The bench's junction figure reads
+the chain nodes, gates and hold gates only, so the internal nodes of each attempt were read from
+the same waveforms as well.
+
+=====  ================================================  ============  ===============  ==============
+Try    Change                                            Gate, V       EN low: transfer  clamp, V
+                                                         tt / ff_hot   wells, V (tt)    (tt)
+=====  ================================================  ============  ===============  ==============
+none   the landed EN-low state (schematic)               7.16 (tt)     0.082            0.507
+1      PMOS sinks on N2 to N4 (gate VB); each of W2 to   5.10 (tt)     0.298 (H4)       0.485 (G5)
+       W5 pulled down through two PMOS in series gated
+       by its two chain nodes; H2 to H5 tied to their
+       wells by a PMOS gated by the downstream node
+1b     attempt 1 and, in auxpump, sinks on G2 to G5 and  5.10 (tt)     0.309 (H4)       0.123 (G4)
+       the same two-PMOS followers on X2 to X5
+2      attempt 1 with VB raised, sinks on G2 to G5 in    5.02 / 5.01   0.069 (TW1)      0.136 (TX1)
+       the transfer wells, followers 1/2, ties 2/0.5
+3      sinks on N2, G3 to G5 and H2 to H4, so the hold   5.04 / 5.02   0.772 (N4)       0.137 (G4)
+       switches tie W2 to W4 to their nodes; W5 pulled
+       down through a PMOS gated by VLCD
+4      attempt 3 without the G5 sink; W5 into N4         5.04 / 5.00   0.069 (TW1)      0.432 (G5)
+       through a diode-connected PMOS and a PMOS gated
+       by VLCD; G5 into N3 by a PMOS gated by VLCD
+=====  ================================================  ============  ===============  ==============
+
+- Attempt 1: VB settled at 0.70 V and fell to 0.53 V as the node sinks' gates coupled into it,
+  so MDN4 saw 5.42 V from gate to drain in regulation. The ties left H2 to H4 up to 0.30 V over
+  their wells, because each well's followers stopped a little lower than the tie did, and G5
+  stayed a threshold over N4 through MS5 while X5 followed N4 down through MXA5.
+- Attempt 1b: G5 came down, but the followers' inner nodes in X2 to X5 stood up to 0.34 V over
+  their wells in regulation and 0.38 V as EN fell. The clamp wells fall with the chain in every
+  cycle, and a floating node inside them does not.
+- Attempt 2 met every rating at tt, ff_hot and ss_cold (5.00 V at ss_cold, where VB is 0.50 V),
+  with the MIMs at 4.09, 4.43 and 3.92 V. But each follower's inner nodes float whenever one of
+  its two PMOS is off, and they stood 0.63 to 0.70 V over their well in regulation at all three
+  corners. The channel charge that a follower releases as its gate rises with the chain node is
+  the likely cause, which was not traced further. That is a new forward-biased junction in
+  operation, so the attempt was not kept.
+- Attempt 3 has no follower with a switching gate, but the sink on G5 opened MR, so N4 drained
+  into the emptying VLCD below N3 (N3 0.22 V over W4), and W5, pulled towards VLCD alone, fell
+  0.77 V under N4.
+- Attempt 4 keeps MR shut and lets W5 down into N4 only while it stands two thresholds over
+  VLCD, so W5 can fall no lower than N4. The transfer wells are now only TW1 over W1 as OFF
+  rises (design review E3). G5 still stood up to 0.43 V over X5 as the bench resistor emptied
+  VLCD at 1 to 2 V/us, and in the restart at ff_hot N3, MG5's drain, rose 1.10 V over W5,
+  since W5 is held at N4's peak and not at N3's.

@@ -260,4 +260,6 @@ Re-enable after VLCD has run down
   down, and no other bench raised EN on a part that had run.
 - Fix: not built. The EN-low state must bring N2 to N4, their wells and hold gates down to the
   disabled operating point in an order that keeps every rating and junction; until then the
-  rows reenable_hv_gate and reenable_mim_voltage stand in signoff/pending.
+  rows reenable_hv_gate and reenable_mim_voltage stand in signoff/pending. Sinks and followers
+  on the schematic met the ratings but each forward biased a junction elsewhere (Attempts on
+  the re-enable after VLCD has run down).
