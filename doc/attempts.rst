@@ -612,3 +612,18 @@ none   the landed EN-low state (schematic)               7.16 (tt)     0.082    
   rises (design review E3). G5 still stood up to 0.43 V over X5 as the bench resistor emptied
   VLCD at 1 to 2 V/us, and in the restart at ff_hot N3, MG5's drain, rose 1.10 V over W5,
   since W5 is held at N4's peak and not at N3's.
+
+A variant of attempt 4 with G5 drained into N4 instead, through a 4/0.5 PMOS in W5, was stopped
+at tt and ff_hot after 29 CPU minutes without a result, against 12 for attempt 4, and its
+figures are not known. Of these, attempt 4 comes nearest: its transfer wells read as before
+the change while EN is low. What it still needs is G5 brought below X5 as fast as VLCD can
+fall, with no p+ terminal in W5 that rises above N4's peak, and then the drawn pumps and every
+bench at each corner. Attempt 4 in mainpump, every PMOS a g5v0d10v5 device and every NMOS
+cascode 1/0.5 with its gate on VDD and its source on the foot:
+
+- VB: NMOS 1/0.5 from VDD (gate VDD), NMOS 1/20 to VSS (gate VDD), MIM 10 um to VSS; foot
+  MOFF 4/0.5 on OFF.
+- Sinks, PMOS 1/0.5 with the gate on VB, each over its own cascode: N2 and H2 in W2, G3 and
+  H3 in W3, G4 and H4 in W4.
+- W5 into N4 through a diode-connected PMOS 1/0.5 and a PMOS 1/0.5 gated by VLCD, H5 tied to
+  W5 by a PMOS 2/0.5 gated by N4, and G5 into N3 through a PMOS 1/0.5 gated by VLCD, all in W5.
