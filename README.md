@@ -138,16 +138,13 @@ make check    # set-up, netlists, layouts, pytest, the pending list, then signof
 ```
 
 .ci/run calls `make check` on a clean clone with an empty HOME. On a clean clone on 8 cores its
-last run, the first with the reenable bench at ff_hot, took 6166 s (103 min), against the 30
-minutes that the specification aims at and within CI's 120-minute limit. The two runs before the
-reenable bench took 3557 s and 3357 s, and the two before the EN-low state 2659 s and 2835 s.
-The log of the 6166 s run was not kept, so which run set its time is not known. The reenable
-run at ff_hot took 1024 s of CPU alone (`signoff sim`), and with the whole circuit's runs
-sharing eight cores every run's CPU time grows by about half, which is why the start-up and
-regulation benches have 110 and 90 minutes. In the runs before, the start-up run at ss_cold
-set the time: READY comes 52.3 us after EN and the bench runs on 11.2 us past it, and the run
-took 3340 s of CPU and 375,785 time points, against 41 to 44 CPU minutes before. Why the EN-low
-devices cost that much simulation time was not traced. The regulation runs with the extracted
+last run took 4015 s (67 min), against the 30 minutes that the specification aims at and within
+CI's 120-minute limit; the run before, the first with the reenable bench at ff_hot, took 6166 s,
+and its log was not kept. The reenable run at ff_hot took 881 s of CPU in the last run. In it, as
+before, the start-up run at ss_cold set the time: READY comes 52.3 us after EN and the bench
+runs on 11.2 us past it, and the run took 3801 s of CPU (3340 s in an earlier CI run) and 375,785
+time points, against 41 to 44 CPU minutes before the EN-low state. Why the EN-low devices cost
+that much simulation time was not traced. The regulation runs with the extracted
 pumps take 6 to 21 CPU minutes each, the no-load ones the longest, and the disabled bench
 about 7 CPU minutes at each corner. Magic, DRC and LVS of both
 pumps take under a minute.
