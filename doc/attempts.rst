@@ -570,26 +570,26 @@ transfer wells and the clamp wells, as the bench prints them. The bench's juncti
 the chain nodes, gates and hold gates only, so the internal nodes of each attempt were read from
 the same waveforms as well.
 
-=====  ================================================  ============  ===============  ==============
-Try    Change                                            Gate, V       EN low: transfer  clamp, V
-                                                         tt / ff_hot   wells, V (tt)    (tt)
-=====  ================================================  ============  ===============  ==============
-none   the landed EN-low state (schematic)               7.16 (tt)     0.082            0.507
-1      PMOS sinks on N2 to N4 (gate VB); each of W2 to   5.10 (tt)     0.298 (H4)       0.485 (G5)
+=====  ================================================  ============  ==================  ==============
+Try    Change                                            Gate, V       EN low: transfer     clamp, V
+                                                         tt / ff_hot   wells, V (tt)       (tt)
+=====  ================================================  ============  ==================  ==============
+none   the landed EN-low state (schematic)               7.16 (tt)     0.082               0.507
+1      PMOS sinks on N2 to N4 (gate VB); each of W2 to   5.10 (tt)     0.298 (H4)          0.485 (G5)
        W5 pulled down through two PMOS in series gated
        by its two chain nodes; H2 to H5 tied to their
        wells by a PMOS gated by the downstream node
-1b     attempt 1 and, in auxpump, sinks on G2 to G5 and  5.10 (tt)     0.309 (H4)       0.123 (G4)
+1b     attempt 1 and, in auxpump, sinks on G2 to G5 and  5.10 (tt)     0.309 (H4)          0.123 (G4)
        the same two-PMOS followers on X2 to X5
-2      attempt 1 with VB raised, sinks on G2 to G5 in    5.02 / 5.01   0.069 (TW1)      0.136 (TX1)
+2      attempt 1 with VB raised, sinks on G2 to G5 in    5.02 / 5.01   0.069 (TW1)         0.136 (TX1)
        the transfer wells, followers 1/2, ties 2/0.5
-3      sinks on N2, G3 to G5 and H2 to H4, so the hold   5.04 / 5.02   0.772 (N4)       0.137 (G4)
+3      sinks on N2, G3 to G5 and H2 to H4, so the hold   5.04 / 5.02   0.772 (N4)          0.137 (G4)
        switches tie W2 to W4 to their nodes; W5 pulled
        down through a PMOS gated by VLCD
-4      attempt 3 without the G5 sink; W5 into N4         5.04 / 5.00   0.069 (TW1)      0.432 (G5)
+4      attempt 3 without the G5 sink; W5 into N4         5.04 / 5.00   0.069 (TW1)         0.432 (G5)
        through a diode-connected PMOS and a PMOS gated
        by VLCD; G5 into N3 by a PMOS gated by VLCD
-=====  ================================================  ============  ===============  ==============
+=====  ================================================  ============  ==================  ==============
 
 - Attempt 1: VB settled at 0.70 V and fell to 0.53 V as the node sinks' gates coupled into it,
   so MDN4 saw 5.42 V from gate to drain in regulation. The ties left H2 to H4 up to 0.30 V over
