@@ -128,9 +128,10 @@ of 30 (%)                                                          (Divider and 
                                                                    Results)
 =======================  =============  =======  =======  =======  ==============================
 
-The row is met with a wide margin. The sigma stays within 0.22 to 0.24 % over every corner
-and crossing. It is set by the mismatch of the comparator and the string, and the resistor
-corner moves the whole string together, which leaves its ratio in place.
+The row is met with a wide margin. With the trip bench's 1 ns STRB edge the sigma stays within
+0.22 to 0.24 % over every corner and crossing. It is set by the mismatch of the comparator and
+the string, and the resistor corner moves the whole string together, which leaves its ratio in
+place.
 
 Start-up
 --------

@@ -367,7 +367,8 @@ from the extracted pumps and name their runs.
      - skip_ctrl clears its flip-flops only on EN low and READY is only ever set, so a supply
        ramp with EN high leaves READY and PUMP undefined
      - major
-     - None yet: no power-on clear, and no stated rule that EN is held low while VDD ramps
+     - Rule stated with EN in the README: hold EN low while VDD ramps up; skip_ctrl clears PUMP
+       and READY only while EN is low. No power-on clear
      - not covered; the Icarus reset test is not built (pending row logic_reset)
    * - S6
      - A start-up from EN low leaves every hold gate at its EN-low level as its well rises.

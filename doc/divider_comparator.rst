@@ -135,7 +135,9 @@ strobes at 5 MHz through 200 Ohm. VLCD comes from a ramp through 100 Ohm into 20
 rising STRB edge is a piecewise-linear ramp of five 0.2 ns steps, because a single 1 ns edge
 let ngspice take one large time step across the decision and resolve it on the wrong side
 even with 30 mV of input. With the stepped edge, a run with a 50 ps maximum step gives the
-same trip to 0.1 mV.
+same trip to 0.1 mV. This edge is slower than the STRB that clkgen's and2_2 drives in the
+IP, and a faster strobe edge gives the comparator a larger offset, so the sigmas below hold for
+the bench's edge only.
 
 The search runs in two passes. A coarse ramp (4.90 to 5.15 V in 5 us, 10 mV a strobe) finds
 the trip to within one step, and a fine ramp of 28 mV in 5 us (1.1 mV a strobe) starts 25 mV

@@ -6,7 +6,8 @@ pump with gate-boosted PMOS transfer devices (pfet_g5v0d10v5, cap_mim_m3_1 kick 
 carries the load, a small auxiliary pump kicks the transfer gates so that each device conducts
 in its linear region, each transfer device's n-well is held at its downstream node's peak by a
 pulsed switch, and a StrongARM comparator with skip logic in SystemVerilog pumps or skips each
-whole 5 MHz clock cycle. With EN low, W1 and the first gate clamp's well are tied to VDD, M1
+whole 5 MHz clock cycle. Hold EN low while VDD ramps up; skip_ctrl clears PUMP and READY
+only while EN is low. With EN low, W1 and the first gate clamp's well are tied to VDD, M1
 blocks and the other wells stand on floors a threshold below VDD. N2 to N4, the held wells and
 their hold gates keep the charge of the last pumped cycle while VLCD runs down through the load
 and the divider, so EN rising again after VLCD has emptied overstresses the gate oxide of the
@@ -34,9 +35,9 @@ clone, the untrimmed sigma included, which CI samples with 30 fixed seeds at all
 except the start-up and reenable figures at the corners that CI does not run (tt and ff_hot,
 tt and ss_cold), which come from `signoff sim` of the startup and reenable benches.
 Each corner's trim was chosen at 1.8 V and 27 C at code 8 with 10 uA and held (code 7 at tt and
-ff_hot, 8 at ss_cold). Every bench starts in the state that a start-up from EN low reaches,
-with every hold gate on its well, and `make reachable` shows the same figures from other starts
-(doc/wells.rst, Starting state).
+ff_hot, 8 at ss_cold). Every bench but the no-load run starts in the state that a start-up
+from EN low reaches, with every hold gate on its well, and `make reachable` shows the same
+figures from other starts (doc/wells.rst, Starting state).
 
 | Figure | Limit | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|---|
@@ -44,11 +45,11 @@ with every hold gate on its well, and `make reachable` shows the same figures fr
 | Ripple at 20 uA into 200 pF (mV) | 100 (50 stretch) | 72.8 | 42.3 | 94.7 | regulation, extracted |
 | Efficiency at 20 uA (%) | 32 (45 stretch at tt) | 45.1 | 44.9 | 40.7 | regulation, extracted |
 | Cycles pumped at 20 uA (%) | 80 | 35.7 | 70.7 | 25.5 | regulation, extracted |
-| No-load supply current (uA) | 30 at tt | 6.3 | 7.1 | 11.8 | regulation, extracted |
+| No-load supply current (uA) | 30 at tt | 6.3 | 7.1 | 11.8 | regulation, extracted, averaged over whole skip cycles from 4 to 60 us after the hand-set start, while the current per skip cycle is still rising |
 | Start-up, EN to 4.5 V at 20 uA (us) | 50 at ss_cold | 13.1 | 38.7 | 9.1 | startup, extracted (tt, ff_hot: signoff sim as in make startup-regulation) |
 | Any junction regulating after that start-up (V) | 0 at ss_cold | 0.35 | **0.31** | 0.42 | startup, extracted (tt, ff_hot as above) |
 | Hold gate off its well after that start-up (V) | 0.1 at ss_cold | 0.135 | **0.132** | 0.114 | startup, extracted (tt, ff_hot as above) |
-| Untrimmed VLCD error sigma (%) | 2 | 0.22 | 0.24 | 0.23 | trip, schematic (no pump in it), 30 samples |
+| Untrimmed VLCD error sigma (%) | 2 | 0.22 | 0.24 | 0.23 | trip, schematic (no pump in it), 30 samples, with the trip bench's 1 ns STRB edge |
 | Pump capacity at 5.0 V, full duty (uA) | 26.1 | 59.2 | 28.3 | 82.3 | stage, extracted |
 | Vsg at the end of transfer (V) | 1.67 at ss_cold | 1.39 | **1.27** | 1.62 | stage, extracted |
 | Reverse drive on the kick edge (V) | 0 | **0.41** | **0.40** | **0.51** | stage, extracted |
